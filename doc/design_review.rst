@@ -61,7 +61,7 @@ Findings
      - A 4/0.13 um swapper at ss and -40 C, with its gate at 1.08 V, vout at 0.45 V and 20 uA, dropped 42 mV instead of the 10 mV assumed, which left 0.408 V for MS and MC.
      - moderate
      - The swapper is near 17/0.13 um, and the engine's saturation check uses the drop that it predicts.
-     - The hand-sizing deck sizing/swapper_drop.sp, run by ``make handsize``, and the bank bench benches/bank.sp with an ideal bias, through the stretch row bank_swapper_drop of signoff/fbdac.toml at every corner (printed, gates nothing). The engine's predicted drop is not built yet. Open item: gotbias:engine:unit.
+     - The hand-sizing deck sizing/swapper_drop.sp, run by ``make handsize``, and the bank bench benches/bank.sp with an ideal bias, through the row bank_swapper_drop of signoff/fbdac.toml at every corner, which gates CI. The engine's predicted drop is not built yet. Open item: gotbias:engine:unit.
    * - 10. DWA skip fault hidden at 0.25 % mismatch
      - A third-order model with a nine-level quantizer, a -6 dBFS tone and 2^16 samples lost 1.6 dB to the skipping pointer at OSR 16 and 0.25 % unit sigma, against 9.2 dB at 1 %.
      - moderate
@@ -86,17 +86,37 @@ A second reading of the architecture and the specification raised three more cas
      - The complex DAC of the modulator exchanges unit k of the I bank with unit k of the Q bank whenever their data agree, so a unit must be able to feed the other path's integrator. A unit with only MP and MN reaches OUTP and OUTN of its own bank alone, every row passes, and the behavioural model would report an SNR that the drawn bank cannot give.
      - serious
      - Every unit has a second swapper pair MQP and MQN to OUTQP and OUTQN, gated by DQk and DQBk, in the schematic and the layout. OUTP and OUTN stay the outputs of the locked rows.
-     - The bank bench runs both pairs (parameter path 0 and 1 of the stretch rows bank_unit_current, bank_rout, bank_swapper_drop and bank_spread), LVS matches the six devices of every unit, and tests/test_bank_bench.py checks that no current reaches the pair that is off.
+     - The bank bench runs both pairs (parameter path 0 and 1 of the rows bank_unit_current, bank_rout, bank_swapper_drop, bank_spread and bank_own_sigma), LVS matches the six devices of every unit, and tests/test_bank_bench.py checks that no current reaches the pair that is off.
    * - 12. Sigma measured only at the trim temperature
      - The sigma rows run at 27 C, where the trim also runs, so the shared mismatch of the mirrors and the reference cancels there. At -40 C the gm/ID of the unit source rises by about a fifth and part of that shared error returns, which can take a design at 0.36 % at 27 C to near 0.57 % with no row showing it.
      - serious
-     - Sigma rows of the project's own at -40 and 85 C that hold the code found at 27 C, and an engine budget of the shared mismatch at both temperatures. The reference, the distribution and the mc bench are not built yet.
-     - Not built yet. Open item: gotbias:miss:sigma_away_from_trim, beside gotbias:engine:mirrors and gotbias:engine:reference.
+     - The locked sigma rows unit0_sigma to unit7_sigma run at -40, 27 and 85 C with the code found at 27 C held at the row's temperature, and the architecture's budget keeps the shared part that the trim cancels at 27 C near 0.10 % at -40 and 85 C too (the architecture, section Budgets).
+     - The rows unit0_sigma to unit7_sigma of signoff/fbdac.limits.toml, open until the top cell exists (fbdac:spec:unit0_sigma to fbdac:spec:unit7_sigma). The engine's split of the shared part at the three temperatures is open in gotbias:engine:mirrors and gotbias:engine:reference.
    * - 13. Nothing sources the 80 uA that the bank sinks from each output
      - At mid-code four units are steered to each side, so the bank sinks 80 uA from each output. An integrator input cannot supply a direct current through its capacitor, so with 5 pF both outputs would slew at 16 V/us out of the 0.45 to 0.75 V range. The benches hold the outputs with ideal sources, which supply the current, so every row passes.
      - moderate
      - The port table of doc/fbdac_bank.rst states that whatever holds an output must source four unit currents (80 uA) into it on average, tracking the trimmed unit current. The bank itself only sinks current.
      - The statement in doc/fbdac_bank.rst. No bench of this project drives the outputs with a real integrator yet.
+
+Third review
+------------
+
+The mismatch row of the bank over temperature raised one more case, this one from a signoff run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 24 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14. Unit's own sigma at -40 C
+     - The budget gives the unit about 0.35 % of its own at every temperature, and MS was sized for that at 27 C. On the rc-extracted bank the row bank_own_sigma read 0.340 % at 27 C, 0.422 % at -40 C and 0.285 % at 85 C (40 samples, tt, 1.08 V), because the gm/ID of MS rises at cold and the threshold term of its mismatch with it. The figure reads about 0.965 of the unit's own sigma, so the unit carries about 0.437 % of its own at -40 C, or 0.41 % about the bank mean that the trim sets. With the shared part and the trim quantisation at 0.10 % each, a sigma row at -40 C expects about 0.43 %, and a 40-sample estimate of that exceeds 0.5 % with a chance near 8 % for each unit, so one of the eight units fails at -40 C in roughly half of the seed sets.
+     - serious
+     - Not fixed yet. The engine must size MS for its own 0.35 % at -40 C, which takes about 1.5 times the gate area (near 250 um2 a unit, 2000 um2 for eight, inside the bank area row).
+     - The row bank_own_sigma of signoff/fbdac.toml shows the figure at -40, 27 and 85 C. Open items: gotbias:engine:unit and fbdac:spec:unit0_sigma to fbdac:spec:unit7_sigma.
 
 Cases that held
 ---------------
