@@ -118,6 +118,7 @@ let supply = @vsup[dc]
 setplot const
 let currents_p = vector(8)
 let currents_n = vector(8)
+let squares = 0
 
 foreach vout 0.45 0.75
   let const.currents_p = vector(8)*0
@@ -183,8 +184,18 @@ foreach vout 0.45 0.75
     let spread = (vecmax(const.currents_$side) - vecmin(const.currents_$side))/mean(const.currents_$side)*100
     echo eight units to $output$side at $vout V
     echo spread_pct = $&spread
+
+    * each unit's deviation from the mean of the eight, which takes out the replica's own mismatch
+    let deviation = const.currents_$side/mean(const.currents_$side) - 1
+    let const.squares = const.squares + 8*mean(deviation*deviation)
   end
 end
+
+* one figure a sample for the mismatch row: sample standard deviation of the eight units
+* over their mean (7 degrees of freedom), pooled over both sides and both output voltages
+let own_sigma = sqrt(const.squares/(4*7))*100
+echo eight units over their mean on both sides at 0.45 and 0.75 V
+echo own_sigma_pct = $&own_sigma
 .endc
 
 .end

@@ -73,19 +73,28 @@ def run(deck: str, folder: Path, name: str = "deck") -> str:
 
 
 def bench(body: str, netlist: Path, corner: str = "tt", temp: float = 27, vdd: float = 1.2,
-          params: dict = None) -> str:
+          params: dict = None, seed: int = None) -> str:
     """A testbench deck laid out as signoff writes one, with the models of one mos corner.
 
     body is the bench without its title line; params follow it, so they win over the
-    bench's own defaults.
+    bench's own defaults.  A seed selects the corner's mismatch models and fixes the draw.
     """
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SpiceError(f"{netlist} is missing; run make netlist")
+    models = f"mos_{corner}"
+    if seed is not None:
+        if not isinstance(seed, int) or isinstance(seed, bool) or seed < 1:
+            raise SpiceError(f"seed {seed!r} is not a whole number of at least 1")
+        models += "_mismatch"
     lines = [
-        f"bench at {corner}, {temp} C, {vdd} V",
-        f".lib {kit.load().model_lib('nmos')} mos_{corner}",
+        f"bench at {corner}, {temp} C, {vdd} V" + ("" if seed is None else f", seed {seed}"),
+        f".lib {kit.load().model_lib('nmos')} {models}",
         f".include {netlist.resolve()}",
+    ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [
         f".temp {temp}",
         f".param vdd={vdd}",
         body,

@@ -11,9 +11,10 @@ BENCH = ROOT / "benches" / "bank.sp"
 SIZES = ROOT / "design" / "fbdac.sizes.toml"
 NETLIST = ROOT / "build" / "netlist" / "fbdac_bank.spice"
 CASES = ROOT / "tests" / "cases"
+HANDSIZE = ROOT / "build" / "handsize"
 
 REPLICA = {"source": "xreplica_source", "cascode": "xreplica_cascode"}
-FIGURES = ("unit_current_ua", "rout_mohm", "swapper_drop_mv", "spread_pct")
+FIGURES = ("unit_current_ua", "rout_mohm", "swapper_drop_mv", "spread_pct", "own_sigma_pct")
 UNIT_AMPS = 20e-6
 STRAY_AMPS = 1e-9
 
@@ -92,6 +93,8 @@ def figures(log):
     for line in log.splitlines():
         found = re.match(r"unit (\d) to out(q?[pn]) at (\S+) V$", line)
         found = found or re.match(r"eight units to out(q?[pn]) at (\S+) V$", line)
+        found = found or re.match(r"eight units over (their mean) on both sides at 0.45 and 0.75 V$",
+                                  line)
         if found:
             where = tuple(int(x) if x.isdigit() else x for x in found.groups())
             continue
@@ -119,14 +122,14 @@ def test_bench_prints_every_figure(schematic_run):
     path, runs = schematic_run
     counts = {name: len(by_name(runs, name)) for name in FIGURES}
     assert counts == {"unit_current_ua": 32, "rout_mohm": 32, "swapper_drop_mv": 16,
-                      "spread_pct": 4}
-    assert {where[-2] for _, where, _ in runs} == set(OUTPUTS[path])
+                      "spread_pct": 4, "own_sigma_pct": 1}
+    assert {where[-2] for name, where, _ in runs if name != "own_sigma_pct"} == set(OUTPUTS[path])
 
 
 def test_bench_defaults_to_the_first_path(tmp_path):
     log = run_deck(tmp_path, NETLIST, "".join(circuit(BENCH.read_text())), path=None)
     assert "unit 0 to outp at 0.45 V" in log.splitlines()
-    assert {where[-2] for _, where, _ in figures(log)} == {"p", "n"}
+    assert {where[-2] for name, where, _ in figures(log) if name != "own_sigma_pct"} == {"p", "n"}
 
 
 @pytest.mark.parametrize("path", ["2", "0.5"])
@@ -355,6 +358,19 @@ def test_spread_and_drop_follow_each_unit(tmp_path, case, wide, narrow, path):
         if vout == "0.45":
             assert drops[(wide, output, vout)] > drops[(narrow, output, vout)]
 
+    # own sigma from the printed currents, and by hand from the spreads: with one unit a high
+    # and one a low and six on the mean, the squares of a group add up to spread^2/2
+    squares = 0
+    for (output, vout) in spreads:
+        group = [value for (unit, at_output, at), value in currents.items()
+                 if at_output == output and at == vout]
+        mean = sum(group) / 8
+        squares += sum((value / mean - 1) ** 2 for value in group)
+    own = by_name(runs, "own_sigma_pct")[("their mean",)]
+    assert own == pytest.approx((squares / 28) ** 0.5 * 100, rel=1e-3)
+    by_hand = (sum((spread / 100) ** 2 / 2 for spread in spreads.values()) / 28) ** 0.5 * 100
+    assert own == pytest.approx(by_hand, rel=0.02)
+
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="missing"):
@@ -366,3 +382,40 @@ def test_empty_netlist_fails(tmp_path):
     empty.write_text("* no cells\n")
     with pytest.raises(spice.SpiceError):
         run_deck(tmp_path, empty, "".join(circuit(BENCH.read_text())))
+
+
+# own sigma under mismatch against the hand-sizing deck
+
+SEEDS = range(1, 17)
+
+
+def own_sigma(folder, seed):
+    body = "".join(circuit(BENCH.read_text()))
+    deck = spice.bench(body, NETLIST, "tt", 27, 1.08, params={"path": 0}, seed=seed)
+    return spice.figure(spice.figures(spice.run(deck, folder)), "own_sigma_pct")
+
+
+def test_own_sigma_agrees_with_the_hand_sizing(tmp_path):
+    # the sample standard deviation of eight units reads about 0.965 of the unit's own sigma,
+    # which the hand-sizing deck gives for the source alone from 768 devices
+    samples = [own_sigma(tmp_path / f"seed{seed}", seed) for seed in SEEDS]
+    hand = spice.figure(spice.read(HANDSIZE / "ms_mismatch.out"), "ms_sigma_pct_pooled")
+    assert sum(samples) / len(samples) == pytest.approx(0.965 * hand, rel=0.2)
+
+    # fixed seeds repeat their draw, and different seeds differ
+    assert own_sigma(tmp_path / "again", SEEDS[0]) == samples[0]
+    assert len(set(samples)) == len(samples)
+
+
+def test_seed_selects_the_mismatch_models():
+    plain = spice.bench("", NETLIST, "ss")
+    drawn = spice.bench("", NETLIST, "ss", seed=7)
+    assert re.search(r"^\.lib \S+ mos_ss$", plain, re.M) and "seed" not in plain
+    assert re.search(r"^\.lib \S+ mos_ss_mismatch$", drawn, re.M)
+    assert re.search(r"^\.option seed=7$", drawn, re.M)
+
+
+@pytest.mark.parametrize("seed", [0, -3, "1", 1.5, True])
+def test_bad_seed_fails(seed):
+    with pytest.raises(spice.SpiceError, match="seed"):
+        spice.bench("", NETLIST, seed=seed)
