@@ -30,26 +30,11 @@ handsize: build/handsize/done
 build/handsize/done: $(wildcard sizing/*)
 	@rm -rf build/handsize && mkdir -p build/handsize
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit sizing/*.sp sizing/*.cir build/handsize/
-	@cd build/handsize && for deck in ms_mismatch swapper_drop unit_headroom; do \
-	  case $$deck in \
-	    ms_mismatch) figures="ms_area_um2 ms_vgs ms_mean_ua ms_sigma_pct ms_gmid ms_half_sigma_pct ms_quarter_sigma_pct \
-	      ms_coefficient_pct_um pooled_coefficient_pct_um pooled_avt_like_mv_um ms_sigma_pct_pooled area_for_0p35_pct_um2" ;; \
-	    swapper_drop) figures="" ; \
-	      for case in ss_m40_1v08 tt_27_1v08 ff_85_1v32; do \
-	        for item in swapper_drop_mv swapper_four_fingers_drop_mv swapper_17u_drop_mv swapper_4u_drop_mv swapper_vgs swapper_vth swapper_four_fingers_vth; do figures="$$figures $${case}_$$item"; done; \
-	      done ;; \
-	    unit_headroom) figures="" ; \
-	      for case in tt_27 ss_m40 ss_85 ff_m40 ff_85 sf_85 fs_m40; do \
-	        for item in vbn vbc unit_ua swapper_drop_mv ms_vds ms_vdsat ms_margin ms_gmid mc_vds mc_vdsat mc_margin mc_gmid \
-	          rout_mohm fixed_ms_margin fixed_mc_margin fixed_rout_mohm; do figures="$$figures $${case}_$$item"; done; \
-	      done ;; \
-	  esac; \
+	@for path in sizing/*.sp; do \
+	  deck=$$(basename $$path .sp); \
 	  echo "$(NGSPICE) -b $$deck.sp > build/handsize/$$deck.out"; \
-	  $(NGSPICE) -b $$deck.sp > $$deck.out 2>&1 || { echo "handsize: $$deck: ngspice exited with an error"; exit 1; }; \
-	  if grep -Eq 'Error|ERROR|failed' $$deck.out; then echo "handsize: $$deck: ngspice error in build/handsize/$$deck.out"; exit 1; fi; \
-	  for name in $$figures; do \
-	    grep -Eq "^$$name = [-+]?\.?[0-9]" $$deck.out || { echo "handsize: $$deck: $$name missing"; exit 1; }; \
-	  done; \
+	  (cd build/handsize && $(NGSPICE) -b $$deck.sp > $$deck.out 2>&1) || { echo "handsize: $$deck: ngspice exited with an error"; exit 1; }; \
+	  $(PYTHON) sizing/check_figures.py build/handsize/$$deck.sp build/handsize/$$deck.out || exit 1; \
 	done
 	@touch $@
 

@@ -1,5 +1,9 @@
 * ms_mismatch: unit source alone, 256 instances with their own mismatch
 
+* figures: ms_area_um2 ms_vgs ms_mean_ua ms_sigma_pct ms_gmid ms_half_sigma_pct ms_quarter_sigma_pct
+* figures: ms_coefficient_pct_um pooled_coefficient_pct_um pooled_avt_like_mv_um ms_sigma_pct_pooled
+* figures: area_for_0p35_pct_um2 {ms_half,ms_quarter}_{area_um2,gmid}
+
 .param wms=28u lms=5.75u
 .lib cornerMOSlv.lib mos_tt_mismatch
 

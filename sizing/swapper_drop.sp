@@ -1,5 +1,8 @@
 * swapper_drop: drop across the swapper that is on, 20 uA, vout 0.45 V
 
+* figures: {ss_m40_1v08,tt_27_1v08,ff_85_1v32}_swapper_{drop_mv,four_fingers_drop_mv,17u_drop_mv,4u_drop_mv,
+* figures:   vgs,vth,four_fingers_vth}
+
 .control
 set num_threads=1
 

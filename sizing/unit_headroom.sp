@@ -1,5 +1,9 @@
 * unit_headroom: one unit at vout 0.45 V and VDD 1.08 V, 20 uA
 
+* figures: {tt_27,ss_m40,ss_85,ff_m40,ff_85,sf_85,fs_m40}_{vbn,vbc,unit_ua,swapper_drop_mv,
+* figures:   ms_vds,ms_vdsat,ms_margin,ms_gmid,mc_vds,mc_vdsat,mc_margin,mc_gmid,
+* figures:   rout_mohm,fixed_ms_margin,fixed_mc_margin,fixed_rout_mohm}
+
 .control
 set num_threads=1
 

@@ -1,8 +1,10 @@
 import math
 import os
 import re
+import runpy
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -15,6 +17,7 @@ HANDSIZE = ROOT / "build" / "handsize"
 NETLIST = ROOT / "build" / "netlist" / "fbdac_bank.spice"
 BENCH = ROOT / "benches" / "bank.sp"
 DECKS = ("ms_mismatch", "swapper_drop", "unit_headroom")
+CHECKER = ROOT / "sizing" / "check_figures.py"
 
 
 def handsize(deck):
@@ -114,8 +117,8 @@ def project(tmp_path):
 def make_handsize(project, **extra):
     copy, canned, stub = project
     env = dict(os.environ, CANNED=str(canned), **extra)
-    return subprocess.run(["make", "-C", str(copy), "handsize", f"NGSPICE={stub}"], env=env,
-                          capture_output=True, text=True)
+    return subprocess.run(["make", "-C", str(copy), "handsize", f"NGSPICE={stub}", f"PYTHON={sys.executable}"],
+                          env=env, capture_output=True, text=True)
 
 
 def test_recipe_passes_the_real_outputs(project):
@@ -144,6 +147,89 @@ def test_recipe_fails_when_ngspice_exits_non_zero(project):
     result = make_handsize(project, STUB_EXIT="1")
     assert result.returncode != 0
     assert "ngspice exited with an error" in result.stdout + result.stderr
+
+
+def test_recipe_picks_up_a_new_deck(project):
+    copy, canned, _ = project
+    (copy / "sizing" / "extra.sp").write_text("* extra\n\n* figures: extra_ua\n\n.end\n")
+    (canned / "extra.out").write_text("extra_ua = abc\n")
+    result = make_handsize(project)
+    assert result.returncode != 0
+    assert "handsize: extra: extra_ua missing" in result.stdout
+
+
+# the figure lists of the decks
+
+def check_figures(folder, figures, output=None):
+    deck = folder / "deck.sp"
+    deck.write_text(f"* deck\n\n{figures}\n.end\n")
+    if output is not None:
+        (folder / "deck.out").write_text(output)
+    result = subprocess.run([sys.executable, str(CHECKER), str(deck), str(folder / "deck.out")],
+                            capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_brace_groups_expand_as_a_product():
+    listed_figures = runpy.run_path(str(CHECKER))["listed_figures"]
+    text = ("* figures: ms_vgs {ss_m40_1v08,tt_27_1v08,ff_85_1v32}_{swapper_drop_mv,\n"
+            "* figures:   swapper_vgs}\n")
+    assert listed_figures(text) == ([
+        "ms_vgs",
+        "ss_m40_1v08_swapper_drop_mv", "ss_m40_1v08_swapper_vgs",
+        "tt_27_1v08_swapper_drop_mv", "tt_27_1v08_swapper_vgs",
+        "ff_85_1v32_swapper_drop_mv", "ff_85_1v32_swapper_vgs",
+    ], [])
+
+
+def test_checker_passes_a_complete_output(tmp_path):
+    status, said = check_figures(tmp_path, "* figures: {a,b}_ua", "a_ua = 19.9\nb_ua = -2e-3\n")
+    assert status == 0, said
+
+
+def test_deck_without_figures_fails(tmp_path):
+    status, said = check_figures(tmp_path, "* no figure line here", "a_ua = 19.9\n")
+    assert status != 0
+    assert "lists no figures" in said
+
+
+@pytest.mark.parametrize("figures, says", [
+    ("* figures: {a,b_ua", "unclosed brace"),
+    ("* figures: {a,}_ua", "empty name"),
+    ("* figures: a}_ua", "closing brace"),
+    ("* figures: {a,{b,c}}_ua", "nested brace"),
+    ("* figures: a_ua,b_ua", "bad figure name"),
+    ("* figures: a_ua a_ua", "listed twice"),
+    ("* figures: a_ua\n* figures:", "names nothing"),
+])
+def test_garbled_figure_line_fails(tmp_path, figures, says):
+    status, said = check_figures(tmp_path, figures, "a_ua = 19.9\nb_ua = 20.1\n")
+    assert status != 0
+    assert says in said
+
+
+def test_figure_printed_as_text_fails(tmp_path):
+    status, said = check_figures(tmp_path, "* figures: a_ua", "a_ua = nan\n")
+    assert status != 0
+    assert "a_ua missing, 'nan' is not a number" in said
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    status, said = check_figures(tmp_path, "* figures: a_ua", "a_ua = 19.9\na_ua = 20.1\n")
+    assert status != 0
+    assert "a_ua printed 2 times" in said
+
+
+def test_ngspice_error_in_the_output_fails(tmp_path):
+    status, said = check_figures(tmp_path, "* figures: a_ua", "Error: no such vector unit\na_ua = 19.9\n")
+    assert status != 0
+    assert "ngspice error" in said
+
+
+def test_missing_output_fails(tmp_path):
+    status, said = check_figures(tmp_path, "* figures: a_ua")
+    assert status != 0
+    assert "cannot read" in said
 
 
 # the decks carry the sizes as literal values

@@ -57,7 +57,7 @@ GDS, netlists and every other generated file go to build/ and are never committe
 | gotbias/ | Python package: kit data, layout primitives and cells, schematic netlisting |
 | design/fbdac.sizes.toml | device sizes, from the hand sizing until the sizing engine writes the file |
 | benches/ | ngspice testbenches that signoff runs |
-| sizing/ | hand-calculation decks |
+| sizing/ | hand-calculation decks, each listing the figures that it prints, and check_figures.py, which `make handsize` runs on each output |
 | signoff/ | sign-off configuration, the locked limits copied from the shared lock, the open-item list |
 | doc/ | design notes and the design review |
 | tests/ | pytest, with inputs the project writes in tests/cases and files taken from elsewhere in tests/fixtures |
