@@ -91,10 +91,44 @@ Checks
 
 signoff runs the kit's KLayout DRC deck, LVS with Magic and Netgen, and extraction with wire resistance (parasitics "rc") on the layout built by ``make gds``. The project's own check is ``make symmetry``. It extracts the layout with KLayout, finds each unit from its data input (the swapper gated by Dk, the cascode on that swapper, the source segments on that cascode) and fails when a unit's centroid lies more than 5 nm from the array centre, when a place of the array is empty, or when an edge of the array holds anything but dummies. The fault unit_off_centroid of signoff/fbdac.toml swaps one segment each of units 0 and 1 and must make this check fail.
 
+The bank bench (benches/bank.sp) biases the bank from an ideal replica of one unit, a source and cascode whose gate is searched for 20 uA with the drain held at 0.6 V, and sets VBC an ideal 0.2 V above VBN. Its rows therefore judge the bank alone and say nothing of the reference or the distribution. The bench runs once for each swapper pair (parameter path 0 for OUTP and OUTN, 1 for OUTQP and OUTQN). In each run two units are measured a step, one alone on each output of the pair, while the other six are parked on the other pair. The rows below are the project's own limits for the bank and gate CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Conditions
+   * - bank_unit_current
+     - current of each unit on each output
+     - 17 to 23 uA
+     - every corner, -40, 27 and 85 C, 1.08 and 1.32 V, vout 0.45 and 0.75 V, both paths
+   * - bank_rout
+     - output resistance of each unit, over a 10 mV step
+     - at least 2 Mohm
+     - as bank_unit_current
+   * - bank_swapper_drop
+     - drop across the swapper that is on
+     - at most 10 mV
+     - as bank_unit_current, vout 0.45 V only
+   * - bank_spread
+     - greatest less least of the eight units over their mean, without mismatch
+     - at most 1 %
+     - as bank_unit_current
+   * - bank_own_sigma
+     - sample standard deviation of the eight units over their mean, mean of 40 samples
+     - at most 0.45 %
+     - tt with mismatch, -40, 27 and 85 C, 1.08 V, both paths
+
+bank_own_sigma judges the mismatch of the units among themselves. Each unit's current is divided by the mean of the eight in the same sample, which takes out the replica's own mismatch and whatever else is common to the bank, as the trim will. signoff's statistics need one value a sample, so the bench itself pools the sample: it prints own_sigma_pct, the square root of the sum of the squared deviations of the eight units from their mean over both outputs of the path and both output voltages, divided by 4 x 7 degrees of freedom. The row then takes the mean of this figure over the 40 samples (statistic "mean"). A sample standard deviation of eight values reads about 0.965 of the unit's own sigma on average, and 1.032 of the sigma of a unit's deviation from the bank mean, so the row is a little stricter than the pooled deviation. tests/test_bank_bench.py checks the bench's arithmetic against the printed unit currents and against the spreads of a bank with one unit 2 % wide and one 2 % narrow, and compares the mean of 16 samples on the schematic netlist at tt, 27 C, 1.08 V with 0.965 times the pooled source sigma of the hand-sizing deck (ms_sigma_pct_pooled of sizing/ms_mismatch.sp) within 20 %.
+
+The fault unit_area_quarter_bank applies tests/faults/unit_area_quarter.patch, which halves the width and the length of MS in design/fbdac.sizes.toml, rebuilds netlist and layout and must make bank_own_sigma fail. The same patch will serve the fault unit_area_quarter of the top cell's sigma rows, which stays open until the top cell exists.
+
 Results
 -------
 
-The figures below were printed by ``signoff run signoff/fbdac.toml`` in ``bash .ci/run`` on a fresh clone of commit 82a5851. Two runs of the same design differed in the fifth digit (a least unit current of 19.9102 uA in one and 19.9107 uA in the other), and two extractions of the same layout were found to differ in how some wire resistors connect. Whether that accounts for the whole difference was not traced. The bank bench (benches/bank.sp) biases the bank from an ideal replica of one unit, so the stretch rows judge the bank alone and not the reference or the distribution. It runs once for each swapper pair (parameter path 0 for OUTP and OUTN, 1 for OUTQP and OUTQN) at every corner, temperature and supply, 180 runs in all. In each run two units are measured a step, one alone on each output of the pair, while the other six are parked on the other pair. Mismatch is not simulated in these rows.
+The figures below were printed by ``signoff run signoff/fbdac.toml`` in ``bash .ci/run`` on a fresh clone of commit ceb239a, run with an empty HOME on two cores. Two runs of the same layout differed by 0.02 % (a least unit current of 19.9085 uA in a run in the work tree and 19.9132 uA in this one), and two extractions of the same layout were found to differ in how some wire resistors connect. Whether that accounts for the whole difference was not traced. Mismatch is simulated in bank_own_sigma alone, at the typical corner with the kit's mismatch models and signoff's fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -103,25 +137,51 @@ The figures below were printed by ``signoff run signoff/fbdac.toml`` in ``bash .
      - Limit
      - Worst figure
      - Where
-   * - bank_area
+   * - bank_area (stretch)
      - at most 20000 um2
      - 11653.8 um2
      - bounding box of the whole cell, ring included
    * - bank_unit_current
      - 17 to 23 uA
-     - 19.911 to 20.002 uA
-     - low end at sf, -40 C, 1.32 V, path 0
+     - 19.913 to 20.002 uA
+     - low end at ss, -40 C, 1.08 V, path 1
    * - bank_rout
      - at least 2 Mohm
      - 3.00 Mohm
-     - ss, 85 C, 1.32 V, vout 0.45 V, path 1
+     - ss, 85 C, 1.32 V, path 1
    * - bank_swapper_drop
      - at most 10 mV
      - 8.30 mV
-     - ss, -40 C, 1.08 V, vout 0.45 V, path 1
+     - ss, -40 C, 1.08 V, path 1
    * - bank_spread
      - at most 1 %
      - 0.0090 %
-     - ss, -40 C, 1.08 V, path 0
+     - ss, -40 C, 1.08 V, path 1
+   * - bank_own_sigma
+     - at most 0.45 %
+     - 0.422 %
+     - tt, -40 C, 1.08 V, both paths
+
+.. list-table:: bank_own_sigma at tt and 1.08 V, mean of 40 samples (same run)
+   :header-rows: 1
+
+   * - Temperature
+     - Path 0
+     - Path 1
+     - With unit_area_quarter.patch
+   * - -40 C
+     - 0.4221 %
+     - 0.4221 %
+     - 0.939 %
+   * - 27 C
+     - 0.3399 %
+     - 0.3400 %
+     - 0.735 %
+   * - 85 C
+     - 0.2848 %
+     - 0.2849 %
+     - 0.606 %
+
+The last column was read from the run logs of the fault unit_area_quarter_bank in the same run (path 0; path 1 agrees to the third digit), which signoff reported as caught at all six points. At 27 C the row reads 0.340 % against 0.338 % expected from the hand-sizing deck (0.965 times its pooled 0.350 %), and the quartered source 2.16 times the nominal figure, where the hand-sizing deck gives 2.17 (0.712 % against 0.328 % for one geometry each). The figure rises by a quarter at -40 C, because the gm/ID of MS rises at cold and the threshold term of the mismatch with it. At -40 C the row holds with 6 % to spare, and the unit's own part alone takes most of the budget of the top cell's sigma rows there. This is case 14 of doc/design_review.rst and is left to the sizing engine.
 
 The 32 source segments carry 1288 um2 of gate and the dummy ring another 1127 um2. The array of segments with its ring takes 5491 um2 of the 11654 um2. The column of cascodes and swappers leaves the right part of its band empty, which a later floorplan can use for the distribution.
