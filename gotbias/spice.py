@@ -82,19 +82,20 @@ def bench(body: str, netlist: Path, corner: str = "tt", temp: float = 27, vdd: f
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SpiceError(f"{netlist} is missing; run make netlist")
+    title = f"bench at {corner}, {temp} C, {vdd} V"
     models = f"mos_{corner}"
+    draw = []
     if seed is not None:
         if not isinstance(seed, int) or isinstance(seed, bool) or seed < 1:
             raise SpiceError(f"seed {seed!r} is not a whole number of at least 1")
+        title += f", seed {seed}"
         models += "_mismatch"
+        draw = [f".option seed={seed}"]
     lines = [
-        f"bench at {corner}, {temp} C, {vdd} V" + ("" if seed is None else f", seed {seed}"),
+        title,
         f".lib {kit.load().model_lib('nmos')} {models}",
         f".include {netlist.resolve()}",
-    ]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    lines += [
+        *draw,
         f".temp {temp}",
         f".param vdd={vdd}",
         body,

@@ -12,9 +12,10 @@ import re
 import sys
 from pathlib import Path
 
+from gotbias import spice
+
 FIGURE_LINE = re.compile(r"^\*\s*figures:(.*)$")
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
-PRINTED = re.compile(r"^([A-Za-z][A-Za-z0-9_]*) = (.*?)\s*$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 NGSPICE_ERROR = re.compile(r"Error|ERROR|failed|aborted")
 
@@ -23,27 +24,9 @@ class Garbled(Exception):
     pass
 
 
-def words(lines):
-    """(line number, word) pairs of the figure lines, a brace group kept whole."""
-    found = []
-    word, start, depth = "", 0, 0
-    for number, text in lines:
-        for char in text + "\n":
-            if char.isspace() and depth == 0:
-                if word:
-                    found.append((start, " ".join(word.split())))
-                word = ""
-                continue
-            if not word:
-                start = number
-            word += char
-            if char == "{":
-                depth += 1
-            elif char == "}":
-                depth = max(depth - 1, 0)
-    if word:
-        found.append((start, " ".join(word.split())))
-    return found
+def words(text):
+    """Words of the joined figure lines, with the blanks inside a brace group removed."""
+    return re.sub(r"\{[^{}]*\}", lambda group: "".join(group.group().split()), text).split()
 
 
 def expand(word):
@@ -84,25 +67,25 @@ def listed_figures(text):
             continue
         if not match.group(1).strip():
             problems.append(f"line {number}: figure line names nothing")
-        lines.append((number, match.group(1)))
+        lines.append(match.group(1))
 
     names = []
-    for number, word in words(lines):
+    for word in words(" ".join(lines)):
         try:
             for name in expand(word):
                 if name in names:
-                    problems.append(f"line {number}: {name} listed twice")
+                    problems.append(f"{name} listed twice")
                 else:
                     names.append(name)
         except Garbled as error:
-            problems.append(f"line {number}: {error}")
+            problems.append(str(error))
     return names, problems
 
 
 def printed_figures(text):
     printed = {}
     for line in text.splitlines():
-        match = PRINTED.match(line)
+        match = spice.FIGURE.match(line.strip())
         if match:
             printed.setdefault(match.group(1), []).append(match.group(2))
     return printed
