@@ -279,7 +279,7 @@ The following were not run or not included in the figures above:
 * vout 0.75 V and VDD 1.32 V in sizing/unit_headroom.sp, and tt at any temperature other than 27 C. Of the corners, ss and ff were run at -40 and 85 C, sf only at 85 C and fs only at -40 C.
 * A real VBC branch. The decks set VBC for equal margins at every case, and the master of the distribution with its drain held at 0.6 V is not modelled.
 * Mismatch of MC, MP and MN, of the reference, the distribution and the trim. Only MS was run in Monte Carlo, only at tt, 27 C and VDS 0.25 V, and the mismatch libraries of the other corners were not run.
-* The unit's own sigma away from 27 C. This deck sizes MS at 27 C only. The row bank_own_sigma on the extracted bank later read 0.422 % at -40 C against 0.340 % at 27 C, because the gm/ID of MS rises at cold (doc/fbdac_bank.rst, and case 14 of doc/design_review.rst).
+* The unit's own sigma away from 27 C. This deck sizes MS at 27 C only. The row bank_own_sigma on the extracted bank read 0.422 % at -40 C against 0.340 % at 27 C in the CI run of commit ceb239a, because the gm/ID of MS rises at cold (doc/fbdac_bank.rst, and case 14 of doc/design_review.rst).
 * The segmented MS against the single device of the Monte Carlo deck.
 * Layout parasitics, wiring resistance in series with the swapper and the output lines, and extraction.
 * The output resistance with the cascode at the minimum length (fault cascode_l_min) and the sigma row with trim. Neither is predicted by these decks.
