@@ -1,6 +1,7 @@
 PYTHON ?= python3
 XSCHEM ?= xschem
 NGSPICE ?= ngspice
+CORES ?= $(shell nproc)
 export PDK = ihp-sg13g2
 
 CELLS_SCH = fbdac_unit fbdac_bank
@@ -9,7 +10,10 @@ CELLS_GDS = fbdac_bank
 NETLISTS = $(CELLS_SCH:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS_GDS:%=build/gds/%.gds)
 
-.PHONY: all netlist gds signoff handsize symmetry test clean
+TABLE_CASES = $(foreach device,nmos pmos,$(foreach corner,tt ss ff sf fs,$(device)_$(corner)))
+TABLES = $(TABLE_CASES:%=build/tables/%.csv)
+
+.PHONY: all netlist gds tables mismatch signoff handsize symmetry test clean
 
 all: signoff
 
@@ -24,6 +28,26 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem
 build/gds/fbdac_bank.gds: design/fbdac.sizes.toml $(wildcard gotbias/layout/*.py)
 	@mkdir -p build/gds
 	$(PYTHON) -m gotbias.layout.bank design/fbdac.sizes.toml $@
+
+# one ngspice process a device and corner, one process a core
+tables:
+	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(CORES) $(TABLES) && \
+	$(MAKE) --no-print-directory doc/gmid.png; status=$$?; \
+	echo "=== tables took $$(( $$(date +%s) - start )) s"; exit $$status
+
+build/tables/%.csv: gotbias/tables.py gotbias/spice.py gotbias/kit.py
+	@mkdir -p build/tables
+	$(PYTHON) -m gotbias.tables $* $@
+
+doc/gmid.png: build/tables/nmos_tt.csv build/tables/pmos_tt.csv gotbias/plots.py gotbias/lookup.py
+	$(PYTHON) -m gotbias.plots $@
+
+mismatch: build/tables/mismatch.csv
+
+build/tables/mismatch.csv: gotbias/mismatch.py gotbias/spice.py gotbias/kit.py
+	@mkdir -p build/tables
+	@start=$$(date +%s); $(PYTHON) -m gotbias.mismatch --workers $(CORES) $@; status=$$?; \
+	echo "=== mismatch took $$(( $$(date +%s) - start )) s"; exit $$status
 
 handsize: build/handsize/done
 
@@ -45,7 +69,7 @@ signoff: netlist gds
 	signoff run signoff/fbdac.toml
 
 # each stage prints its wall time, because ci reads them off the log
-test: netlist gds handsize symmetry
+test: netlist gds handsize symmetry tables mismatch
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
 	echo "=== pytest took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/fbdac.toml; status=$$?; \

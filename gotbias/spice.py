@@ -1,6 +1,8 @@
+import numbers
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from gotbias import kit
@@ -60,7 +62,10 @@ def run(deck: str, folder: Path, name: str = "deck") -> str:
     loaded = kit.load()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(loaded.spiceinit, folder / ".spiceinit")
+
+    # the models are evaluated in one thread so that parallel runs share the cores fairly
+    init = loaded.spiceinit.read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=loaded.environment(),
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -70,6 +75,33 @@ def run(deck: str, folder: Path, name: str = "deck") -> str:
     if result.returncode != 0 or errors:
         raise SpiceError(f"ngspice failed on {folder / name}.sp: " + "; ".join(errors[:3]))
     return log
+
+
+def batch(jobs: list, workers: int) -> list:
+    """Run (deck, folder, name) jobs with at most workers ngspice processes at once.
+
+    Every job needs a folder of its own.  All jobs run to the end, then every failure
+    is raised together; the logs come back in the order of the jobs.
+    """
+    if not isinstance(workers, numbers.Integral) or isinstance(workers, bool) or workers < 1:
+        raise SpiceError(f"workers {workers!r} is not a whole number of at least 1")
+    folders = [Path(folder).resolve() for _, folder, _ in jobs]
+    if len(set(folders)) != len(folders):
+        raise SpiceError("two batch jobs share a run folder")
+
+    def one(job):
+        deck, folder, name = job
+        try:
+            return run(deck, folder, name), None
+        except SpiceError as failure:
+            return None, str(failure)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(one, jobs))
+    failures = [message for _, message in results if message]
+    if failures:
+        raise SpiceError(f"{len(failures)} of {len(jobs)} runs failed: " + " | ".join(failures[:4]))
+    return [log for log, _ in results]
 
 
 def bench(body: str, netlist: Path, corner: str = "tt", temp: float = 27, vdd: float = 1.2,

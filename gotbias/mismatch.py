@@ -1,0 +1,261 @@
+import argparse
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gotbias import kit, spice
+
+# width and length in um of every geometry drawn, the same for both devices
+GEOMETRIES = ((1.0, 1.0), (2.0, 2.0), (4.0, 4.0), (10.0, 2.0), (2.0, 10.0), (28.0, 5.75))
+INSTANCES = 1000
+SEED = 11
+STEP = 0.005
+VGMAX = 1.2
+VDS = 0.6
+
+COEFFICIENT_COLUMNS = ("device", "avt_mv_um", "abeta_pct_um", "geometries", "instances",
+                       "card_avt_mv_um", "card_abeta_pct_um")
+GEOMETRY_COLUMNS = ("device", "w", "l", "instances", "seed", "gm_id_low", "gm_id_high", "current_low",
+                    "sigma_vt_mv", "sigma_beta_pct", "card_sigma_vt_mv", "card_sigma_beta_pct")
+
+
+class MismatchError(RuntimeError):
+    pass
+
+
+def card(device: str, kit_name: str = kit.DEFAULT_KIT) -> dict:
+    """Mismatch parameters of the kit's model card, as the card states them.
+
+    The card draws delvto and factuo with sigma = value / sqrt(W L) in um, and w and l
+    with an absolute sigma in m.
+    """
+    if device not in ("nmos", "pmos"):
+        raise MismatchError(f"unknown device {device!r}")
+    file = kit.load(kit_name).ngspice_models / "sg13g2_moslv_mismatch.lib"
+    if not file.is_file():
+        raise MismatchError(f"{file} is missing")
+    text = file.read_text()
+    found = {}
+    for name in ("delvto", "factuo", "dw", "dl"):
+        match = re.search(rf"^\s*\.param\s+sg13g2_lv_{device}_{name}_mm\s*=\s*(\S+)", text, re.M | re.I)
+        if not match:
+            raise MismatchError(f"{file} has no sg13g2_lv_{device}_{name}_mm")
+        found[name] = float(match.group(1))
+    return found
+
+
+def card_sigma(device: str, w: float, l: float, kit_name: str = kit.DEFAULT_KIT) -> tuple:
+    """Threshold sigma in mV and current-factor sigma in % that the card gives one device."""
+    value = card(device, kit_name)
+    area = math.sqrt(w * l)
+    vt = 1e3 * value["delvto"] / area
+    beta = 100 * math.sqrt((value["factuo"] / area) ** 2 + (value["dw"] / (w * 1e-6)) ** 2
+                           + (value["dl"] / (l * 1e-6)) ** 2)
+    return vt, beta
+
+
+def deck(device: str, w: float, l: float, instances: int, seed: int, kit_name: str = kit.DEFAULT_KIT) -> str:
+    if device not in ("nmos", "pmos"):
+        raise MismatchError(f"unknown device {device!r}")
+    loaded = kit.load(kit_name)
+    name = kit.DEVICES[device]
+    sign = 1 if device == "nmos" else -1
+    lines = [
+        f"mismatch of {instances} {name} at w={w}u l={l}u, seed {seed}",
+        f".lib {loaded.model_lib(device)} mos_tt_mismatch",
+        f".option seed={seed}",
+    ]
+    lines += [f"xm{index} d g 0 0 {name} w={w}u l={l}u ng=1" for index in range(instances)]
+    lines += [f"vg g 0 0", f"vd d 0 {sign * VDS}"]
+    probes = " ".join(f"@n.xm{index}.n{name}[ids]" for index in range(instances))
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"save {probes}",
+        f"dc vg 0 {sign * VGMAX} {sign * STEP}",
+        f"wrdata currents {probes}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read_currents(file: Path, instances: int) -> np.ndarray:
+    """Gate voltages (magnitudes) and the drain current of every instance, [gate, instance]."""
+    file = Path(file)
+    if not file.is_file():
+        raise MismatchError(f"{file} was not written")
+    try:
+        data = np.loadtxt(file, skiprows=1, ndmin=2)
+    except ValueError as failure:
+        raise MismatchError(f"{file}: unparsed value: {failure}") from None
+    points = round(VGMAX / STEP) + 1
+    if data.shape != (points, instances + 1):
+        raise MismatchError(f"{file}: {data.shape} values, expected {(points, instances + 1)}")
+    if not np.all(np.isfinite(data)):
+        raise MismatchError(f"{file}: a value is not finite")
+    gate = np.abs(data[:, 0])
+    currents = np.abs(data[:, 1:])
+    return gate, currents
+
+
+def spread(gate: np.ndarray, currents: np.ndarray) -> dict:
+    """Threshold and current-factor sigma from VGS at fixed current and ID at fixed VGS.
+
+    Per instance, the VGS shift at the current of the gm/ID peak and the log ID shift
+    at the highest gate voltage give two equations in dVT and dbeta/beta:
+    dV = dVT - dbeta / a and dI = -b dVT + dbeta, with a and b the gm/ID there.
+    """
+    if np.any(currents <= 0):
+        raise MismatchError("an instance carries no current")
+    logs = np.log(currents)
+    mean = logs.mean(axis=1)
+    ratio = np.gradient(mean, gate)
+
+    # low point at the gm/ID peak, leaving out the leakage-bound first 100 mV
+    usable = gate >= 0.1
+    low = int(np.argmax(np.where(usable, ratio, -np.inf)))
+    high = len(gate) - 1
+    a, b = ratio[low], ratio[high]
+    if not a > 2 * b > 0:
+        raise MismatchError(f"gm/ID of {a:.3g} and {b:.3g} /V do not separate threshold and current factor")
+
+    # vgs of every instance at the mean current of the low point
+    target = mean[low]
+    vgs = np.empty(currents.shape[1])
+    for index in range(currents.shape[1]):
+        curve = logs[:, index]
+        if np.any(np.diff(curve) <= 0):
+            raise MismatchError(f"instance {index}: current does not rise with the gate")
+        if not curve[0] < target < curve[-1]:
+            raise MismatchError(f"instance {index}: the low current is outside its sweep")
+        vgs[index] = np.interp(target, curve, gate)
+
+    shift = vgs - vgs.mean()
+    gain = logs[high] - logs[high].mean()
+    threshold = (shift + gain / a) / (1 - b / a)
+    factor = gain + b * threshold
+    return {
+        "gm_id_low": a,
+        "gm_id_high": b,
+        "current_low": math.exp(target),
+        "sigma_vt_mv": 1e3 * threshold.std(ddof=1),
+        "sigma_beta_pct": 100 * factor.std(ddof=1),
+    }
+
+
+def pelgrom(sigmas: list, geometries: list) -> float:
+    """Least-squares coefficient of sigma = A / sqrt(W L) through the origin."""
+    if len(sigmas) != len(geometries) or len(sigmas) < 2:
+        raise MismatchError("a Pelgrom fit needs two or more geometries")
+    x = np.array([1 / math.sqrt(w * l) for w, l in geometries])
+    y = np.array(sigmas, dtype=float)
+    if not np.all(np.isfinite(y)) or np.any(y <= 0):
+        raise MismatchError("a sigma to fit is not a positive number")
+    return float(x @ y / (x @ x))
+
+
+def measure(folder: Path, workers: int, kit_name: str = kit.DEFAULT_KIT,
+            geometries=GEOMETRIES, instances: int = INSTANCES) -> tuple:
+    jobs, cases = [], []
+    for device in ("nmos", "pmos"):
+        for index, (w, l) in enumerate(geometries):
+            seed = SEED + index
+            run = Path(folder) / f"{device}_{index}"
+            jobs.append((deck(device, w, l, instances, seed, kit_name), run, "mismatch"))
+            cases.append((device, w, l, seed, run))
+    spice.batch(jobs, workers)
+
+    rows = []
+    for device, w, l, seed, run in cases:
+        gate, currents = read_currents(run / "currents", instances)
+        found = spread(gate, currents)
+        card_vt, card_beta = card_sigma(device, w, l, kit_name)
+        rows.append({"device": device, "w": w, "l": l, "instances": instances, "seed": seed, **found,
+                     "card_sigma_vt_mv": card_vt, "card_sigma_beta_pct": card_beta})
+
+    coefficients = []
+    for device in ("nmos", "pmos"):
+        own = [row for row in rows if row["device"] == device]
+        shapes = [(row["w"], row["l"]) for row in own]
+        value = card(device, kit_name)
+        coefficients.append({
+            "device": device,
+            "avt_mv_um": pelgrom([row["sigma_vt_mv"] for row in own], shapes),
+            "abeta_pct_um": pelgrom([row["sigma_beta_pct"] for row in own], shapes),
+            "geometries": len(own),
+            "instances": instances,
+            "card_avt_mv_um": 1e3 * value["delvto"],
+            "card_abeta_pct_um": 100 * value["factuo"],
+        })
+    return coefficients, rows
+
+
+def write(file: Path, columns: tuple, rows: list) -> None:
+    file.parent.mkdir(parents=True, exist_ok=True)
+    partial = file.with_suffix(".part")
+    with open(partial, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value
+                             for key, value in row.items()})
+    partial.replace(file)
+
+
+def read(file: Path = Path("build/tables/mismatch.csv")) -> dict:
+    """Fitted coefficients by device: avt_mv_um and abeta_pct_um."""
+    file = Path(file)
+    if not file.is_file():
+        raise MismatchError(f"{file} is missing; run make mismatch")
+    with open(file, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    found = {}
+    for number, row in enumerate(rows, start=2):
+        if tuple(row) != COEFFICIENT_COLUMNS:
+            raise MismatchError(f"{file}: columns are {list(row)}")
+        try:
+            avt, abeta = float(row["avt_mv_um"]), float(row["abeta_pct_um"])
+        except (TypeError, ValueError):
+            raise MismatchError(f"{file}: line {number} is garbled") from None
+        if not (avt > 0 and abeta > 0 and math.isfinite(avt) and math.isfinite(abeta)):
+            raise MismatchError(f"{file}: line {number} holds a coefficient that is not positive")
+        if row["device"] in found:
+            raise MismatchError(f"{file}: {row['device']} appears twice")
+        found[row["device"]] = {"avt_mv_um": avt, "abeta_pct_um": abeta}
+    for device in ("nmos", "pmos"):
+        if device not in found:
+            raise MismatchError(f"{file} has no {device} row")
+    return found
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="gotbias.mismatch", description="fit Avt and Abeta from the kit Monte Carlo")
+    parser.add_argument("target", type=Path)
+    parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--kit", default=kit.DEFAULT_KIT)
+    args = parser.parse_args(argv)
+
+    try:
+        coefficients, rows = measure(args.target.parent / "work" / "mismatch", args.workers, args.kit)
+    except (MismatchError, spice.SpiceError, kit.KitError) as failure:
+        print(f"mismatch: {failure}", file=sys.stderr)
+        return 1
+    write(args.target.with_name(args.target.stem + "_geometries.csv"), GEOMETRY_COLUMNS, rows)
+    write(args.target, COEFFICIENT_COLUMNS, coefficients)
+    for row in coefficients:
+        print(f"mismatch: {row['device']} Avt {row['avt_mv_um']:.3f} mV um (card {row['card_avt_mv_um']:.3f}), "
+              f"Abeta {row['abeta_pct_um']:.3f} % um (card factuo {row['card_abeta_pct_um']:.3f})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,198 @@
+import argparse
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from gotbias import kit, spice
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TEMPS = (-40, 27, 85)
+LENGTHS_UM = (0.13, 0.15, 0.17, 0.2, 0.25, 0.35, 0.5, 0.8, 1.5, 3.0, 5.5, 10.0)
+VSB = (0.0, 0.2, 0.4, 0.6)
+STEP = 0.024
+VMAX = 1.32
+WIDTH_UM = 5.0
+
+# pmos rows keep the spice signs of these columns, so they read negative
+SIGNED = ("vsb", "vgs", "vds", "id", "vth", "vdsat")
+
+COLUMNS = ("device", "corner", "temp", "l", "vsb", "vgs", "vds",
+           "id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "ft", "sid", "sfl")
+
+UNITS = {
+    "temp": "C", "l": "um", "vsb": "V", "vgs": "V", "vds": "V",
+    "id": "A/um", "gm": "S/um", "gds": "S/um", "gmb": "S/um", "vth": "V", "vdsat": "V",
+    "cgg": "F/um", "cgs": "F/um", "cgd": "F/um", "cgb": "F/um", "ft": "Hz",
+    "sid": "A^2/Hz/um", "sfl": "A^2/Hz/um at 1 Hz",
+}
+
+# operating-point outputs of psp103 read for every device
+OUTPUTS = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgs", "cgd", "cgb", "cgsol", "cgdol", "sid", "sfl")
+
+
+class TableError(RuntimeError):
+    pass
+
+
+def voltages() -> np.ndarray:
+    return np.round(np.arange(round(VMAX / STEP) + 1) * STEP, 6)
+
+
+def check_case(device: str, corner: str) -> None:
+    if device not in ("nmos", "pmos"):
+        raise TableError(f"unknown device {device!r}; the tables hold nmos and pmos")
+    if corner not in CORNERS:
+        raise TableError(f"unknown corner {corner!r}; the tables hold {', '.join(CORNERS)}")
+
+
+def path(folder: Path, device: str, corner: str) -> Path:
+    check_case(device, corner)
+    return Path(folder) / f"{device}_{corner}.csv"
+
+
+def probe(device: str, index: int, output: str) -> str:
+    return f"@n.xm{index}.n{kit.DEVICES[device]}[{output}]"
+
+
+def deck(device: str, corner: str, kit_name: str = kit.DEFAULT_KIT) -> str:
+    check_case(device, corner)
+    loaded = kit.load(kit_name)
+    sign = 1 if device == "nmos" else -1
+    lines = [
+        f"gm/ID table of {kit.DEVICES[device]} at {corner}",
+        f".lib {loaded.model_lib(device)} mos_{corner}",
+    ]
+    for index, length in enumerate(LENGTHS_UM):
+        lines.append(f"xm{index} d g 0 b {kit.DEVICES[device]} w={WIDTH_UM}u l={length}u ng=1")
+    lines += ["vg g 0 0", "vd d 0 0", "vb b 0 0"]
+
+    probes = [probe(device, index, output) for index in range(len(LENGTHS_UM)) for output in OUTPUTS]
+    last = sign * VMAX
+    step = sign * STEP
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "save v(g) v(d) v(b) " + " ".join(probes),
+    ]
+    for temp in TEMPS:
+        lines.append(f"option temp={temp}")
+        for vsb in VSB:
+            lines += [
+                f"alter vb dc={-sign * vsb}",
+                f"dc vd 0 {last} {step} vg 0 {last} {step}",
+                f"wrdata sweep_{temp}_{vsb} v(g) v(d) v(b) " + " ".join(probes),
+            ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def on_grid(values: np.ndarray, name: str) -> np.ndarray:
+    steps = np.round(values / STEP)
+    if np.max(np.abs(values - steps * STEP)) > 1e-6:
+        raise TableError(f"{name} left the {STEP} V grid")
+    return np.round(steps * STEP, 6)
+
+
+def read_sweep(file: Path, device: str, corner: str, temp: float, vsb: float) -> pd.DataFrame:
+    if not file.is_file():
+        raise TableError(f"{file} was not written")
+    with open(file) as handle:
+        header = handle.readline().split()
+    probes = [probe(device, index, output) for index in range(len(LENGTHS_UM)) for output in OUTPUTS]
+    expected = ["v-sweep", "v(g)", "v(d)", "v(b)"] + probes
+    if [name.lower() for name in header] != [name.lower() for name in expected]:
+        raise TableError(f"{file}: unexpected columns {header[:6]}")
+    try:
+        data = np.loadtxt(file, skiprows=1, ndmin=2)
+    except ValueError as failure:
+        raise TableError(f"{file}: unparsed value: {failure}") from None
+    points = len(voltages()) ** 2
+    if data.shape != (points, len(expected)):
+        raise TableError(f"{file}: {data.shape[0]} rows of {data.shape[1]} columns, expected {points} of {len(expected)}")
+    if not np.all(np.isfinite(data)):
+        raise TableError(f"{file}: a value is not finite")
+
+    sign = 1 if device == "nmos" else -1
+    vgs = on_grid(sign * data[:, 1], "vgs")
+    vds = on_grid(sign * data[:, 2], "vds")
+    if np.max(np.abs(-sign * data[:, 3] - vsb)) > 1e-9:
+        raise TableError(f"{file}: bulk is not at vsb {vsb}")
+
+    frames = []
+    width = WIDTH_UM
+    for index, length in enumerate(LENGTHS_UM):
+        base = 4 + index * len(OUTPUTS)
+        value = {output: data[:, base + k] for k, output in enumerate(OUTPUTS)}
+        cgg = value["cgg"] + value["cgsol"] + value["cgdol"]
+        frames.append(pd.DataFrame({
+            "device": device,
+            "corner": corner,
+            "temp": temp,
+            "l": length,
+            "vsb": sign * vsb,
+            "vgs": sign * vgs,
+            "vds": sign * vds,
+            "id": sign * value["ids"] / width,
+            "gm": value["gm"] / width,
+            "gds": value["gds"] / width,
+            "gmb": value["gmb"] / width,
+            "vth": sign * value["vth"],
+            "vdsat": sign * value["vdss"],
+            "cgg": cgg / width,
+            "cgs": (value["cgs"] + value["cgsol"]) / width,
+            "cgd": (value["cgd"] + value["cgdol"]) / width,
+            "cgb": value["cgb"] / width,
+            "ft": value["gm"] / (2 * math.pi * cgg),
+            "sid": value["sid"] / width,
+            "sfl": value["sfl"] / width,
+        }))
+    return pd.concat(frames, ignore_index=True)
+
+
+def build(device: str, corner: str, target: Path, work: Path, kit_name: str = kit.DEFAULT_KIT) -> int:
+    """Sweep one device at one corner in one ngspice process and write its csv."""
+    text = deck(device, corner, kit_name)
+    spice.run(text, work, "table")
+
+    frames = []
+    for temp in TEMPS:
+        for vsb in VSB:
+            frames.append(read_sweep(Path(work) / f"sweep_{temp}_{vsb}", device, corner, temp, vsb))
+    table = pd.concat(frames, ignore_index=True)
+
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.with_suffix(".part")
+    table.to_csv(partial, index=False, float_format="%.6g", columns=list(COLUMNS))
+    partial.replace(target)
+    return len(table)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="gotbias.tables", description="build one gm/ID table")
+    parser.add_argument("case", help="device and corner, for example nmos_tt")
+    parser.add_argument("target", type=Path)
+    parser.add_argument("--kit", default=kit.DEFAULT_KIT)
+    args = parser.parse_args(argv)
+
+    device, _, corner = args.case.partition("_")
+    start = time.monotonic()
+    try:
+        rows = build(device, corner, args.target, args.target.parent / "work" / args.case, args.kit)
+    except (TableError, spice.SpiceError, kit.KitError) as failure:
+        print(f"tables: {args.case}: {failure}", file=sys.stderr)
+        return 1
+    print(f"tables: {args.target}: {rows} rows, {args.target.stat().st_size / 1e6:.1f} MB, "
+          f"{time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

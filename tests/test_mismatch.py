@@ -1,0 +1,267 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from gotbias import kit, mismatch, spice
+from gotbias.mismatch import MismatchError
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "tables"
+CASES = ROOT / "tests" / "cases"
+
+GATE = np.round(np.arange(round(mismatch.VGMAX / mismatch.STEP) + 1) * mismatch.STEP, 6)
+SLOPE = 1.3 * 0.025852
+BETA = 1e-4
+SIGMA_VT = 3e-3
+SIGMA_BETA = 0.01
+INSTANCES = 1000
+
+
+def ekv(gate, vt):
+    return BETA * np.log1p(np.exp((gate - vt) / (2 * SLOPE))) ** 2
+
+
+def bumped(first, second):
+    """Weak-inversion current with gm/ID raised by first /V at 0.3 V and second /V at 0.45 V."""
+    width = 0.02
+
+    def shape(gate):
+        lift = first * np.tanh((gate - 0.3) / width) + second * np.tanh((gate - 0.45) / width)
+        return ekv(gate, 0.7) * np.exp(width * lift)
+    return shape
+
+
+def draw(shape, seed):
+    chosen = np.random.default_rng(seed)
+    dvt = chosen.normal(0, SIGMA_VT, INSTANCES)
+    dbeta = chosen.normal(0, SIGMA_BETA, INSTANCES)
+    currents = (1 + dbeta) * shape(GATE[:, None] - dvt)
+    return dvt, dbeta, currents
+
+
+def write_currents(file, gate, currents, sign=1):
+    lines = [" ".join(["v-sweep"] + [f"@n.xm{index}.nsg13_lv_nmos[ids]" for index in range(currents.shape[1])])]
+    for v, row in zip(gate, currents):
+        lines.append(" ".join(f"{value:.7e}" for value in (sign * v, *(sign * row))))
+    file.write_text("\n".join(lines) + "\n")
+    return lines
+
+
+# fitted coefficients against the model card
+
+@pytest.mark.parametrize("device", ("nmos", "pmos"))
+def test_fitted_avt_matches_the_card(device):
+    fitted = mismatch.read(TABLES / "mismatch.csv")[device]["avt_mv_um"]
+    card = 1e3 * mismatch.card(device)["delvto"]
+
+    print(f"{device} Avt: fitted {fitted:.4g} mV um, card {card:.4g} mV um, ratio {fitted / card:.4f}")
+    assert fitted == pytest.approx(card, rel=0.10)
+
+    written = pd.read_csv(TABLES / "mismatch.csv").set_index("device")
+    assert written.loc[device, "card_avt_mv_um"] == pytest.approx(card, rel=1e-5), "mismatch.csv predates the card"
+
+
+def test_every_geometry_matches_the_card():
+    rows = pd.read_csv(TABLES / "mismatch_geometries.csv")
+    assert set(rows["device"]) == {"nmos", "pmos"}
+
+    for row in rows.itertuples():
+        label = f"{row.device} {row.w:g}/{row.l:g}"
+        vt, beta = mismatch.card_sigma(row.device, row.w, row.l)
+        assert row.card_sigma_vt_mv == pytest.approx(vt, rel=1e-5), label
+        assert row.card_sigma_beta_pct == pytest.approx(beta, rel=1e-5), label
+        assert row.sigma_vt_mv == pytest.approx(row.card_sigma_vt_mv, rel=0.15), label
+        assert row.sigma_beta_pct == pytest.approx(row.card_sigma_beta_pct, rel=0.15), label
+
+
+def test_card_of_an_unknown_kit_fails():
+    with pytest.raises(kit.KitError, match="nokit"):
+        mismatch.card("nmos", "nokit")
+    with pytest.raises(MismatchError, match="unknown device"):
+        mismatch.card("npn")
+
+
+# spread on synthetic currents
+
+def test_spread_recovers_known_sigmas():
+    dvt, dbeta, currents = draw(lambda gate: ekv(gate, 0.45), seed=1)
+    found = mismatch.spread(GATE, currents)
+
+    print(f"sigma vt {found['sigma_vt_mv']:.4f} mV (drawn {1e3 * dvt.std(ddof=1):.4f}), "
+          f"sigma beta {found['sigma_beta_pct']:.4f} % (drawn {100 * dbeta.std(ddof=1):.4f})")
+    assert found["sigma_vt_mv"] == pytest.approx(1e3 * dvt.std(ddof=1), rel=0.02)
+    assert found["sigma_beta_pct"] == pytest.approx(100 * dbeta.std(ddof=1), rel=0.02)
+    assert found["sigma_vt_mv"] == pytest.approx(1e3 * SIGMA_VT, rel=0.06)
+    assert found["sigma_beta_pct"] == pytest.approx(100 * SIGMA_BETA, rel=0.06)
+
+
+@pytest.mark.parametrize("first, second, peak", [(20, 15, 0.3), (15, 20, 0.45)])
+def test_low_point_follows_the_gm_id_peak(first, second, peak):
+    shape = bumped(first, second)
+    dvt, dbeta, currents = draw(shape, seed=2)
+    found = mismatch.spread(GATE, currents)
+
+    assert found["current_low"] == pytest.approx(shape(np.array(peak)), rel=0.05)
+    assert found["gm_id_low"] > 1 / SLOPE + min(first, second)
+    assert found["sigma_vt_mv"] == pytest.approx(1e3 * dvt.std(ddof=1), rel=0.02)
+    assert found["sigma_beta_pct"] == pytest.approx(100 * dbeta.std(ddof=1), rel=0.02)
+
+
+def test_current_that_does_not_rise_fails():
+    _, _, currents = draw(lambda gate: ekv(gate, 0.45), seed=3)
+    currents[150, 7] = currents[149, 7]
+
+    with pytest.raises(MismatchError, match="instance 7: current does not rise"):
+        mismatch.spread(GATE, currents)
+
+
+def test_zero_current_fails():
+    _, _, currents = draw(lambda gate: ekv(gate, 0.45), seed=4)
+    currents[0, 5] = 0.0
+
+    with pytest.raises(MismatchError, match="carries no current"):
+        mismatch.spread(GATE, currents)
+
+
+# currents file
+
+def small_set():
+    return draw(lambda gate: ekv(gate, 0.45), seed=5)[2][:, :3]
+
+
+def test_currents_file_reads_as_magnitudes(tmp_path):
+    currents = small_set()
+    write_currents(tmp_path / "currents", GATE, currents, sign=-1)
+    gate, found = mismatch.read_currents(tmp_path / "currents", 3)
+
+    assert np.allclose(gate, GATE)
+    assert np.allclose(found, currents, rtol=1e-6)
+
+
+def test_garbled_currents_file_fails(tmp_path):
+    lines = write_currents(tmp_path / "currents", GATE, small_set())
+    lines[40] = lines[40].replace("e-", "x-", 1)
+    (tmp_path / "currents").write_text("\n".join(lines) + "\n")
+
+    with pytest.raises(MismatchError, match="unparsed value"):
+        mismatch.read_currents(tmp_path / "currents", 3)
+
+
+def test_short_currents_file_fails(tmp_path):
+    currents = small_set()
+    write_currents(tmp_path / "currents", GATE[:-1], currents[:-1])
+
+    with pytest.raises(MismatchError, match=r"\(240, 4\) values, expected \(241, 4\)"):
+        mismatch.read_currents(tmp_path / "currents", 3)
+    with pytest.raises(MismatchError, match="expected"):
+        mismatch.read_currents(tmp_path / "currents", 4)
+
+
+def test_missing_currents_file_fails(tmp_path):
+    with pytest.raises(MismatchError, match="was not written"):
+        mismatch.read_currents(tmp_path / "currents", 3)
+
+
+# pelgrom fit
+
+def test_pelgrom_gives_back_the_coefficient():
+    geometries = [(1.0, 1.0), (2.0, 2.0), (10.0, 2.0), (28.0, 5.75)]
+    sigmas = [3.9 / math.sqrt(w * l) for w, l in geometries]
+
+    assert mismatch.pelgrom(sigmas, geometries) == pytest.approx(3.9, rel=1e-12)
+
+
+def test_pelgrom_needs_two_geometries():
+    with pytest.raises(MismatchError, match="two or more"):
+        mismatch.pelgrom([3.9], [(1.0, 1.0)])
+    with pytest.raises(MismatchError, match="two or more"):
+        mismatch.pelgrom([3.9, 1.95], [(1.0, 1.0)])
+
+
+@pytest.mark.parametrize("bad", (0.0, -1.0, float("nan")))
+def test_pelgrom_rejects_a_sigma_that_is_not_positive(bad):
+    with pytest.raises(MismatchError, match="not a positive number"):
+        mismatch.pelgrom([3.9, bad], [(1.0, 1.0), (2.0, 2.0)])
+
+
+# coefficients file
+
+def test_coefficients_read():
+    found = mismatch.read(TABLES / "mismatch.csv")
+    assert set(found) == {"nmos", "pmos"}
+    assert all(value["avt_mv_um"] > 0 and value["abeta_pct_um"] > 0 for value in found.values())
+
+
+@pytest.mark.parametrize("case, message", [
+    ("mismatch_garbled.csv", "line 2 is garbled"),
+    ("mismatch_no_pmos.csv", "has no pmos row"),
+    ("mismatch_nmos_twice.csv", "nmos appears twice"),
+])
+def test_bad_coefficients_file_fails(case, message):
+    with pytest.raises(MismatchError, match=message):
+        mismatch.read(CASES / case)
+
+
+def test_missing_coefficients_file_fails(tmp_path):
+    with pytest.raises(MismatchError, match="missing"):
+        mismatch.read(tmp_path / "mismatch.csv")
+
+
+# batch runs
+
+def divider(volts):
+    return "\n".join([
+        f"divider from {volts} V",
+        f"v1 a 0 {volts}",
+        "r1 a b 1k",
+        "r2 b 0 1k",
+        ".control",
+        "op",
+        "let half = v(b)",
+        "print half",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def test_batch_returns_logs_in_order(tmp_path):
+    jobs = [(divider(2.0), tmp_path / "first", "divider"), (divider(3.0), tmp_path / "second", "divider")]
+    logs = spice.batch(jobs, workers=2)
+
+    halves = [spice.figure(spice.figures(log), "half") for log in logs]
+    assert halves == pytest.approx([1.0, 1.5])
+
+
+def test_batch_names_the_failed_share(tmp_path):
+    broken = "broken deck\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n"
+    jobs = [(divider(2.0), tmp_path / "first", "divider"), (broken, tmp_path / "second", "broken")]
+
+    with pytest.raises(spice.SpiceError, match="1 of 2 runs failed"):
+        spice.batch(jobs, workers=2)
+    assert (tmp_path / "first" / "divider.out").is_file()
+
+
+def test_batch_jobs_sharing_a_folder_fail(tmp_path):
+    jobs = [(divider(2.0), tmp_path / "run", "first"), (divider(3.0), tmp_path / "other" / ".." / "run", "second")]
+
+    with pytest.raises(spice.SpiceError, match="share a run folder"):
+        spice.batch(jobs, workers=2)
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("workers", (0, -1, 1.5, True))
+def test_batch_needs_a_whole_number_of_workers(tmp_path, workers):
+    with pytest.raises(spice.SpiceError, match="whole number"):
+        spice.batch([(divider(2.0), tmp_path / "run", "divider")], workers=workers)
+
+
+def test_run_folder_holds_one_thread_spiceinit(tmp_path):
+    spice.batch([(divider(2.0), tmp_path / "run", "divider")], workers=1)
+    text = (tmp_path / "run" / ".spiceinit").read_text()
+
+    assert text.startswith(kit.load().spiceinit.read_text())
+    assert text.splitlines()[-1] == "set num_threads=1"

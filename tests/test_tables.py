@@ -1,0 +1,403 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from gotbias import kit, lookup, spice, tables
+from gotbias.lookup import QueryError
+from gotbias.tables import TableError
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "tables"
+CASES = ROOT / "tests" / "cases"
+
+TEMP = 27
+AC_HZ = 1e6
+
+# thermal noise is read at 10 MHz, where flicker adds under 1 %; above about 50 MHz the
+# drain noise of this device rises again
+THERMAL_HZ = 10e6
+FLICKER_HZ = 1
+
+# bias between grid nodes on every axis: l, |vsb|, |vgs|, |vds|
+BIAS = {
+    "nmos": (5.75, 0.1, 0.51, 0.31),
+    "pmos": (2.2, 0.13, 0.63, 0.45),
+}
+
+
+def sign(device):
+    return 1 if device == "nmos" else -1
+
+
+def bias_deck(device, control):
+    l, vsb, vgs, vds = BIAS[device]
+    name = kit.DEVICES[device]
+    s = sign(device)
+    return "\n".join([
+        f"{name} at l={l}u",
+        f".lib {kit.load().model_lib(device)} mos_tt",
+        f".temp {TEMP}",
+        f"xm1 d g 0 b {name} w={tables.WIDTH_UM}u l={l}u ng=1",
+        f"vg g 0 dc {s * vgs} ac 1",
+        f"vd d 0 dc {s * vds}",
+        f"vb b 0 dc {-s * vsb}",
+        "hsense sense 0 vd 1",
+        ".control",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def probe(device, output):
+    return f"@n.xm1.n{kit.DEVICES[device]}[{output}]"
+
+
+def operating_point(device, folder):
+    outputs = ("ids", "gm", "gds", "vth")
+    control = "op\n" + "\n".join(f"print {probe(device, output)}" for output in outputs)
+    log = spice.run(bias_deck(device, control), folder, "op")
+    found = {}
+    for output in outputs:
+        match = re.search(rf"^{re.escape(probe(device, output))} = (\S+)$", log, re.M)
+        assert match, f"{probe(device, output)} was not printed"
+        found[output] = float(match.group(1))
+    return found
+
+
+def small_signal(folder):
+    # a vector made by let lives in the plot of its analysis, so each is printed before the next run.
+    # onoise_spectrum prints in V/sqrt(Hz) (1.06e-12 for a sid of 1.1e-24 A^2/Hz through 1 ohm),
+    # so each spectrum is squared
+    sweep = f"ac lin 1 {AC_HZ} {AC_HZ}"
+    control = "\n".join([
+        sweep,
+        f"let cgg_ac = -imag(i(vg)) / (2 * pi * {AC_HZ})",
+        "let gm_ac = -real(i(vd))",
+        "print cgg_ac gm_ac",
+        f"noise v(sense) vg lin 1 {THERMAL_HZ} {THERMAL_HZ}",
+        "let thermal = onoise_spectrum^2",
+        "print thermal",
+        f"noise v(sense) vg lin 1 {FLICKER_HZ} {FLICKER_HZ}",
+        "let total = onoise_spectrum^2",
+        "print total",
+        "alter vg ac = 0",
+        "alter vd ac = 1",
+        sweep,
+        f"let cgd_ac = imag(i(vg)) / (2 * pi * {AC_HZ})",
+        "print cgd_ac",
+        "alter vd ac = 0",
+        "alter vb ac = 1",
+        sweep,
+        f"let cgb_ac = imag(i(vg)) / (2 * pi * {AC_HZ})",
+        "print cgb_ac",
+    ])
+    found = spice.figures(spice.run(bias_deck("nmos", control), folder, "small_signal"))
+    names = ("cgg_ac", "gm_ac", "thermal", "total", "cgd_ac", "cgb_ac")
+    return {name: spice.figure(found, name) for name in names}
+
+
+def looked_up(device):
+    l, vsb, vgs, vds = BIAS[device]
+    return lookup.point(device, "tt", TEMP, l, vsb, vds, vgs=vgs, folder=TABLES)
+
+
+def compare(label, table, simulated, tolerance):
+    ratio = table / simulated
+    print(f"{label}: table {table:.5g}, simulated {simulated:.5g}, ratio {ratio:.4f}")
+    assert abs(ratio - 1) < tolerance, f"{label} off by {100 * (ratio - 1):.2f} %"
+
+
+@pytest.fixture(scope="module")
+def direct(tmp_path_factory):
+    return {device: operating_point(device, tmp_path_factory.mktemp(f"op_{device}")) for device in BIAS}
+
+
+@pytest.fixture(scope="module")
+def analyses(tmp_path_factory):
+    return small_signal(tmp_path_factory.mktemp("small_signal"))
+
+
+# lookup against ngspice
+
+@pytest.mark.parametrize("device", BIAS)
+def test_bias_falls_between_grid_nodes(device):
+    found = lookup.table(device, "tt", TEMP, TABLES)
+    for axis, value in zip(lookup.AXES, BIAS[device]):
+        nodes = found.axes[axis]
+        assert nodes[0] < value < nodes[-1]
+        assert np.min(np.abs(nodes - value)) > 1e-3, f"{axis} = {value} sits on a node"
+
+
+@pytest.mark.parametrize("device", BIAS)
+def test_drain_current_and_gm_id_match_an_operating_point(device, direct):
+    point = looked_up(device)
+    op = direct[device]
+
+    compare(f"{device} id/W", point.id_w, op["ids"] / tables.WIDTH_UM, 0.02)
+    compare(f"{device} gm/ID", point.gm_id, op["gm"] / op["ids"], 0.03)
+
+
+def test_gds_and_threshold_match_an_operating_point(direct):
+    point = looked_up("nmos")
+    op = direct["nmos"]
+
+    compare("nmos gds/ID", point.gds_id, op["gds"] / op["ids"], 0.05)
+    compare("nmos vth", point.vth, op["vth"], 0.05)
+
+
+def test_gate_capacitance_and_ft_match_an_ac_analysis(analyses):
+    point = looked_up("nmos")
+    cgg = analyses["cgg_ac"]
+    assert cgg > 0 and analyses["gm_ac"] > 0
+
+    compare("nmos cgg/W", point.cgg_w, cgg / tables.WIDTH_UM, 0.03)
+    compare("nmos ft", point.ft, analyses["gm_ac"] / (2 * math.pi * cgg), 0.03)
+
+
+def test_capacitance_split_matches_drain_and_bulk_drives(analyses):
+    point = looked_up("nmos")
+    cgd, cgb = analyses["cgd_ac"], analyses["cgb_ac"]
+    assert cgd > 0 and cgb > 0
+
+    compare("nmos cgd/W", point.cgd_w, cgd / tables.WIDTH_UM, 0.05)
+    compare("nmos cgb/W", point.cgb_w, cgb / tables.WIDTH_UM, 0.05)
+    compare("nmos cgs/W", point.cgs_w, (analyses["cgg_ac"] - cgd - cgb) / tables.WIDTH_UM, 0.03)
+
+
+def test_noise_densities_match_a_noise_analysis(analyses):
+    point = looked_up("nmos")
+    thermal = analyses["thermal"]
+    flicker = (analyses["total"] - thermal) * FLICKER_HZ
+
+    compare("nmos sid/W", point.sid_w, thermal / tables.WIDTH_UM, 0.10)
+    compare("nmos sfl/W", point.sfl_w, flicker / tables.WIDTH_UM, 0.10)
+
+
+# device told by the sign of its current
+
+def test_tables_differ_in_the_sign_of_their_current():
+    for device in ("nmos", "pmos"):
+        frame = pd.read_csv(tables.path(TABLES, device, "tt"), usecols=["device", "vds", "id"])
+        assert set(frame["device"]) == {device}
+        conducting = frame[frame["vds"] != 0]
+        assert len(conducting) > 0
+        assert np.all(np.sign(conducting["id"]) == sign(device)), f"{device} currents have a stray sign"
+        assert np.all(np.sign(conducting["vds"]) == sign(device))
+
+
+def test_pmos_table_under_the_nmos_name_fails(tmp_path):
+    with pytest.raises(TableError, match="not nmos"):
+        lookup.read(tables.path(TABLES, "pmos", "tt"), "nmos", "tt")
+
+    # relabelled rows reach the sign check itself
+    with open(tables.path(TABLES, "pmos", "tt")) as handle:
+        lines = [next(handle) for _ in range(40)]
+    relabelled = tmp_path / "nmos_tt.csv"
+    relabelled.write_text("".join(lines).replace("\npmos,", "\nnmos,"))
+    with pytest.raises(TableError, match="sign of a pmos table"):
+        lookup.read(relabelled, "nmos", "tt")
+
+
+# clear errors
+
+@pytest.mark.parametrize("case, message", [
+    ("table_garbled_value.csv", r"line 4: gm is '5\.x00986e-12'"),
+    ("table_short_row.csv", "line 5 has 19 fields, not 20"),
+])
+def test_garbled_table_names_the_line(case, message):
+    with pytest.raises(TableError, match=message):
+        lookup.read(CASES / case, "nmos", "tt")
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(TableError, match="missing"):
+        lookup.read(tmp_path / "nmos_tt.csv", "nmos", "tt")
+    with pytest.raises(TableError, match="missing"):
+        lookup.table("nmos", "tt", TEMP, tmp_path)
+
+
+def test_unknown_corner_or_device_fails(tmp_path):
+    with pytest.raises(TableError, match="unknown corner 'typ'"):
+        lookup.table("nmos", "typ", TEMP, TABLES)
+    with pytest.raises(TableError, match="unknown corner 'typ'"):
+        tables.path(TABLES, "nmos", "typ")
+    with pytest.raises(TableError, match="unknown device 'npn'"):
+        tables.path(TABLES, "npn", "tt")
+
+
+def test_unknown_kit_fails(tmp_path, capsys):
+    with pytest.raises(kit.KitError, match="nokit"):
+        tables.deck("nmos", "tt", kit_name="nokit")
+
+    target = tmp_path / "x.csv"
+    assert tables.main(["nmos_tt", str(target), "--kit", "nokit"]) == 1
+    assert "nokit" in capsys.readouterr().err
+    assert not target.exists()
+
+
+# grid edges
+
+CENTRE = {"l": 1.0, "vsb": 0.1, "vgs": 0.6, "vds": 0.6}
+EDGES = {
+    "l": (tables.LENGTHS_UM[0], tables.LENGTHS_UM[-1]),
+    "vsb": (tables.VSB[0], tables.VSB[-1]),
+    "vgs": (0.0, tables.VMAX),
+    "vds": (0.0, tables.VMAX),
+}
+PAST = 1e-3
+
+
+def query(device, **change):
+    bias = CENTRE | change
+    return lookup.point(device, "tt", TEMP, bias["l"], bias["vsb"], bias["vds"], vgs=bias["vgs"],
+                        folder=TABLES)
+
+
+@pytest.mark.parametrize("device", ("nmos", "pmos"))
+@pytest.mark.parametrize("axis", EDGES)
+def test_query_past_an_edge_fails(device, axis):
+    low, high = EDGES[axis]
+    with pytest.raises(QueryError, match="outside the table"):
+        query(device, **{axis: low - PAST})
+    with pytest.raises(QueryError, match="outside the table"):
+        query(device, **{axis: high + PAST})
+
+
+@pytest.mark.parametrize("device", ("nmos", "pmos"))
+@pytest.mark.parametrize("axis", EDGES)
+def test_query_on_an_edge_holds(device, axis):
+    for edge in EDGES[axis]:
+        if axis == "vds" and edge == 0:
+            # no current flows at vds 0, so gm/ID has no value there
+            with pytest.raises(QueryError, match="no drain current"):
+                query(device, vds=edge)
+            continue
+        point = query(device, **{axis: edge})
+        assert point.id_w > 0 and point.gm_id > 0
+
+
+@pytest.mark.parametrize("device", ("nmos", "pmos"))
+def test_temperature_not_in_the_table_fails(device):
+    with pytest.raises(QueryError, match="temperature 28 C"):
+        lookup.point(device, "tt", 28, 1.0, 0.1, 0.6, vgs=0.6, folder=TABLES)
+    for temp in tables.TEMPS:
+        assert lookup.point(device, "tt", temp, 1.0, 0.1, 0.6, vgs=0.6, folder=TABLES).temp == temp
+
+
+def gm_id_curve(device, l, vsb, vds):
+    nodes = lookup.table(device, "tt", TEMP, TABLES).axes["vgs"]
+    return np.array([lookup.point(device, "tt", TEMP, l, vsb, vds, vgs=v, folder=TABLES).gm_id
+                     for v in nodes])
+
+
+@pytest.mark.parametrize("device", ("nmos", "pmos"))
+def test_gm_id_outside_the_curve_fails(device):
+    l, vsb, _, vds = BIAS[device]
+    curve = gm_id_curve(device, l, vsb, vds)
+    peak, last = curve.max(), curve[-1]
+
+    def solve(target):
+        return lookup.point(device, "tt", TEMP, l, vsb, vds, gm_id=target, folder=TABLES)
+
+    with pytest.raises(QueryError, match="above the table's peak"):
+        solve(peak * 1.01)
+    with pytest.raises(QueryError, match="below the table's"):
+        solve(last * 0.99)
+    assert solve(peak).gm_id == pytest.approx(peak, rel=1e-4)
+    assert solve(last).vgs == pytest.approx(tables.VMAX, abs=1e-3)
+
+
+# gm/ID lookup
+
+@pytest.mark.parametrize("device", ("nmos", "pmos"))
+@pytest.mark.parametrize("target", (6.0, 10.0, 15.0))
+def test_gm_id_query_lands_on_its_target(device, target):
+    l, vsb, _, vds = BIAS[device]
+    point = lookup.point(device, "tt", TEMP, l, vsb, vds, gm_id=target, folder=TABLES)
+
+    assert point.gm_id == pytest.approx(target, rel=1e-4)
+    again = lookup.point(device, "tt", TEMP, l, vsb, vds, vgs=point.vgs, folder=TABLES)
+    assert again.gm_id == pytest.approx(target, rel=1e-4)
+
+
+@pytest.mark.parametrize("device", ("nmos", "pmos"))
+def test_gm_id_query_gives_back_its_vgs(device):
+    l, vsb, vgs, vds = BIAS[device]
+    forward = lookup.point(device, "tt", TEMP, l, vsb, vds, vgs=vgs, folder=TABLES)
+    back = lookup.point(device, "tt", TEMP, l, vsb, vds, gm_id=forward.gm_id, folder=TABLES)
+
+    print(f"{device}: vgs {vgs} V, gm/ID {forward.gm_id:.4f} /V, back at {back.vgs:.6f} V")
+    assert back.vgs == pytest.approx(vgs, abs=1e-3)
+
+
+# wrdata sweeps
+
+SWEEP_LENGTHS = (1.0,)
+SWEEP_VMAX = 2 * tables.STEP
+SWEEP_VSB = 0.2
+
+
+@pytest.fixture
+def small_grid(monkeypatch):
+    # a one-length grid of three voltages keeps the sweep file to nine rows
+    monkeypatch.setattr(tables, "LENGTHS_UM", SWEEP_LENGTHS)
+    monkeypatch.setattr(tables, "VMAX", SWEEP_VMAX)
+
+
+def write_sweep(file, device, rows=None):
+    s = sign(device)
+    header = ["v-sweep", "v(g)", "v(d)", "v(b)"] + [
+        tables.probe(device, index, output)
+        for index in range(len(SWEEP_LENGTHS)) for output in tables.OUTPUTS]
+    lines = [" ".join(header)]
+    for vgs in tables.voltages():
+        for vds in tables.voltages():
+            outputs = [1e-6 * (1 + k) * (vgs + vds + 0.1) for k in range(len(tables.OUTPUTS))]
+            values = [s * vds, s * vgs, s * vds, -s * SWEEP_VSB] + outputs
+            lines.append(" ".join(f"{value:.7e}" for value in values))
+    if rows is not None:
+        lines = lines[:rows + 1]
+    file.write_text("\n".join(lines) + "\n")
+    return lines
+
+
+@pytest.mark.parametrize("device", ("nmos", "pmos"))
+def test_sweep_file_reads(tmp_path, small_grid, device):
+    file = tmp_path / "sweep"
+    write_sweep(file, device)
+    frame = tables.read_sweep(file, device, "tt", TEMP, SWEEP_VSB)
+
+    assert len(frame) == len(tables.voltages()) ** 2
+    assert set(frame["vsb"]) == {sign(device) * SWEEP_VSB}
+    assert np.all(np.sign(frame.loc[frame["vds"] != 0, "id"]) == sign(device))
+
+
+def test_garbled_sweep_fails(tmp_path, small_grid):
+    file = tmp_path / "sweep"
+    lines = write_sweep(file, "nmos")
+    fields = lines[3].split()
+    fields[6] = "1.2.3e-06"
+    lines[3] = " ".join(fields)
+    file.write_text("\n".join(lines) + "\n")
+
+    with pytest.raises(TableError, match="unparsed value"):
+        tables.read_sweep(file, "nmos", "tt", TEMP, SWEEP_VSB)
+
+
+def test_sweep_short_by_a_row_fails(tmp_path, small_grid):
+    file = tmp_path / "sweep"
+    write_sweep(file, "nmos", rows=len(tables.voltages()) ** 2 - 1)
+
+    with pytest.raises(TableError, match="8 rows of 18 columns, expected 9 of 18"):
+        tables.read_sweep(file, "nmos", "tt", TEMP, SWEEP_VSB)
+
+
+def test_missing_sweep_fails(tmp_path, small_grid):
+    with pytest.raises(TableError, match="was not written"):
+        tables.read_sweep(tmp_path / "sweep", "nmos", "tt", TEMP, SWEEP_VSB)

@@ -21,7 +21,7 @@ gotbias is a Python tool that sizes current references and bias distribution fro
 | KLayout and its Python module | layout scripts (klayout.db) and the kit's DRC deck |
 | Magic and Netgen | LVS and extraction, run by `signoff` |
 | IHP SG13G2 PDK under `$PDK_ROOT` | models, layers and rule decks |
-| Python 3.11 with numpy, scipy, pandas, pytest, klayout and spicelib | the gotbias package and its tests |
+| Python 3.11 with numpy, scipy, pandas, matplotlib, pytest, klayout and spicelib | the gotbias package, its plots and its tests |
 | `signoff` | sign-off command installed on the machine (`signoff help`) |
 
 Every package named by the specification is served on PyPI, so no stand-in is used.
@@ -33,28 +33,30 @@ A design is signed off only when the last line of `signoff run` is SIGNOFF PASS.
 Two commands do everything on a fresh machine:
 
     make        # netlists, layout and the signoff run
-    make test   # netlists, layout, hand-sizing decks, symmetry check, pytest and the whole signoff run
+    make test   # tables, netlists, layout, hand-sizing decks, symmetry check, pytest and the whole signoff run
 
 CI calls `bash .ci/run`, which first installs what these commands use.
 
 | target | result |
 |---|---|
+| tables | gm/ID tables build/tables/{nmos,pmos}_{tt,ss,ff,sf,fs}.csv, one ngspice process a file and a core, then doc/gmid.png (doc/tables.rst) |
+| mismatch | Avt and Abeta fitted from the kit's Monte Carlo, build/tables/mismatch.csv with its geometries beside it |
 | netlist | build/netlist/*.spice from the xschem schematics |
 | gds | build/gds/*.gds from the layout scripts |
 | handsize | the hand-sizing decks of sizing/, output in build/handsize |
 | symmetry | the common-centroid check of the bank layout (gotbias.layout.symmetry) |
 | signoff | `signoff run signoff/fbdac.toml` on what netlist and gds built |
-| test | netlist, gds, handsize, symmetry, pytest and the whole signoff run |
+| test | tables, mismatch, netlist, gds, handsize, symmetry, pytest and the whole signoff run |
 | clean | removes build/ |
 
-GDS, netlists and every other generated file go to build/ and are never committed.
+GDS, netlists, tables and every other generated file go to build/ and are never committed. The one exception is doc/gmid.png, which `make tables` draws from the tables with gotbias.plots and which is committed so that the curves can be read without a build.
 
 ## Repository
 
 | path | contents |
 |---|---|
 | xschem/ | schematics and symbols |
-| gotbias/ | Python package: kit data, layout primitives and cells, schematic netlisting |
+| gotbias/ | Python package: kit data, batch ngspice runs, gm/ID tables and their lookup, mismatch fit, layout primitives and cells, schematic netlisting |
 | design/fbdac.sizes.toml | device sizes, from the hand sizing until the sizing engine writes the file |
 | benches/ | ngspice testbenches that signoff runs |
 | sizing/ | hand-calculation decks, each listing the figures that it prints, and check_figures.py, which `make handsize` runs on each output |
