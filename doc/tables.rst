@@ -1,0 +1,236 @@
+gm/ID tables and mismatch coefficients
+======================================
+
+Every sizing of gotbias stands on two sets of data built from the kit's own models: gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, and the Pelgrom coefficients of both devices fitted from the kit's Monte Carlo. ``make tables mismatch`` builds both in build/tables, and gotbias.lookup reads the tables.
+
+Tables
+------
+
+One ngspice process builds each file, one device at one corner. It loads the corner once and places twelve devices of W = 5 um (ng = 1), one for each length, on common gate, drain and bulk nodes. A nested DC sweep of VDS and VGS then gives every length at once. VSB is stepped with ``alter`` and the temperature with ``option temp`` inside the same process. The Makefile runs the ten processes in parallel, one a core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - values
+   * - L
+     - 0.13, 0.15, 0.17, 0.2, 0.25, 0.35, 0.5, 0.8, 1.5, 3, 5.5 and 10 um
+   * - VSB
+     - 0, 0.2, 0.4 and 0.6 V
+   * - VGS, VDS
+     - 0 to 1.32 V in 24 mV steps, 56 values each
+   * - temperature
+     - -40, 27 and 85 C
+   * - corner
+     - tt, ss, ff, sf and fs, one file each (build/tables/nmos_tt.csv and so on)
+
+The lengths are closer at the short end, where the threshold rolls off, and again near 5.5 um, where the unit source sits. A trial grid of ten lengths (0.13, 0.2, 0.3, 0.5, 0.8, 1.3, 2, 3.5, 6 and 10 um) put the drain current up to 3.7 % off near L = 0.14 um in a spread of 80 random points against ngspice at tt and 27 C, so the short end was made denser.
+
+Each row holds the device, corner, temperature, L, VSB, VGS and VDS of its point and the values below, per um of width where they scale. pmos rows keep the signs that ngspice gives them, so VSB, VGS, VDS, ID, vth and vdsat are negative there. The conductances, capacitances and noise densities are positive for both devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - unit
+     - contents
+   * - id
+     - A/um
+     - drain current, into the drain
+   * - gm, gds, gmb
+     - S/um
+     - transconductances and output conductance
+   * - vth, vdsat
+     - V
+     - threshold and saturation voltage as PSP reports them (vth, vdss)
+   * - cgg
+     - F/um
+     - total gate capacitance, PSP's intrinsic cgg plus both overlaps (cgsol, cgdol)
+   * - cgs, cgd, cgb
+     - F/um
+     - gate to source and gate to drain with their overlaps, gate to bulk
+   * - ft
+     - Hz
+     - gm / (2 pi cgg)
+   * - sid
+     - A^2/Hz/um
+     - thermal drain noise current density
+   * - sfl
+     - A^2/Hz/um
+     - flicker drain noise current density at 1 Hz. The lv models set ef = 1, so the density at f is sfl / f.
+
+PSP leaves the overlap capacitances out of its cgg, so the total is made up here. The AC check in tests/test_tables.py holds cgg, cgs, cgd and cgb against the gate, drain and bulk currents of a small-signal analysis.
+
+In the CI run of commit b6f5912 (fresh clone, empty HOME, 8 cores) the ten files held 451,584 rows each, 4,515,840 in all, and took 817.9 MB. They were built in 48 s, about 23 s of one core per file. The set is eight times larger than the 100 MB first planned for it. The grid alone sets that size, because twelve lengths, four VSB values, 56 by 56 voltages and three temperatures make 451,584 rows a file, and a row of twenty columns at six significant digits takes about 180 bytes.
+
+Lookup
+------
+
+gotbias.lookup reads one file, checks it and serves one temperature at a time. A file that is missing, carries a garbled line, names another device or corner, has currents of the wrong sign for its device or leaves a gap in its grid raises TableError. The sign check is what keeps a pmos table from being read as an nmos one.
+
+``lookup.point`` takes the device, corner, temperature, L, VSB, VDS and either VGS or gm/ID, with every voltage a magnitude (VSG, VSD and VBS for pmos). It returns ID/W, gm/ID, gds/ID, gmb/ID, vth, vdsat, the four capacitances per um, ft and both noise densities, all as magnitudes. The temperature must be one of the three in the table. A point outside the grid raises QueryError, never an extrapolation.
+
+Interpolation is cubic on the four grid nodes around the point in each axis, in log L. Currents, conductances, capacitances and noise densities are interpolated in log along L, VSB and VGS, because ID changes by about a factor of two per 25 mV in weak inversion, and in linear units along VDS, because the VDS = 0 column carries no current. gm/ID and the other ratios are formed from the interpolated values, so they are undefined at VDS = 0. A query by gm/ID solves for VGS on the strong-inversion side of the gm/ID peak, and a target above the peak or below the value at 1.32 V raises QueryError.
+
+tests/test_lookup_accuracy.py sets the lookup against direct ngspice operating points at twelve random points in every file and temperature, 360 in all, each between grid nodes on every axis. Run with ``pytest -s`` on the CI clone of b6f5912, the worst errors were 0.89 % in ID (nmos, fs, -40 C, L near 0.14 um) and 0.35 % in gm/ID, against the 2 % and 3 % that the test holds.
+
+tests/test_tables.py compares one point of each device with a second simulation, on the same clone. At the nmos point L = 5.75 um, VSB = 0.1 V, VGS = 0.51 V and VDS = 0.31 V (tt, 27 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - value
+     - lookup
+     - ngspice
+     - second simulation
+   * - ID/W
+     - 2.6694e-06 A/um
+     - 2.6695e-06 A/um
+     - operating point
+   * - gm/ID
+     - 6.4491 /V
+     - 6.4492 /V
+     - operating point
+   * - gds/ID
+     - 0.26139 /V
+     - 0.26148 /V
+     - operating point
+   * - cgg
+     - 4.7007e-14 F/um
+     - 4.7005e-14 F/um
+     - AC gate current at 1 MHz
+   * - ft
+     - 58.287 MHz
+     - 58.292 MHz
+     - gm of the operating point over the AC cgg
+   * - sid
+     - 2.230e-25 A^2/Hz/um
+     - 2.247e-25 A^2/Hz/um
+     - noise analysis at 10 MHz
+   * - sfl
+     - 1.516e-20 A^2/Hz/um
+     - 1.516e-20 A^2/Hz/um
+     - noise analysis at 1 Hz, thermal part removed
+
+The pmos point (L = 2.2 um, VSB = 0.13 V, VSG = 0.63 V, VSD = 0.45 V) gave ID/W 1.2921e-06 against 1.2916e-06 A/um and gm/ID 7.1471 against 7.1479 /V.
+
+doc/gmid.png shows gm/ID against ID/W for both devices at tt, VSB = 0 and a VDS of 0.6 V, at the three temperatures and three lengths. ``make tables`` draws it with gotbias.plots.
+
+Mismatch
+--------
+
+The coefficients follow the convention of the kit's model card and of the budgets in the architecture. One device has sigma(VT) = Avt / sqrt(W L) and sigma(beta)/beta = Abeta / sqrt(W L), with W and L in um. The card draws delvto and factuo with exactly these sigmas, so its Avt and Abeta are the parameters sg13g2_lv_nmos_delvto_mm and factuo_mm, read from the kit at run time.
+
+``make mismatch`` runs six geometries of each device at tt with the mismatch models. Each run holds 1000 instances with their own draws and a fixed seed. The gates share one node, swept from 0 to 1.2 V in 5 mV steps, with VDS at 0.6 V. For each instance two values are read:
+
+* VGS at fixed current, where the current is the mean current at the peak of gm/ID in weak inversion (gm/ID = a, about 31 /V)
+* ID at fixed VGS = 1.2 V, where gm/ID = b is about 1.2 to 1.9 /V
+
+The deviations dV and dI (in log) give dV = dVT - dbeta/a and dI = -b dVT + dbeta for each instance, so each instance yields its own dVT and dbeta. Their standard deviations over the instances are the sigmas of the geometry. Avt and Abeta are fitted through the origin against 1/sqrt(W L).
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - Avt (mV um)
+     - card delvto (mV um)
+     - Abeta (% um)
+     - card factuo (% um)
+   * - nmos
+     - 3.830
+     - 3.9
+     - 0.671
+     - 0.5
+   * - pmos
+     - 2.168
+     - 2.2
+     - 0.534
+     - 0.33
+
+The fitted Abeta exceeds factuo because the card also draws W and L with absolute sigmas of 4 nm and 2 nm, which add dW/W and dL/L to the current factor. The card column of build/tables/mismatch_geometries.csv includes both terms, and each geometry agrees with it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W/L (um)
+     - sigma VT (mV)
+     - card (mV)
+     - sigma beta (%)
+     - card (%)
+   * - nmos
+     - 1/1
+     - 3.807
+     - 3.900
+     - 0.651
+     - 0.671
+   * - nmos
+     - 2/2
+     - 1.940
+     - 1.950
+     - 0.335
+     - 0.335
+   * - nmos
+     - 4/4
+     - 0.956
+     - 0.975
+     - 0.166
+     - 0.168
+   * - nmos
+     - 10/2
+     - 0.894
+     - 0.872
+     - 0.154
+     - 0.155
+   * - nmos
+     - 2/10
+     - 0.868
+     - 0.872
+     - 0.239
+     - 0.230
+   * - nmos
+     - 28/5.75
+     - 0.303
+     - 0.307
+     - 0.0525
+     - 0.0545
+   * - pmos
+     - 1/1
+     - 2.155
+     - 2.200
+     - 0.511
+     - 0.556
+   * - pmos
+     - 2/2
+     - 1.098
+     - 1.100
+     - 0.267
+     - 0.278
+   * - pmos
+     - 4/4
+     - 0.541
+     - 0.550
+     - 0.134
+     - 0.139
+   * - pmos
+     - 10/2
+     - 0.506
+     - 0.492
+     - 0.132
+     - 0.131
+   * - pmos
+     - 2/10
+     - 0.490
+     - 0.492
+     - 0.207
+     - 0.214
+   * - pmos
+     - 28/5.75
+     - 0.172
+     - 0.173
+     - 0.0421
+     - 0.0457
+
+These figures come from the CI run of b6f5912. The mismatch stage took 59 s on 8 cores, of which the pmos at 28/5.75 um alone took 52 s, because its sweep converges slowly. The other runs took 5 to 7 s each.
+
+Because dW and dL do not scale with sqrt(W L), a single Abeta overstates the current-factor mismatch of large, square devices and understates it for narrow ones. The engine should take the card's W and L terms as they stand wherever a device is narrower than about 2 um.
