@@ -121,13 +121,18 @@ def read(file: Path, device: str, corner: str) -> dict:
     return found
 
 
+# the file's time and size are part of the key, so a table rebuilt under a running process is read again
 @lru_cache(maxsize=None)
-def cached(file: Path, device: str, corner: str) -> dict:
+def cached(file: Path, stamp: tuple, device: str, corner: str) -> dict:
     return read(file, device, corner)
 
 
 def table(device: str, corner: str, temp: float, folder: Path = FOLDER) -> Table:
-    found = cached(tables.path(folder, device, corner).resolve(), device, corner)
+    file = tables.path(folder, device, corner).resolve()
+    if not file.is_file():
+        raise TableError(f"{file} is missing; run make tables")
+    status = file.stat()
+    found = cached(file, (status.st_mtime_ns, status.st_size), device, corner)
     if float(temp) not in found:
         held = ", ".join(f"{value:g}" for value in sorted(found))
         raise QueryError(f"temperature {temp} C is not in the {device} {corner} table ({held} C)")
@@ -198,6 +203,8 @@ def point(device: str, corner: str, temp: float, l: float, vsb: float, vds: floa
     current = value["id"]
     if not current > 0:
         raise QueryError(f"no drain current at VGS {vgs:g} V, VDS {vds:g} V, so gm/ID is undefined")
+    if not value["cgg"] > 0:
+        raise QueryError(f"gate capacitance is not positive at VGS {vgs:g} V, VDS {vds:g} V")
     return Point(
         device=device, corner=corner, temp=found.temp, l=l, vsb=vsb, vgs=vgs, vds=vds,
         id_w=current,

@@ -102,8 +102,11 @@ def read_currents(file: Path, instances: int) -> np.ndarray:
         raise MismatchError(f"{file}: {data.shape} values, expected {(points, instances + 1)}")
     if not np.all(np.isfinite(data)):
         raise MismatchError(f"{file}: a value is not finite")
+    # psp reports ids as a magnitude for both devices, so a current at or below zero is a fault
     gate = np.abs(data[:, 0])
-    currents = np.abs(data[:, 1:])
+    currents = data[:, 1:]
+    if np.any(currents <= 0):
+        raise MismatchError(f"{file}: a drain current is not positive")
     return gate, currents
 
 
@@ -170,6 +173,7 @@ def measure(folder: Path, workers: int, kit_name: str = kit.DEFAULT_KIT,
         for index, (w, l) in enumerate(geometries):
             seed = SEED + index
             run = Path(folder) / f"{device}_{index}"
+            (run / "currents").unlink(missing_ok=True)
             jobs.append((deck(device, w, l, instances, seed, kit_name), run, "mismatch"))
             cases.append((device, w, l, seed, run))
     spice.batch(jobs, workers)

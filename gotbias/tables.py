@@ -23,13 +23,6 @@ SIGNED = ("vsb", "vgs", "vds", "id", "vth", "vdsat")
 COLUMNS = ("device", "corner", "temp", "l", "vsb", "vgs", "vds",
            "id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "ft", "sid", "sfl")
 
-UNITS = {
-    "temp": "C", "l": "um", "vsb": "V", "vgs": "V", "vds": "V",
-    "id": "A/um", "gm": "S/um", "gds": "S/um", "gmb": "S/um", "vth": "V", "vdsat": "V",
-    "cgg": "F/um", "cgs": "F/um", "cgd": "F/um", "cgb": "F/um", "ft": "Hz",
-    "sid": "A^2/Hz/um", "sfl": "A^2/Hz/um at 1 Hz",
-}
-
 # operating-point outputs of psp103 read for every device
 OUTPUTS = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgs", "cgd", "cgb", "cgsol", "cgdol", "sid", "sfl")
 
@@ -159,12 +152,17 @@ def read_sweep(file: Path, device: str, corner: str, temp: float, vsb: float) ->
 def build(device: str, corner: str, target: Path, work: Path, kit_name: str = kit.DEFAULT_KIT) -> int:
     """Sweep one device at one corner in one ngspice process and write its csv."""
     text = deck(device, corner, kit_name)
+    work = Path(work)
+
+    # sweeps left by an earlier run must never stand in for this one
+    for old in work.glob("sweep_*"):
+        old.unlink()
     spice.run(text, work, "table")
 
     frames = []
     for temp in TEMPS:
         for vsb in VSB:
-            frames.append(read_sweep(Path(work) / f"sweep_{temp}_{vsb}", device, corner, temp, vsb))
+            frames.append(read_sweep(work / f"sweep_{temp}_{vsb}", device, corner, temp, vsb))
     table = pd.concat(frames, ignore_index=True)
 
     target = Path(target)
@@ -172,6 +170,8 @@ def build(device: str, corner: str, target: Path, work: Path, kit_name: str = ki
     partial = target.with_suffix(".part")
     table.to_csv(partial, index=False, float_format="%.6g", columns=list(COLUMNS))
     partial.replace(target)
+    for done in work.glob("sweep_*"):
+        done.unlink()
     return len(table)
 
 

@@ -43,9 +43,10 @@ def draw(shape, seed):
 
 
 def write_currents(file, gate, currents, sign=1):
+    # psp prints ids as a magnitude for both devices, while a pmos gate sweeps negative
     lines = [" ".join(["v-sweep"] + [f"@n.xm{index}.nsg13_lv_nmos[ids]" for index in range(currents.shape[1])])]
     for v, row in zip(gate, currents):
-        lines.append(" ".join(f"{value:.7e}" for value in (sign * v, *(sign * row))))
+        lines.append(" ".join(f"{value:.7e}" for value in (sign * v, *row)))
     file.write_text("\n".join(lines) + "\n")
     return lines
 
@@ -139,6 +140,15 @@ def test_currents_file_reads_as_magnitudes(tmp_path):
 
     assert np.allclose(gate, GATE)
     assert np.allclose(found, currents, rtol=1e-6)
+
+
+def test_negative_current_fails(tmp_path):
+    currents = small_set()
+    currents[100, 1] = -currents[100, 1]
+    write_currents(tmp_path / "currents", GATE, currents)
+
+    with pytest.raises(MismatchError, match="not positive"):
+        mismatch.read_currents(tmp_path / "currents", 3)
 
 
 def test_garbled_currents_file_fails(tmp_path):

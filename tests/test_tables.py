@@ -401,3 +401,39 @@ def test_sweep_short_by_a_row_fails(tmp_path, small_grid):
 def test_missing_sweep_fails(tmp_path, small_grid):
     with pytest.raises(TableError, match="was not written"):
         tables.read_sweep(tmp_path / "sweep", "nmos", "tt", TEMP, SWEEP_VSB)
+
+
+# a table rebuilt under a running process
+
+def write_small_table(folder, scale):
+    rows = []
+    for length in (0.5, 1.0):
+        for vgs in (0.0, 0.6, 1.2):
+            for vds in (0.0, 0.6):
+                current = scale * 1e-6 * vgs * vds / length
+                rows.append(dict.fromkeys(tables.COLUMNS, 0.0) | {
+                    "device": "nmos", "corner": "tt", "temp": 27.0, "l": length, "vsb": 0.0,
+                    "vgs": vgs, "vds": vds, "id": current if vds > 0 else 0.0, "gm": 1e-6, "cgg": 1e-15})
+    # the zero-current corner at vgs = 0 would fail the sign check, so it carries a trickle
+    for row in rows:
+        if row["vds"] > 0 and row["id"] == 0:
+            row["id"] = 1e-15
+    pd.DataFrame(rows, columns=list(tables.COLUMNS)).to_csv(tables.path(folder, "nmos", "tt"), index=False)
+
+
+def test_rebuilt_table_is_read_again(tmp_path):
+    write_small_table(tmp_path, 1.0)
+    first = lookup.point("nmos", "tt", 27, 0.5, 0.0, 0.6, vgs=0.6, folder=tmp_path).id_w
+
+    write_small_table(tmp_path, 2.0)
+    second = lookup.point("nmos", "tt", 27, 0.5, 0.0, 0.6, vgs=0.6, folder=tmp_path).id_w
+    assert second == pytest.approx(2 * first, rel=1e-6)
+
+
+def test_table_without_gate_capacitance_fails(tmp_path):
+    write_small_table(tmp_path, 1.0)
+    frame = pd.read_csv(tables.path(tmp_path, "nmos", "tt"))
+    frame["cgg"] = 0.0
+    frame.to_csv(tables.path(tmp_path, "nmos", "tt"), index=False)
+    with pytest.raises(QueryError, match="gate capacitance"):
+        lookup.point("nmos", "tt", 27, 0.5, 0.0, 0.6, vgs=0.6, folder=tmp_path)
