@@ -114,6 +114,8 @@ tests/test_tables.py compares one point of each device with a second simulation,
 
 The pmos point (L = 2.2 um, VSB = 0.13 V, VSG = 0.63 V, VSD = 0.45 V) gave ID/W 1.2921e-06 against 1.2916e-06 A/um and gm/ID 7.1471 against 7.1479 /V.
 
+The tables describe one finger of 5 um, and per-um values scale exactly only to devices drawn as fingers of that width. At L = 5.75 um, VGS = 0.45 V and VDS = 0.3 V (nmos, tt, 27 C), 25 um drawn as five fingers matched the scaled table within 0.01 %. A single finger of 28 um drew 1.38 times the scaled current and one of 1 um 0.86 times, because the kit's models depend on the finger width. These ratios come from finger_ratio in tests/test_lookup_accuracy.py, run on the tables of the CI run of b6f5912, and that file keeps both cases, the second as the listed miss gotbias:miss:finger_width. Until the tables carry a width axis, the engine must draw every device from 5 um fingers.
+
 doc/gmid.png shows gm/ID against ID/W for both devices at tt, VSB = 0 and a VDS of 0.6 V, at the three temperatures and three lengths. ``make tables`` draws it with gotbias.plots.
 
 Mismatch

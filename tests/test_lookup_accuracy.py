@@ -56,3 +56,31 @@ def test_random_points_against_operating_points(device, corner, temp, seed, tmp_
         assert abs(error_id) < 0.02, (length, vsb, vgs, vds, error_id)
         assert abs(error_gm_id) < 0.03, (length, vsb, vgs, vds, error_gm_id)
     print(f"{device} {corner} {temp} C: worst ID {100 * worst_id:.3f} %, worst gm/ID {100 * worst_gm_id:.3f} %")
+
+
+# finger width
+
+def finger_ratio(width: float, fingers: int, folder) -> float:
+    length, vsb, vgs, vds = 5.75, 0.0, 0.45, 0.3
+    deck = "\n".join([
+        "finger width against the table",
+        f".lib {kit.load().model_lib('nmos')} mos_tt",
+        f"xm1 d g 0 0 sg13_lv_nmos w={width}u l={length}u ng={fingers}",
+        f"vg g 0 {vgs}",
+        f"vd d 0 {vds}",
+        ".control", "op", "echo id = $&@n.xm1.nsg13_lv_nmos[ids]", ".endc", ".end", ""])
+    current = spice.figure(spice.figures(spice.run(deck, folder, "finger")), "id")
+    return lookup.point("nmos", "tt", 27, length, vsb, vds, vgs=vgs).id_w * width / current
+
+
+def test_fingers_of_the_table_width_scale(tmp_path):
+    assert tables.WIDTH_UM == 5.0
+    assert finger_ratio(25.0, 5, tmp_path) == pytest.approx(1, abs=0.005)
+
+
+# the kit's models carry a width dependence that per-um values cannot follow: at this bias
+# a single 28 um finger drew 1.38 times the scaled table current and a 1 um finger 0.86 times
+@pytest.mark.xfail(strict=True, reason="gotbias:miss:finger_width")
+@pytest.mark.parametrize("width", (28.0, 1.0))
+def test_other_finger_widths_scale(width, tmp_path):
+    assert finger_ratio(width, 1, tmp_path) == pytest.approx(1, abs=0.05)
