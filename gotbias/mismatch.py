@@ -70,14 +70,10 @@ def deck(device: str, w: float, l: float, instances: int, seed: int, kit_name: s
         f".option seed={seed}",
     ]
     lines += [f"xm{index} d g 0 0 {name} w={w}u l={l}u ng=1" for index in range(instances)]
-    lines += [f"vg g 0 0", f"vd d 0 {sign * VDS}"]
+    lines += ["vg g 0 0", f"vd d 0 {sign * VDS}"]
     probes = " ".join(f"@n.xm{index}.n{name}[ids]" for index in range(instances))
     lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
+        *spice.WRDATA_CONTROL,
         f"save {probes}",
         f"dc vg 0 {sign * VGMAX} {sign * STEP}",
         f"wrdata currents {probes}",

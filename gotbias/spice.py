@@ -9,6 +9,9 @@ from gotbias import kit
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
+# opening of a control block that writes its vectors with wrdata, one named column each
+WRDATA_CONTROL = (".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7")
+
 
 class SpiceError(RuntimeError):
     pass

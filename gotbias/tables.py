@@ -66,14 +66,7 @@ def deck(device: str, corner: str, kit_name: str = kit.DEFAULT_KIT) -> str:
     probes = [probe(device, index, output) for index in range(len(LENGTHS_UM)) for output in OUTPUTS]
     last = sign * VMAX
     step = sign * STEP
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "save v(g) v(d) v(b) " + " ".join(probes),
-    ]
+    lines += [*spice.WRDATA_CONTROL, "save v(g) v(d) v(b) " + " ".join(probes)]
     for temp in TEMPS:
         lines.append(f"option temp={temp}")
         for vsb in VSB:
