@@ -12,7 +12,7 @@ from gotbias import kit, spice
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 85)
 LENGTHS_UM = (0.13, 0.15, 0.17, 0.2, 0.25, 0.35, 0.5, 0.8, 1.5, 3.0, 5.5, 10.0)
-VSB = (0.0, 0.2, 0.4, 0.6)
+VSB = (0.0, 0.2, 0.4, 0.6, 0.8)
 STEP = 0.024
 VMAX = 1.32
 WIDTH_UM = 5.0

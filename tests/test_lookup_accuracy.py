@@ -18,7 +18,7 @@ def draw(seed: int) -> list:
     points = []
     for _ in range(POINTS):
         length = math.exp(chosen.uniform(math.log(0.13), math.log(10)))
-        points.append((length, chosen.uniform(0, 0.6), chosen.uniform(0.2, 1.3), chosen.uniform(0.03, 1.3)))
+        points.append((length, chosen.uniform(0, tables.VSB[-1]), chosen.uniform(0.2, 1.3), chosen.uniform(0.03, 1.3)))
     return points
 
 
@@ -37,25 +37,30 @@ def simulate(device: str, corner: str, temp: float, points: list, folder) -> lis
     for index in range(len(points)):
         lines.append(f"echo id{index} = $&@n.xm{index}.n{name}[ids]")
         lines.append(f"echo gm{index} = $&@n.xm{index}.n{name}[gm]")
+        lines.append(f"echo gds{index} = $&@n.xm{index}.n{name}[gds]")
     lines += [".endc", ".end", ""]
     found = spice.figures(spice.run("\n".join(lines), folder, "spread"))
-    return [(spice.figure(found, f"id{index}"), spice.figure(found, f"gm{index}")) for index in range(len(points))]
+    return [tuple(spice.figure(found, f"{name}{index}") for name in ("id", "gm", "gds")) for index in range(len(points))]
 
 
 @pytest.mark.parametrize("device,corner,temp,seed", CASES)
 def test_random_points_against_operating_points(device, corner, temp, seed, tmp_path):
     points = draw(seed)
     direct = simulate(device, corner, temp, points, tmp_path)
-    worst_id = worst_gm_id = 0.0
-    for (length, vsb, vgs, vds), (current, gm) in zip(points, direct):
+    worst_id = worst_gm_id = worst_gds_id = 0.0
+    for (length, vsb, vgs, vds), (current, gm, gds) in zip(points, direct):
         found = lookup.point(device, corner, temp, length, vsb, vds, vgs=vgs)
         error_id = found.id_w / (current / 5.0) - 1
         error_gm_id = found.gm_id / (gm / current) - 1
         worst_id = max(worst_id, abs(error_id))
+        error_gds_id = found.gds_id / (gds / current) - 1
         worst_gm_id = max(worst_gm_id, abs(error_gm_id))
+        worst_gds_id = max(worst_gds_id, abs(error_gds_id))
         assert abs(error_id) < 0.02, (length, vsb, vgs, vds, error_id)
         assert abs(error_gm_id) < 0.03, (length, vsb, vgs, vds, error_gm_id)
-    print(f"{device} {corner} {temp} C: worst ID {100 * worst_id:.3f} %, worst gm/ID {100 * worst_gm_id:.3f} %")
+        assert abs(error_gds_id) < 0.1, (length, vsb, vgs, vds, error_gds_id)
+    print(f"{device} {corner} {temp} C: worst ID {100 * worst_id:.3f} %, worst gm/ID {100 * worst_gm_id:.3f} %, "
+          f"worst gds/ID {100 * worst_gds_id:.3f} %")
 
 
 # finger width
