@@ -16,7 +16,7 @@ One ngspice process builds each file, one device at one corner. It loads the cor
    * - L
      - 0.13, 0.15, 0.17, 0.2, 0.25, 0.35, 0.5, 0.8, 1.5, 3, 5.5 and 10 um
    * - VSB
-     - 0, 0.2, 0.4 and 0.6 V
+     - 0, 0.2, 0.4, 0.6 and 0.8 V
    * - VGS, VDS
      - 0 to 1.32 V in 24 mV steps, 56 values each
    * - temperature
@@ -24,9 +24,9 @@ One ngspice process builds each file, one device at one corner. It loads the cor
    * - corner
      - tt, ss, ff, sf and fs, one file each (build/tables/nmos_tt.csv and so on)
 
-The lengths are closer at the short end, where the threshold rolls off, and again near 5.5 um, where the unit source sits. A trial grid of ten lengths (0.13, 0.2, 0.3, 0.5, 0.8, 1.3, 2, 3.5, 6 and 10 um) put the drain current up to 3.7 % off near L = 0.14 um in a spread of 80 random points against ngspice at tt and 27 C, so the short end was made denser.
+VSB reaches 0.8 V because the source of the swapper that is on sits near 0.76 V when the output is held at 0.75 V. The lengths are closer at the short end, where the threshold rolls off, and again near 5.5 um, where the unit source sits. A trial grid of ten lengths (0.13, 0.2, 0.3, 0.5, 0.8, 1.3, 2, 3.5, 6 and 10 um) put the drain current up to 3.7 % off near L = 0.14 um in a spread of 80 random points against ngspice at tt and 27 C, so the short end was made denser.
 
-Each row holds the device, corner, temperature, L, VSB, VGS and VDS of its point and the values below, per um of width where they scale. pmos rows keep the signs that ngspice gives them, so VSB, VGS, VDS, ID, vth and vdsat are negative there. The conductances, capacitances and noise densities are positive for both devices.
+Each row holds the device, corner, temperature, L, VSB, VGS and VDS of its point and the values below, per um of width where they scale. pmos rows keep the signs that ngspice gives them, so VSB, VGS, VDS, ID, vth and vdsat are negative there. The conductances, capacitances and noise densities are positive for both devices, except at VGS = 0, where only leakage flows and gm and ft can read slightly negative.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ Each row holds the device, corner, temperature, L, VSB, VGS and VDS of its point
 
 PSP leaves the overlap capacitances out of its cgg, so the total is made up here. The AC check in tests/test_tables.py holds cgg, cgs, cgd and cgb against the gate, drain and bulk currents of a small-signal analysis.
 
-In the CI run of commit b6f5912 (fresh clone, empty HOME, 8 cores) the ten files held 451,584 rows each, 4,515,840 in all, and took 817.9 MB. They were built in 48 s, about 23 s of one core per file. The set is eight times larger than the 100 MB first planned for it. The grid alone sets that size, because twelve lengths, four VSB values, 56 by 56 voltages and three temperatures make 451,584 rows a file, and a row of twenty columns at six significant digits takes about 180 bytes.
+In the CI run of commit ac823ab (fresh clone, empty HOME, 8 cores) the ten files held 564,480 rows each, 5,644,800 in all, and took 1022.7 MB. They were built in 59 s, 22 to 30 s of one core per file. The set is ten times the 100 MB that it was expected to take. The grid alone sets that size, because twelve lengths, five VSB values, 56 by 56 voltages and three temperatures make 564,480 rows a file, and a row of twenty columns at six significant digits takes about 180 bytes.
 
 Lookup
 ------
@@ -72,7 +72,7 @@ gotbias.lookup reads one file, checks it and serves one temperature at a time. A
 
 Interpolation is cubic on the four grid nodes around the point in each axis, in log L. Currents, conductances, capacitances and noise densities are interpolated in log along L, VSB and VGS, because ID changes by about a factor of two per 25 mV in weak inversion, and in linear units along VDS, because the VDS = 0 column carries no current. gm/ID and the other ratios are formed from the interpolated values, so they are undefined at VDS = 0. A query by gm/ID solves for VGS on the strong-inversion side of the gm/ID peak, and a target above the peak or below the value at 1.32 V raises QueryError.
 
-tests/test_lookup_accuracy.py sets the lookup against direct ngspice operating points at twelve random points in every file and temperature, 360 in all, each between grid nodes on every axis. Run with ``pytest -s`` on the CI clone of b6f5912, the worst errors were 0.89 % in ID (nmos, fs, -40 C, L near 0.14 um) and 0.35 % in gm/ID, against the 2 % and 3 % that the test holds.
+tests/test_lookup_accuracy.py sets the lookup against direct ngspice operating points at twelve random points in every file and temperature, 360 in all, each between grid nodes on every axis. Run with ``pytest -s`` on the CI clone of ac823ab, the worst errors were 0.93 % in ID (nmos, fs, -40 C), 0.34 % in gm/ID (nmos, ss, 27 C) and 2.6 % in gds/ID (pmos, ff, 27 C), against the 2 %, 3 % and 10 % that the test holds.
 
 tests/test_tables.py compares one point of each device with a second simulation, on the same clone. At the nmos point L = 5.75 um, VSB = 0.1 V, VGS = 0.51 V and VDS = 0.31 V (tt, 27 C):
 
@@ -114,7 +114,7 @@ tests/test_tables.py compares one point of each device with a second simulation,
 
 The pmos point (L = 2.2 um, VSB = 0.13 V, VSG = 0.63 V, VSD = 0.45 V) gave ID/W 1.2921e-06 against 1.2916e-06 A/um and gm/ID 7.1471 against 7.1479 /V.
 
-The tables describe one finger of 5 um, and per-um values scale exactly only to devices drawn as fingers of that width. At L = 5.75 um, VGS = 0.45 V and VDS = 0.3 V (nmos, tt, 27 C), 25 um drawn as five fingers matched the scaled table within 0.01 %. A single finger of 28 um drew 1.38 times the scaled current and one of 1 um 0.86 times, because the kit's models depend on the finger width. These ratios come from finger_ratio in tests/test_lookup_accuracy.py, run on the tables of the CI run of b6f5912, and that file keeps both cases, the second as the listed miss gotbias:miss:finger_width. Until the tables carry a width axis, the engine must draw every device from 5 um fingers.
+The tables describe one finger of 5 um, and per-um values scale exactly only to devices drawn as fingers of that width. At L = 5.75 um, VGS = 0.45 V and VDS = 0.3 V (nmos, tt, 27 C), 25 um drawn as five fingers matched the scaled table within 0.01 %. A single finger of 28 um drew 1.38 times the scaled current and one of 1 um 0.86 times, because the kit's models depend on the finger width. These ratios come from finger_ratio in tests/test_lookup_accuracy.py, run on the CI clone of ac823ab, and that file keeps both cases, the second as the listed miss gotbias:miss:finger_width. Until the tables carry a width axis, the engine must draw every device from 5 um fingers.
 
 doc/gmid.png shows gm/ID against ID/W for both devices at tt, VSB = 0 and a VDS of 0.6 V, at the three temperatures and three lengths. ``make tables`` draws it with gotbias.plots.
 
@@ -233,6 +233,6 @@ The fitted Abeta exceeds factuo because the card also draws W and L with absolut
      - 0.0421
      - 0.0457
 
-These figures come from the CI run of b6f5912. The mismatch stage took 59 s on 8 cores, of which the pmos at 28/5.75 um alone took 52 s, because its sweep converges slowly. The other runs took 5 to 7 s each.
+These figures come from the CI run of ac823ab, and the run of b6f5912 gave the same. The mismatch stage took 75 s on 8 cores, of which the pmos at 28/5.75 um alone took 67 s, because its sweep converges slowly. The other runs took 6 to 8 s each.
 
 Because dW and dL do not scale with sqrt(W L), a single Abeta overstates the current-factor mismatch of large, square devices and understates it for narrow ones. The engine should take the card's W and L terms as they stand wherever a device is narrower than about 2 um.
