@@ -86,18 +86,7 @@ def deck(device: str, w: float, l: float, instances: int, seed: int, kit_name: s
 
 def read_currents(file: Path, instances: int) -> np.ndarray:
     """Gate voltages (magnitudes) and the drain current of every instance, [gate, instance]."""
-    file = Path(file)
-    if not file.is_file():
-        raise MismatchError(f"{file} was not written")
-    try:
-        data = np.loadtxt(file, skiprows=1, ndmin=2)
-    except ValueError as failure:
-        raise MismatchError(f"{file}: unparsed value: {failure}") from None
-    points = round(VGMAX / STEP) + 1
-    if data.shape != (points, instances + 1):
-        raise MismatchError(f"{file}: {data.shape} values, expected {(points, instances + 1)}")
-    if not np.all(np.isfinite(data)):
-        raise MismatchError(f"{file}: a value is not finite")
+    _, data = spice.wrdata(file, round(VGMAX / STEP) + 1, instances + 1, MismatchError)
     # psp reports ids as a magnitude for both devices, so a current at or below zero is a fault
     gate = np.abs(data[:, 0])
     currents = data[:, 1:]

@@ -5,6 +5,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from gotbias import kit
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -52,6 +54,28 @@ def read(path: Path) -> dict:
     if not path.is_file():
         raise SpiceError(f"{path} is missing")
     return figures(path.read_text())
+
+
+def wrdata(file: Path, rows: int, columns: int, error=SpiceError) -> tuple:
+    """Column names and values of a file written by wrdata with wr_vecnames set.
+
+    A missing file, an unparsed value, a wrong count of rows or columns and a value
+    that is not finite raise error.
+    """
+    file = Path(file)
+    if not file.is_file():
+        raise error(f"{file} was not written")
+    with open(file) as handle:
+        header = handle.readline().split()
+    try:
+        data = np.loadtxt(file, skiprows=1, ndmin=2)
+    except ValueError as failure:
+        raise error(f"{file}: unparsed value: {failure}") from None
+    if data.shape != (rows, columns):
+        raise error(f"{file}: {data.shape[0]} rows of {data.shape[1]} columns, expected {rows} of {columns}")
+    if not np.all(np.isfinite(data)):
+        raise error(f"{file}: a value is not finite")
+    return header, data
 
 
 def run(deck: str, folder: Path, name: str = "deck") -> str:

@@ -87,23 +87,11 @@ def on_grid(values: np.ndarray, name: str) -> np.ndarray:
 
 
 def read_sweep(file: Path, device: str, corner: str, temp: float, vsb: float) -> pd.DataFrame:
-    if not file.is_file():
-        raise TableError(f"{file} was not written")
-    with open(file) as handle:
-        header = handle.readline().split()
     probes = [probe(device, index, output) for index in range(len(LENGTHS_UM)) for output in OUTPUTS]
     expected = ["v-sweep", "v(g)", "v(d)", "v(b)"] + probes
+    header, data = spice.wrdata(file, len(voltages()) ** 2, len(expected), TableError)
     if [name.lower() for name in header] != [name.lower() for name in expected]:
         raise TableError(f"{file}: unexpected columns {header[:6]}")
-    try:
-        data = np.loadtxt(file, skiprows=1, ndmin=2)
-    except ValueError as failure:
-        raise TableError(f"{file}: unparsed value: {failure}") from None
-    points = len(voltages()) ** 2
-    if data.shape != (points, len(expected)):
-        raise TableError(f"{file}: {data.shape[0]} rows of {data.shape[1]} columns, expected {points} of {len(expected)}")
-    if not np.all(np.isfinite(data)):
-        raise TableError(f"{file}: a value is not finite")
 
     sign = 1 if device == "nmos" else -1
     vgs = on_grid(sign * data[:, 1], "vgs")

@@ -164,7 +164,7 @@ def test_short_currents_file_fails(tmp_path):
     currents = small_set()
     write_currents(tmp_path / "currents", GATE[:-1], currents[:-1])
 
-    with pytest.raises(MismatchError, match=r"\(240, 4\) values, expected \(241, 4\)"):
+    with pytest.raises(MismatchError, match="240 rows of 4 columns, expected 241 of 4"):
         mismatch.read_currents(tmp_path / "currents", 3)
     with pytest.raises(MismatchError, match="expected"):
         mismatch.read_currents(tmp_path / "currents", 4)

@@ -1,5 +1,4 @@
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -60,14 +59,9 @@ def probe(device, output):
 
 def operating_point(device, folder):
     outputs = ("ids", "gm", "gds", "vth")
-    control = "op\n" + "\n".join(f"print {probe(device, output)}" for output in outputs)
-    log = spice.run(bias_deck(device, control), folder, "op")
-    found = {}
-    for output in outputs:
-        match = re.search(rf"^{re.escape(probe(device, output))} = (\S+)$", log, re.M)
-        assert match, f"{probe(device, output)} was not printed"
-        found[output] = float(match.group(1))
-    return found
+    control = "op\n" + "\n".join(f"echo {output} = $&{probe(device, output)}" for output in outputs)
+    found = spice.figures(spice.run(bias_deck(device, control), folder, "op"))
+    return {output: spice.figure(found, output) for output in outputs}
 
 
 def small_signal(folder):
