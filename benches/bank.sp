@@ -118,6 +118,8 @@ let supply = @vsup[dc]
 setplot const
 let currents_p = vector(8)
 let currents_n = vector(8)
+let rout_p = 0
+let rout_n = 0
 let squares = 0
 
 foreach vout 0.45 0.75
@@ -138,21 +140,29 @@ foreach vout 0.45 0.75
     alter v$gate$k dc = supply
     alter v{$gate}b$partner dc = supply
 
-    * central difference over 10 mV around vout
-    let low = $vout - 0.005
-    let high = $vout + 0.005
-    dc vout $&low $&high 0.005
+    * output resistance from the small-signal conductance at vout. A difference of two dc
+    * currents over a step reads 0.2 nA against 20 uA at 40 Mohm, which is below what the
+    * solver settles, and it turned negative at one unit in some extractions
+    alter vout dc = $vout
+    alter @vout[acmag] = 1
+    ac lin 1 1 1
+    let const.rout_p = 1/real(-i(v{$output}p))/1e6
+    let const.rout_n = 1/real(-i(v{$output}n))/1e6
+    alter @vout[acmag] = 0
+
+    * unit currents and swapper drops at vout
+    op
 
     * probes written out in full, because signoff renames only literal inner nets
     let cascode_drain = vector(8)
-    let cascode_drain[0] = v(xdut.x0.c)[1]
-    let cascode_drain[1] = v(xdut.x1.c)[1]
-    let cascode_drain[2] = v(xdut.x2.c)[1]
-    let cascode_drain[3] = v(xdut.x3.c)[1]
-    let cascode_drain[4] = v(xdut.x4.c)[1]
-    let cascode_drain[5] = v(xdut.x5.c)[1]
-    let cascode_drain[6] = v(xdut.x6.c)[1]
-    let cascode_drain[7] = v(xdut.x7.c)[1]
+    let cascode_drain[0] = v(xdut.x0.c)
+    let cascode_drain[1] = v(xdut.x1.c)
+    let cascode_drain[2] = v(xdut.x2.c)
+    let cascode_drain[3] = v(xdut.x3.c)
+    let cascode_drain[4] = v(xdut.x4.c)
+    let cascode_drain[5] = v(xdut.x5.c)
+    let cascode_drain[6] = v(xdut.x6.c)
+    let cascode_drain[7] = v(xdut.x7.c)
 
     let on_n = 0
     foreach side p n
@@ -162,9 +172,9 @@ foreach vout 0.45 0.75
       end
       let on_n = 1
       let current = -i(v$output$side)
-      let unit_ua = current[1]*1e6
-      let rout = 0.01/(current[2] - current[0])/1e6
-      let drop = (v($output$side)[1] - cascode_drain[$unit])*1e3
+      let unit_ua = current*1e6
+      let rout = const.rout_$side
+      let drop = (v($output$side) - cascode_drain[$unit])*1e3
       let const.currents_{$side}[$unit] = unit_ua
       echo unit $unit to $output$side at $vout V
       echo unit_current_ua = $&unit_ua

@@ -105,7 +105,7 @@ The bank bench (benches/bank.sp) biases the bank from an ideal replica of one un
      - 17 to 23 uA
      - every corner, -40, 27 and 85 C, 1.08 and 1.32 V, vout 0.45 and 0.75 V, both paths
    * - bank_rout
-     - output resistance of each unit, over a 10 mV step
+     - output resistance of each unit, from the small-signal conductance of its output
      - at least 2 Mohm
      - as bank_unit_current
    * - bank_swapper_drop

@@ -186,7 +186,7 @@ def test_units_add_up_to_the_whole_bank(tmp_path, schematic_run):
         assert sum(parts) == pytest.approx(total, rel=1e-3)
 
 
-def test_rout_agrees_with_small_signal(tmp_path, schematic_run):
+def test_small_signal_rout_agrees_with_a_tight_step(tmp_path, schematic_run):
     path, runs = schematic_run
     gate, gate_bar = GATES[path]
     positive = OUTPUTS[path][0]
@@ -200,17 +200,18 @@ foreach j 1 2 3 4 5 6 7
 end
 alter v{gate}0 dc = supply
 alter v{gate_bar}0 dc = 0
-alter vout dc = 0.45
-alter @vout{positive}[acmag] = 1
-ac lin 1 1 1
-let resistance = 1/real(-i(vout{positive}))/1e6
-echo small-signal rout $&resistance Mohm
+option reltol=1e-6 abstol=1e-15
+dc vout 0.445 0.455 0.005
+let current = -i(vout{positive})
+let resistance = 0.01/(current[2] - current[0])/1e6
+echo stepped rout $&resistance Mohm
 .endc
 """
     log = run_deck(tmp_path, NETLIST, netlist + biased(unit_zero_to_positive), path)
-    small_signal = float(re.search(r"small-signal rout (\S+) Mohm", log).group(1))
-    stepped = by_name(runs, "rout_mohm")[(0, positive, "0.45")]
-    assert stepped == pytest.approx(small_signal, rel=0.1)
+    stepped = float(re.search(r"stepped rout (\S+) Mohm", log).group(1))
+    small_signal = by_name(runs, "rout_mohm")[(0, positive, "0.45")]
+    print(f"rout of unit 0 at 0.45 V: small-signal {small_signal:.4g} Mohm, tight step {stepped:.4g} Mohm")
+    assert small_signal == pytest.approx(stepped, rel=0.1)
 
 
 def test_klu_agrees_with_the_default_solver(tmp_path, schematic_run):
@@ -228,17 +229,17 @@ def test_klu_agrees_with_the_default_solver(tmp_path, schematic_run):
 # current into the outputs of the path that is off, where six units are parked on the n output
 
 PROBE_AFTER = "      let current = -i(v$output$side)\n"
-PROBE = """      let drawn_outp = i(voutp)[1]
-      let drawn_outn = i(voutn)[1]
-      let drawn_outqp = i(voutqp)[1]
-      let drawn_outqn = i(voutqn)[1]
+PROBE = """      let drawn_outp = i(voutp)
+      let drawn_outn = i(voutn)
+      let drawn_outqp = i(voutqp)
+      let drawn_outqn = i(voutqn)
       echo drawn outp $&drawn_outp outn $&drawn_outn outqp $&drawn_outqp outqn $&drawn_outqn
 """
 
 
 def probed(text):
-    # every output's current at the centre of each step, printed after the bench's own sweep
-    assert text.count(PROBE_AFTER) == 1, "the bench's sweep line has changed"
+    # every output's current at each operating point of the bench, printed beside its own figures
+    assert text.count(PROBE_AFTER) == 1, "the bench's current line has changed"
     return text.replace(PROBE_AFTER, PROBE_AFTER + PROBE)
 
 
