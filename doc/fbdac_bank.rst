@@ -130,6 +130,8 @@ Results
 
 The figures below were printed by ``signoff run signoff/fbdac.toml`` in ``bash .ci/run`` on a fresh clone of commit ceb239a, run with an empty HOME on two cores. Two runs of the same layout differed by 0.02 % (a least unit current of 19.9085 uA in a run in the work tree and 19.9132 uA in this one), and two extractions of the same layout were found to differ in how some wire resistors connect. Whether that accounts for the whole difference was not traced. Mismatch is simulated in bank_own_sigma alone, at the typical corner with the kit's mismatch models and signoff's fixed seeds.
 
+The bank_rout figure alone comes from the same command on a fresh clone of commit 55f31f0, with an empty HOME on eight cores. Until that commit the bench took rout from the currents at the two ends of a 10 mV step. At 0.75 V, where a unit shows about 42 Mohm, that step moves the current by only 0.24 nA in 20 uA. This is below what the solver settles, and in the CI run of 1a3d479 one value in each of several corner runs of path 0 at 1.08 V read from -19.2 to 1.9 Mohm. The bench now takes the small-signal conductance of the output at 0.45 and 0.75 V. tests/test_bank_bench.py compares it on the schematic netlist with a 10 mV step solved at reltol 1e-6 (3.637 Mohm both ways for unit 0 at 0.45 V).
+
 .. list-table::
    :header-rows: 1
 
@@ -147,7 +149,7 @@ The figures below were printed by ``signoff run signoff/fbdac.toml`` in ``bash .
      - low end at ss, -40 C, 1.08 V, path 1
    * - bank_rout
      - at least 2 Mohm
-     - 3.00 Mohm
+     - 3.01 Mohm (run of 55f31f0)
      - ss, 85 C, 1.32 V, path 1
    * - bank_swapper_drop
      - at most 10 mV
