@@ -159,7 +159,7 @@ def stencil(axis: np.ndarray, x: float, name: str, log: bool = False):
     return start, weights
 
 
-def interpolate(found: Table, l: float, vsb: float, vgs: float, vds: float) -> dict:
+def interpolate(found: Table, l: float, vsb: float, vgs: float, vds: float, names: tuple = LOG + LINEAR) -> dict:
     picks = [
         stencil(found.axes["l"], l, "L", log=True),
         stencil(found.axes["vsb"], vsb, "VSB"),
@@ -170,18 +170,19 @@ def interpolate(found: Table, l: float, vsb: float, vgs: float, vds: float) -> d
     wl, wb, wg, wd = (weights for _, weights in picks)
 
     result = {}
-    for name in LINEAR:
-        result[name] = float(np.einsum("abcd,a,b,c,d->", found.values[name][window], wl, wb, wg, wd))
-    for name in LOG:
+    for name in names:
         block = found.values[name][window]
-        along = np.empty(block.shape[3])
-        for k in range(block.shape[3]):
-            part = block[..., k]
-            if np.all(part > 0):
-                along[k] = math.exp(np.einsum("abc,a,b,c->", np.log(part), wl, wb, wg))
-            else:
-                # the vds = 0 column carries no current, so it is taken in linear units
-                along[k] = np.einsum("abc,a,b,c->", part, wl, wb, wg)
+        if name in LINEAR:
+            result[name] = float(np.einsum("abcd,a,b,c,d->", block, wl, wb, wg, wd))
+            continue
+        if name not in LOG:
+            raise QueryError(f"the table has no column {name!r}")
+
+        # the vds = 0 column carries no current, so it is taken in linear units
+        positive = np.all(block > 0, axis=(0, 1, 2))
+        along = np.einsum("abcd,a,b,c->d", block, wl, wb, wg)
+        if positive.any():
+            along[positive] = np.exp(np.einsum("abcd,a,b,c->d", np.log(block[..., positive]), wl, wb, wg))
         result[name] = float(along @ wd)
     return result
 
