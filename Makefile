@@ -1,6 +1,5 @@
 PYTHON ?= python3
 XSCHEM ?= xschem
-NGSPICE ?= ngspice
 CORES ?= $(shell nproc)
 export PDK = ihp-sg13g2
 
@@ -13,7 +12,7 @@ LAYOUTS = $(CELLS_GDS:%=build/gds/%.gds)
 TABLE_CASES = $(foreach device,nmos pmos,$(foreach corner,tt ss ff sf fs,$(device)_$(corner)))
 TABLES = $(TABLE_CASES:%=build/tables/%.csv)
 
-.PHONY: all netlist gds tables mismatch signoff handsize symmetry test clean
+.PHONY: all netlist gds tables mismatch size check-size compare signoff symmetry test clean
 
 all: signoff
 
@@ -49,18 +48,21 @@ build/tables/mismatch.csv: gotbias/mismatch.py gotbias/spice.py gotbias/kit.py
 	@start=$$(date +%s); $(PYTHON) -m gotbias.mismatch --workers $(CORES) $@; status=$$?; \
 	echo "=== mismatch took $$(( $$(date +%s) - start )) s"; exit $$status
 
-handsize: build/handsize/done
+# the engine rewrites the committed sizes file and its report; check-size writes a copy to build/
+# that signoff compares with the committed one
+size: tables mismatch
+	@start=$$(date +%s); $(PYTHON) -m gotbias size --workers $(CORES); status=$$?; \
+	echo "=== size took $$(( $$(date +%s) - start )) s"; exit $$status
 
-build/handsize/done: $(wildcard sizing/*)
-	@rm -rf build/handsize && mkdir -p build/handsize
-	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit sizing/*.sp sizing/*.cir build/handsize/
-	@for path in sizing/*.sp; do \
-	  deck=$$(basename $$path .sp); \
-	  echo "$(NGSPICE) -b $$deck.sp > build/handsize/$$deck.out"; \
-	  (cd build/handsize && $(NGSPICE) -b $$deck.sp > $$deck.out 2>&1) || { echo "handsize: $$deck: ngspice exited with an error"; exit 1; }; \
-	  $(PYTHON) sizing/check_figures.py build/handsize/$$deck.sp build/handsize/$$deck.out || exit 1; \
-	done
-	@touch $@
+check-size: tables mismatch
+	@mkdir -p build/size
+	@start=$$(date +%s); $(PYTHON) -m gotbias size --workers $(CORES) \
+	  --out build/size/fbdac.sizes.toml --report build/size/engine_report.rst; \
+	status=$$?; echo "=== size check took $$(( $$(date +%s) - start )) s"; exit $$status
+
+compare: tables mismatch
+	@start=$$(date +%s); $(PYTHON) -m gotbias compare --workers $(CORES); status=$$?; \
+	echo "=== compare took $$(( $$(date +%s) - start )) s"; exit $$status
 
 symmetry: build/gds/fbdac_bank.gds
 	$(PYTHON) -m gotbias.layout.symmetry $<
@@ -69,7 +71,7 @@ signoff: netlist gds
 	signoff run signoff/fbdac.toml
 
 # each stage prints its wall time, because ci reads them off the log
-test: netlist gds handsize symmetry tables mismatch
+test: netlist gds symmetry tables mismatch check-size compare
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
 	echo "=== pytest took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/fbdac.toml; status=$$?; \

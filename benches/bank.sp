@@ -58,8 +58,8 @@ vdqb7 dqb7 0 0
 vreplica_drain replica_drain 0 0.6
 vreplica_gate replica_gate 0 0.35
 vreplica_offset replica_cascode_gate replica_gate 0.2
-xreplica_cascode replica_drain replica_cascode_gate replica_source 0 sg13_lv_nmos w=25u l=1u ng=4 m=1
-xreplica_source replica_source replica_gate 0 0 sg13_lv_nmos w=28u l=5.75u ng=4 m=1
+xreplica_cascode replica_drain replica_cascode_gate replica_source 0 sg13_lv_nmos w=20u l=0.8u ng=4 m=1
+xreplica_source replica_source replica_gate 0 0 sg13_lv_nmos w=30u l=7.2u ng=6 m=1
 
 * bank bias: vbc is an ideal 0.2 V above vbn, so it follows the threshold and overdrive of the source devices over process and temperature
 vbias vbn 0 0.35
@@ -70,6 +70,11 @@ set num_threads=1
 
 * klu halves the run time on the rc-extracted bank; the test compares it with the default solver
 option klu
+
+* klu takes pivots down to a tenth of the column's largest. At the default of a thousandth the
+* operating point at 0.75 V on path 0 of the rc-extracted bank failed gmin and source stepping and
+* hung in the transient op past signoff's 30 minutes, where the default solver converged at once
+option pivrel=0.1
 
 * only the vectors that the figures use are kept, which saves memory and time on the rc-extracted bank
 save i(vreplica_drain) i(voutp) i(voutn) i(voutqp) i(voutqn) v(outp) v(outn) v(outqp) v(outqn)

@@ -26,12 +26,12 @@ Findings
      - With the margin placed on the unit (0.25 % divided by 1.25 to 1.5) and the shared terms at 0.21 %, the design read 0.29 to 0.31 % and the design with the unit area quartered 0.41 to 0.46 %. Judged against 0.5 % from 40 samples, the fault was caught in only 2 to 22 % of seed sets.
      - serious
      - The margin is placed on the total. The unit carries about 0.35 % of its own, which is also the area optimum because it is drawn eight times, and the shared part about 0.14 %. The design then reads 0.36 % and the quartered one about 0.67 %, caught in about 97 % of seed sets (the architecture, section Budgets).
-     - Partly addressed by the hand sizing of MS for about 0.35 % of its own sigma (doc/unit_sizing.rst). The engine's fault prediction and the simulated fault are not built yet. Open item: gotbias:fault:unit_area_quarter.
+     - The engine sizes MS for 0.35 % of its own at -40 C and predicts a greatest total of 0.355 % after trim, and 0.710 % with the source area quartered (doc/engine_report.rst). The fault unit_area_quarter_bank makes the bank's own row bank_own_sigma fail in signoff. The fault on the top cell's sigma rows is not built yet. Open item: gotbias:fault:unit_area_quarter.
    * - 3. Trim quantisation in the sigma rows
      - A trimmed Monte Carlo sample keeps a uniform error of up to one step, which appears as step/sqrt(12) in the absolute sigma rows. A 4-bit trim over ±20 % (2.7 % steps) gives 0.78 % from this alone, above the 0.5 % limit.
      - serious
      - The trim step is at most 0.5 %. Seven bits over about ±23 % give 0.35 % steps and 0.10 % of sigma.
-     - Partly addressed by the hand sizing of MS for about 0.35 % of its own sigma (doc/unit_sizing.rst), which leaves room in the budget for the quantisation. The engine's budget and the sigma rows on the top cell are not built yet. Open items: gotbias:engine:reference and fbdac:spec:unit0_sigma.
+     - The engine's budget carries the quantisation of a 0.362 % step, 0.105 % (doc/engine_report.rst). The trim itself and the sigma rows of the top cell are not built yet. Open items: gotbias:engine:reference and fbdac:spec:unit0_sigma.
    * - 4. Start-up figure blind to the CTAT branch
      - The first figure read the voltage across the resistor of the beta multiplier, which carries only 9 to 30 % of the reference current once the CTAT share is right. A CTAT loop resting at zero left the unit at a fifth of its current while the figure read 100 %. A start-up branch that never turned off raised the PTAT part by 20 % and moved the unit by 5 %, and still passed the 17 to 23 uA and 150 uA rows.
      - serious
@@ -41,7 +41,7 @@ Findings
      - A unit with MS 40/7.5 um, MC 20/1 um and a 10/0.13 um swapper gave at least 4 Mohm at every corner. With MC cut to 0.13 um it still gave 2.04 Mohm at ff and 85 C, 2.05 Mohm at fs and 2.06 Mohm at tt, so whether the fault is caught depends on sizes chosen for other reasons.
      - serious
      - The engine predicts the rout of the patched unit beside the nominal one and flags a margin under 20 %. VBC and the other sizes are never detuned to catch the fault, and a fault that is not caught stands as a listed miss.
-     - Not built yet. Open item: gotbias:fault:cascode_l_min.
+     - The engine predicts a least rout of 0.172 Mohm with MC at 0.13 um, against 2.600 Mohm nominal, so the prediction is not flagged (doc/engine_report.rst). The simulated fault on the top cell's row is not built yet. Open item: gotbias:fault:cascode_l_min.
    * - 6. CI time on 2 cores
      - The first version of the architecture allowed 25 minutes for 810 runs on 8 cores, which is 14.8 core-seconds a run. The three simulated faults add 305 runs, so 1115 runs take 138 minutes on 2 cores against 60, and the 500-sample yield row alone takes 62. Tables at 10 mV steps, 20 lengths and 7 VSB values came to 74 M points, about 62 CPU-minutes and 15 GB of CSV.
      - serious
@@ -51,7 +51,7 @@ Findings
      - A diode-connected master (MS 40/8 um at 20 uA) leaves its drain at VBN, which measured 0.331, 0.283 and 0.237 V at ss and -40 C, tt and 27 C, and ff and 85 C. At ff, 85 C and VBC 0.45 V the master's cascode had 45 mV across it. Over the whole VBC sweep the unit ran 2.0 to 4.6 % above the master, because MS shows a gds/ID near 0.23 /V even at L = 8 um.
      - moderate
      - A small loop drives VBN so that the master's drain is held at 0.6 V. The engine checks saturation of the master's MS and MC at every corner (the architecture, section Distribution).
-     - Not built yet. The bank bench uses an ideal bias and says nothing on the master. Open items: gotbias:engine:mirrors and gotbias:layout:fbdac_dist.
+     - The engine holds the master's drain at 0.6 V through an amplifier that drives VBN and checks the master's MS and MC at every corner, temperature, supply and output voltage, with least margins of 16 and 158 mV (doc/engine_report.rst). ``make compare`` confirms the unit current against ngspice at tt, ss and ff (doc/sizing.rst). The bank bench still uses an ideal bias. Open item: gotbias:layout:fbdac_dist.
    * - 8. No line budget for the reference
      - A beta multiplier without cascodes gave 59.3 mV across its resistor at 1.08 V and 62.6 mV at 1.32 V (tt, 27 C). This is 22.6 %/V against the 3 %/V row, and no distribution mirror removes it.
      - moderate
@@ -61,7 +61,7 @@ Findings
      - A 4/0.13 um swapper at ss and -40 C, with its gate at 1.08 V, vout at 0.45 V and 20 uA, dropped 42 mV instead of the 10 mV assumed, which left 0.408 V for MS and MC.
      - moderate
      - The swapper is near 17/0.13 um, and the engine's saturation check uses the drop that it predicts.
-     - The hand-sizing deck sizing/swapper_drop.sp, run by ``make handsize``, and the bank bench benches/bank.sp with an ideal bias, through the row bank_swapper_drop of signoff/fbdac.toml at every corner, which gates CI. The engine's predicted drop is not built yet. Open item: gotbias:engine:unit.
+     - The engine sizes the swapper at 30/0.13 um in six fingers for a predicted drop of 6.5 mV at ss, -40 C and 1.08 V (doc/engine_report.rst), and uses the drop that it predicts in the saturation check. The bank bench benches/bank.sp measures it through the row bank_swapper_drop of signoff/fbdac.toml at every corner, which gates CI.
    * - 10. DWA skip fault hidden at 0.25 % mismatch
      - A third-order model with a nine-level quantizer, a -6 dBFS tone and 2^16 samples lost 1.6 dB to the skipping pointer at OSR 16 and 0.25 % unit sigma, against 9.2 dB at 1 %.
      - moderate
@@ -91,7 +91,7 @@ A second reading of the architecture and the specification raised three more cas
      - The sigma rows run at 27 C, where the trim also runs, so the shared mismatch of the mirrors and the reference cancels there. At -40 C the gm/ID of the unit source rises by about a fifth and part of that shared error returns, which can take a design at 0.36 % at 27 C to near 0.57 % with no row showing it.
      - serious
      - The locked sigma rows unit0_sigma to unit7_sigma run at -40, 27 and 85 C with the code found at 27 C held at the row's temperature, and the architecture's budget keeps the shared part that the trim cancels at 27 C near 0.10 % at -40 and 85 C too (the architecture, section Budgets).
-     - The rows unit0_sigma to unit7_sigma of signoff/fbdac.limits.toml, open until the top cell exists (fbdac:spec:unit0_sigma to fbdac:spec:unit7_sigma). The engine's split of the shared part at the three temperatures is open in gotbias:engine:mirrors and gotbias:engine:reference.
+     - The rows unit0_sigma to unit7_sigma of signoff/fbdac.limits.toml, open until the top cell exists (fbdac:spec:unit0_sigma to fbdac:spec:unit7_sigma). The engine reports the shared part of the master and the pmos mirror at the three temperatures, 0.098 % at -40 C and 0.066 % at 85 C after trim (doc/engine_report.rst). The reference's share is open in gotbias:engine:reference.
    * - 13. Nothing sources the 80 uA that the bank sinks from each output
      - At mid-code four units are steered to each side, so the bank sinks 80 uA from each output. An integrator input cannot supply a direct current through its capacitor, so with 5 pF both outputs would slew at 16 V/us out of the 0.45 to 0.75 V range. The benches hold the outputs with ideal sources, which supply the current, so every row passes.
      - moderate
@@ -130,5 +130,5 @@ The following were left out of the review:
 
 - The start-up transient itself. It will be covered by the startup row and the project's settling and start-up-off rows when the reference is built (fbdac:spec:startup), and the reference with its trim gets its own design review before it is drawn (the architecture, section Order of work).
 - Both complement inputs low or high at once (Dk and DBk equal). This is open, and no item of signoff/pending holds it yet.
-- The reference mismatch budget in detail. The architecture allows 0.10 % for master, mirrors and reference after trim (section Budgets). The engine's budget will carry it (gotbias:engine:reference and gotbias:engine:mirrors), and the reference's own design review will take it up.
+- The reference mismatch budget in detail. The architecture allows 0.10 % for master, mirrors and reference after trim (section Budgets). The engine's budget carries the master and the pmos mirror now (doc/engine_report.rst). The reference's part will join it (gotbias:engine:reference), and the reference's own design review will take it up.
 - The handling of missing or garbled inputs by the tool. Every check or measurement that the project writes must fail on such an input. For the parts built so far the pytest cases carry it (a missing or garbled sizes file, an unset PDK_ROOT, the kit name nokit, a device request off the grid or under a minimum, an empty or odd placement), with their inputs in tests/cases. Each later module carries its own.

@@ -59,7 +59,7 @@ The bank only sinks current. At mid-code four units are steered to each side, so
 Floorplan
 ---------
 
-Each MS is split into four segments of one 7.0/5.75 um finger. The 32 segments form four rows of eight. The lower two rows hold the units in the orders 0 to 7 and 4 to 7, 0 to 3, and every segment is mirrored through the array centre into the upper two rows, so the centroid of every unit falls on the centre. A full ring of dummy segments surrounds the array, with gate, source and drain on VSS. All segments, dummies included, have the same orientation and pitch.
+Each MS is split into six segments of one 5.0/7.2 um finger. The 48 segments form six rows of eight. The lower three rows hold the units in the orders 0 to 7, then 4 to 7 and 0 to 3, then 0 to 7, and every segment is mirrored through the array centre into the upper three rows, so the centroid of every unit falls on the centre. A full ring of dummy segments surrounds the array, with gate, source and drain on VSS. All segments, dummies included, have the same orientation and pitch.
 
 Every row has a p+ tie under its source bar, which carries VSS to the substrate ring. Above each active row a channel of eight Metal2 tracks, one a unit, collects the drains of that row through Metal3 stubs. The tracks of every row run to eight vertical Metal3 spines on the right of the array, one a unit, which join the four segments of each unit.
 
@@ -75,16 +75,16 @@ Sizes
      - W/L (um)
      - Drawn as
    * - MS
-     - 28/5.75
-     - four segments of one 7.0 um finger
+     - 30/7.2
+     - six segments of one 5.0 um finger
    * - MC
-     - 25/1.0
-     - four fingers of 6.25 um
+     - 20/0.8
+     - four fingers of 5.0 um
    * - MP, MN, MQP, MQN
-     - 20/0.13
-     - two fingers of 10 um
+     - 30/0.13
+     - six fingers of 5.0 um
 
-The sizes come from the hand calculation in doc/unit_sizing.rst.
+The sizes come from the sizing engine (doc/sizing.rst), which writes them to design/fbdac.sizes.toml. Every finger is 5 um wide, the finger width of the gm/ID tables.
 
 Checks
 ------
@@ -121,7 +121,9 @@ The bank bench (benches/bank.sp) biases the bank from an ideal replica of one un
      - at most 0.45 %
      - tt with mismatch, -40, 27 and 85 C, 1.08 V, both paths
 
-bank_own_sigma judges the mismatch of the units among themselves. Each unit's current is divided by the mean of the eight in the same sample, which takes out the replica's own mismatch and whatever else is common to the bank, as the trim will. signoff's statistics need one value a sample, so the bench itself pools the sample: it prints own_sigma_pct, the square root of the sum of the squared deviations of the eight units from their mean over both outputs of the path and both output voltages, divided by 4 x 7 degrees of freedom. The row then takes the mean of this figure over the 40 samples (statistic "mean"). A sample standard deviation of eight values reads about 0.965 of the unit's own sigma on average, and 1.032 of the sigma of a unit's deviation from the bank mean, so the row is a little stricter than the pooled deviation. tests/test_bank_bench.py checks the bench's arithmetic against the printed unit currents and against the spreads of a bank with one unit 2 % wide and one 2 % narrow, and compares the mean of 16 samples on the schematic netlist at tt, 27 C, 1.08 V with 0.965 times the pooled source sigma of the hand-sizing deck (ms_sigma_pct_pooled of sizing/ms_mismatch.sp) within 20 %.
+bank_own_sigma judges the mismatch of the units among themselves. Each unit's current is divided by the mean of the eight in the same sample, which takes out the replica's own mismatch and whatever else is common to the bank, as the trim will. signoff's statistics need one value a sample, so the bench itself pools the sample: it prints own_sigma_pct, the square root of the sum of the squared deviations of the eight units from their mean over both outputs of the path and both output voltages, divided by 4 x 7 degrees of freedom. The row then takes the mean of this figure over the 40 samples (statistic "mean"). A sample standard deviation of eight values reads about 0.965 of the unit's own sigma on average, and 1.032 of the sigma of a unit's deviation from the bank mean, so the row is a little stricter than the pooled deviation. tests/test_bank_bench.py checks the bench's arithmetic against the printed unit currents and against the spreads of a bank with one unit 2 % wide and one 2 % narrow, and compares the mean of 16 samples on the schematic netlist at tt, 27 C, 1.08 V with 0.965 times the unit's own sigma that the engine predicts at the same point, within 20 %.
+
+The bench sets KLU's pivot threshold (pivrel) to 0.1. At the default of 0.001 the operating point at 0.75 V on path 0 of the rc-extracted bank with the engine's sizes failed gmin and source stepping and ran in the transient operating point past signoff's 30-minute limit, where the default solver converged in a second. With pivrel 0.1 KLU converges in a second too, and a whole run agreed with the default solver to 1e-6.
 
 The fault unit_area_quarter_bank applies tests/faults/unit_area_quarter.patch, which halves the width and the length of MS in design/fbdac.sizes.toml, rebuilds netlist and layout and must make bank_own_sigma fail. The same patch will serve the fault unit_area_quarter of the top cell's sigma rows, which stays open until the top cell exists.
 

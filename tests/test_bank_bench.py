@@ -4,14 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from gotbias import spice
+from gotbias import sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "bank.sp"
 SIZES = ROOT / "design" / "fbdac.sizes.toml"
 NETLIST = ROOT / "build" / "netlist" / "fbdac_bank.spice"
 CASES = ROOT / "tests" / "cases"
-HANDSIZE = ROOT / "build" / "handsize"
 
 REPLICA = {"source": "xreplica_source", "cascode": "xreplica_cascode"}
 FIGURES = ("unit_current_ua", "rout_mohm", "swapper_drop_mv", "spread_pct", "own_sigma_pct")
@@ -385,7 +384,7 @@ def test_empty_netlist_fails(tmp_path):
         run_deck(tmp_path, empty, "".join(circuit(BENCH.read_text())))
 
 
-# own sigma under mismatch against the hand-sizing deck
+# own sigma under mismatch against the engine
 
 SEEDS = range(1, 17)
 
@@ -396,12 +395,17 @@ def own_sigma(folder, seed):
     return spice.figure(spice.figures(spice.run(deck, folder)), "own_sigma_pct")
 
 
-def test_own_sigma_agrees_with_the_hand_sizing(tmp_path):
+def test_own_sigma_agrees_with_the_engine(tmp_path):
     # the sample standard deviation of eight units reads about 0.965 of the unit's own sigma,
-    # which the hand-sizing deck gives for the source alone from 768 devices
+    # which the engine gives by Pelgrom's law at the unit's operating point in the lookup
     samples = [own_sigma(tmp_path / f"seed{seed}", seed) for seed in SEEDS]
-    hand = spice.figure(spice.read(HANDSIZE / "ms_mismatch.out"), "ms_sigma_pct_pooled")
-    assert sum(samples) / len(samples) == pytest.approx(0.965 * hand, rel=0.2)
+
+    design = sizing.read(SIZES)
+    point = sizing.chain(design, sizing.Case("tt", 27, 1.08, 0.6))
+    engine = sizing.own_sigma(design.ms, point.unit["ms"].gm_id)
+    mean = sum(samples) / len(samples)
+    print(f"own sigma {mean:.4g} % from {len(samples)} samples, engine {engine:.4g} % x 0.965")
+    assert mean == pytest.approx(0.965 * engine, rel=0.2)
 
     # fixed seeds repeat their draw, and different seeds differ
     assert own_sigma(tmp_path / "again", SEEDS[0]) == samples[0]

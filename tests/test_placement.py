@@ -5,16 +5,18 @@ from gotbias.layout.placement import DUMMY, Slot
 
 
 def test_every_unit_on_centre():
-    for units, segments, columns in [(8, 4, 8), (8, 2, 8), (8, 4, 4), (8, 4, 16), (4, 2, 8)]:
+    for units, segments, columns in [(8, 4, 8), (8, 6, 8), (8, 8, 8), (8, 2, 8), (8, 4, 4), (8, 6, 4),
+                                     (8, 4, 16), (8, 6, 16), (4, 2, 8)]:
         slots = placement.with_dummies(placement.common_centroid(units, segments, columns))
         assert placement.symmetry_failures(slots, 6.6, 12.4) == []
         assert set(placement.centroid_errors(slots).values()) == {0.0}
 
 
-def test_segment_counts():
-    slots = placement.common_centroid(8, 4, 8)
+@pytest.mark.parametrize("segments", [4, 6, 8])
+def test_segment_counts(segments):
+    slots = placement.common_centroid(8, segments, 8)
     for unit in range(8):
-        assert sum(slot.unit == unit for slot in slots) == 4
+        assert sum(slot.unit == unit for slot in slots) == segments
 
 
 def moved(slots, unit, row_step, column_step):

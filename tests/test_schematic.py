@@ -73,6 +73,12 @@ def test_committed_schematic_is_annotated(tmp_path):
 
 
 def test_annotate_changes_only_sizes(tmp_path):
+    # a size that the case shares with the sizes file would go unwritten and untested
+    committed = expected_sizes(SIZES)
+    for name, values in expected_sizes(CASES / "schematic_sizes_changed.toml").items():
+        shared = [key for key, value, other in zip(("w", "l", "ng"), values, committed[name]) if value == other]
+        assert not shared, f"schematic_sizes_changed.toml shares {', '.join(shared)} of {name} with the sizes file"
+
     copy = tmp_path / "fbdac_unit.sch"
     shutil.copy(UNIT, copy)
     before = copy.read_text()
@@ -92,7 +98,7 @@ def test_annotate_changes_only_sizes(tmp_path):
         assert int(attributes["ng"][1]) == fingers
         assert attributes["m"][1] == "1"
         size_lines |= {attributes[key][0] for key in ("w", "l", "ng")}
-    assert changed and changed <= size_lines
+    assert changed == size_lines
 
     assert not schematic.annotate(CASES / "schematic_sizes_changed.toml", copy)
     assert schematic.annotate(SIZES, copy)

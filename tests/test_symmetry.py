@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import klayout.db as db
@@ -25,12 +26,19 @@ def swapped(first, second):
     return [Slot(unit, row, column) for (row, column), unit in grid.items()]
 
 
-def test_bank_is_common_centroid(tmp_path):
-    path = write(bank.build(SIZES), tmp_path)
+def resized(segments):
+    # the same segment drawn in another count
+    return dataclasses.replace(SIZES, segments=segments, ms_w=SIZES.ms_w / SIZES.segments * segments)
+
+
+@pytest.mark.parametrize("segments", sorted({SIZES.segments, 4, 6, 8}))
+def test_bank_is_common_centroid(tmp_path, segments):
+    unit = resized(segments)
+    path = write(bank.build(unit), tmp_path)
     extraction = symmetry.extract(path)
     units, dummies = symmetry.unit_segments(extraction.circuit)
     assert sorted(units) == list(range(8))
-    assert all(len(points) == SIZES.segments * SIZES.ms_fingers for points in units.values())
+    assert all(len(points) == segments * unit.ms_fingers for points in units.values())
     assert symmetry.failures(units, dummies) == []
     assert symmetry.main([str(path)]) == 0
 

@@ -59,48 +59,48 @@ C {ipin.sym} 200 -120 0 0 {name=p10 lab=VBC}
 C {iopin.sym} 280 60 1 0 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 -240 0 0 {name=MP
 l=0.13u
-w=20u
-ng=2
+w=30u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -240 0 0 {name=MN
 l=0.13u
-w=20u
-ng=2
+w=30u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -240 0 0 {name=MQP
 l=0.13u
-w=20u
-ng=2
+w=30u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -240 0 0 {name=MQN
 l=0.13u
-w=20u
-ng=2
+w=30u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -120 0 0 {name=MC
-l=1u
-w=25u
+l=0.8u
+w=20u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MS
-l=5.75u
-w=28u
-ng=4
+l=7.2u
+w=30u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

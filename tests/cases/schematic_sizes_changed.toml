@@ -4,12 +4,12 @@
 w = 24.0
 l = 6.0
 segments = 2
-fingers = 3
+fingers = 5
 
 [unit.mc]
-w = 12.5
+w = 12.6
 l = 0.5
-fingers = 5
+fingers = 3
 
 [unit.swapper]
 w = 8.4

@@ -1,0 +1,84 @@
+Sizing engine
+=============
+
+gotbias.sizing sizes the unit cell of fbdac_bank and the distribution that biases it, as equations over the lookup of the gm/ID tables (doc/tables.rst) and the mismatch coefficients fitted from the kit's Monte Carlo. ``make size`` runs it as ``python -m gotbias size``. It writes design/fbdac.sizes.toml, which the schematic, the layout and the comparison read, and doc/engine_report.rst, which gives every figure below that is not quoted from another run. Both files are committed and say that they are generated. ``make check-size`` writes the same two files to build/size, and signoff compares them with the committed ones, so a change of the engine or of the tables that moves a size fails the run until ``make size`` is repeated.
+
+Every device is drawn in fingers of exactly 5 um, the finger width of the tables, because the lookup reads a single wider or narrower finger wrongly (gotbias:miss:finger_width in signoff/pending). Widths in the sizes file are totals.
+
+Circuit
+-------
+
+The ideal 10 uA reference current enters a cascoded pmos mirror of 2.5 uA fingers. Four fingers take the reference, eight feed the master, and the VBC branch and the tail of the drain loop take their own fingers. The mirror is wide-swing: the gate line VBP sits on the drain of the reference branch's cascode, and the cascode gate line VBPC comes from a pmos diode fed by one source finger on VBN.
+
+.. list-table:: Nets of the distribution
+   :header-rows: 1
+
+   * - Net
+     - Set by
+   * - VBP
+     - drain of the reference branch's pmos cascode, where the reference current is drawn
+   * - VBPC
+     - pmos diode carrying the current of one source finger whose gate is VBN
+   * - VBN
+     - output of the drain loop, the gate line of every unit source and of the master
+   * - VBC
+     - diode of one 5 um finger on a source finger in triode whose gate is also VBC
+   * - master drain
+     - held at 0.6 V by the drain loop
+
+The master is a copy of one unit (MS and MC of the same sizes) that carries the eight-finger mirror output. Its drain is one input of the drain loop, an nmos-input amplifier with pmos loads and a mirrored output, whose other input is 0.6 V and whose output is VBN. A rising master drain turns VBN up, which is negative feedback through the master. The output stage drives VBN from a pmos mirror and an nmos mirror, so the loop's output can sit at VBN, 0.3 to 0.4 V, where an input device of a plain five-transistor amplifier would leave saturation. The 0.6 V input is an ideal source in the comparison. It belongs to the reference, which is sized next (gotbias:engine:reference).
+
+The VBC branch is a self-biased cascode. Its diode, of cascode-like density, is stacked on a finger of the unit source whose gate is VBC, so the finger works in triode and the drop across it rises with temperature as the saturation voltage of MS does. The engine chooses the branch current (three or four mirror fingers) and the diode's length for the largest least saturation margin over every corner and temperature. A plain diode of long length was tried first and failed, because its gate voltage rose with temperature where VBC must fall.
+
+Sizing steps
+------------
+
+1. MS. For each even segment count of one finger, the engine finds the length at which the unit's own sigma over mean at tt and -40 C is 0.35 %, the unit's share of the matching budget. Sigma follows Pelgrom's law with the fitted coefficients at the gm/ID that the lookup gives the device at 20 uA. The count whose gm/ID at tt and 27 C lies nearest 11, inside 10 to 12, is kept. Sizing at the coldest temperature answers case 14 of doc/design_review.rst, where the first sizes read 0.422 % at -40 C.
+2. Swapper. The fewest 5 um fingers at the minimum length whose drop at 20 uA, VDD 1.08 V and vout 0.45 V stays at 7 mV or less at every corner and temperature. The bank's own row allows 10 mV, and the rest is kept for wiring.
+3. MC. For each length from 0.5 um up, the finger count whose gm/ID at tt and 27 C is nearest 19. The VBC branch and the cascode bias diode are sized for that MC, and the shortest length that passes every check is kept.
+4. Mirror and loop devices. Each is one 5 um finger whose length gives its gm/ID target at its current (pmos mirror 11, pmos cascode 18, loop input pair 18, loop loads 12, loop nmos mirror 15, tail 12).
+
+Checks
+------
+
+Every check is evaluated at each of the 15 corners of signoff/fbdac.limits.toml, at -40, 27 and 85 C, at VDD 1.08 and 1.32 V, at vout 0.45 and 0.75 V, and with the reference current at nominal and 12 % above it, the spread that the trim leaves. The rppd corner moves no device of the unit or of the distribution, so the three rppd corners of one MOS corner give the same figures. The engine stops with an error, and writes nothing, when a check fails.
+
+.. list-table:: Checks of the engine
+   :header-rows: 1
+
+   * - Check
+     - Bound
+   * - VDS - VDSAT of MS and MC of the unit and of the master, of every pmos mirror and cascode device, and of every saturated device of the drain loop
+     - at least 10 mV
+   * - output resistance of the unit, MS, MC and the swapper that is on, from the small-signal parameters of the lookup
+     - at least 2.5 Mohm (1.25 times the 2 Mohm row)
+   * - drop across the swapper that is on, at vout 0.45 V and the nominal current
+     - at most 7 mV
+
+VDSAT is the vdss of the PSP model, a soft measure. Even with VBC set ideally for equal margins, MS and MC share only 34 to 42 mV of margin each at 85 C with the current 12 % high, because the saturation voltage of MS rises to about 0.21 V there. The margin bound is therefore 10 mV, and the output resistance, which the comparison below confirms with ngspice, is the figure that tells whether the margin is enough.
+
+Matching budget
+---------------
+
+The budget follows the architecture (*fbdac and gotbias*, section Budgets). The unit's own part enters with a factor 7/8, because the trim removes the mean of the eight units. The shared part is the master source and the ratio of the master and reference outputs of the pmos mirror. The trim cancels it at 27 C, and only its threshold part returns elsewhere, in proportion to the change of gm/ID of each device. The trim quantisation is a step of 46 % over 127 codes divided by sqrt(12). The reference's own mismatch is not in the budget yet.
+
+Fault predictions
+-----------------
+
+The engine predicts the figure of two simulated faults beside the nominal one and flags a prediction within 20 % of its limit, because signoff may then miss the fault. No size is changed to catch a fault.
+
+* cascode_l_min sets the length of MC to 0.13 um at the same width, with every other size held. The figure is the least output resistance over the cases at the nominal current.
+* unit_area_quarter halves the width and the length of MS. The figure is the greatest unit sigma over mean after trim over -40, 27 and 85 C.
+
+Comparison with ngspice
+-----------------------
+
+``make compare`` runs gotbias.compare. It writes a netlist of the sized distribution, fed by an ideal 10 uA reference and an ideal 0.6 V loop input, with the unit under test. At tt, ss and ff, 27 C and VDD 1.2 V, ngspice gives the unit current from an operating point and the output resistance from the small-signal conductance at 1 Hz, at vout 0.45 and 0.75 V. A second deck holds 200 copies of the unit on the same distribution with the corner's mismatch models (seed 41), so the spread of their currents is the unit's own sigma over mean, which is what the engine predicts. The engine must agree within 10 % on the current and within 25 % on sigma and output resistance. The command prints both values and their ratio for every point, writes build/compare/report.md, and ends with "engine and ngspice disagree" and a non-zero status when a figure is out of tolerance or the engine gives none. The fault nmos_table_swap points the engine's nmos table at the pmos one, and signoff checks that the comparison then fails.
+
+Not covered
+-----------
+
+* The reference and its trim, the 0.6 V input of the drain loop, and the start-up of the distribution from rest. The comparison uses ideal sources for both inputs and an operating point started near the solution.
+* The stability of the drain loop. VBN carries the gate capacitance of nine sources, and the master drain is a second high-impedance node, so the loop needs compensation once fbdac_dist is drawn.
+* Mismatch of MC, of the swappers and of the VBC branch in the engine's sigma, and the spread of the master drain from the loop's offset. The comparison includes them in ngspice.
+* Temperatures other than -40, 27 and 85 C, which the tables do not hold.

@@ -9,14 +9,14 @@ gotbias is a Python tool that sizes current references and bias distribution fro
 | fbdac_unit | source (MS), cascode (MC) and two swapper pairs (MP, MN to OUTP, OUTN and MQP, MQN to OUTQP, OUTQN) of one unit | schematic |
 | fbdac_bank | eight units, the sources in a common-centroid array with a ring of dummies, cascodes and swappers in a row beside it (doc/fbdac_bank.rst) | schematic and layout |
 | fbdac_ref | beta-multiplier and CTAT reference with trim and start-up | not built yet |
-| fbdac_dist | cascoded mirrors, master and VBC branch | not built yet |
+| fbdac_dist | cascoded mirrors, master with its drain loop, VBC branch | sized by the engine (doc/sizing.rst), not drawn yet |
 | fbdac | top cell with bank, distribution and reference | not built yet |
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| ngspice 45 | benches and hand-sizing decks |
+| ngspice 45 | benches, gm/ID tables, mismatch fit and the engine comparison |
 | xschem | schematics, symbols and netlists |
 | KLayout and its Python module | layout scripts (klayout.db) and the kit's DRC deck |
 | Magic and Netgen | LVS and extraction, run by `signoff` |
@@ -33,7 +33,7 @@ A design is signed off only when the last line of `signoff run` is SIGNOFF PASS.
 Two commands do everything on a fresh machine:
 
     make        # netlists, layout and the signoff run
-    make test   # tables, netlists, layout, hand-sizing decks, symmetry check, pytest and the whole signoff run
+    make test   # tables, netlists, layout, symmetry check, engine check and comparison, pytest and the whole signoff run
 
 CI calls `bash .ci/run`, which first installs what these commands use.
 
@@ -43,23 +43,24 @@ CI calls `bash .ci/run`, which first installs what these commands use.
 | mismatch | Avt and Abeta fitted from the kit's Monte Carlo, build/tables/mismatch.csv with its geometries beside it |
 | netlist | build/netlist/*.spice from the xschem schematics |
 | gds | build/gds/*.gds from the layout scripts |
-| handsize | the hand-sizing decks of sizing/, output in build/handsize |
+| size | `python -m gotbias size`: the sizing engine writes design/fbdac.sizes.toml and doc/engine_report.rst (doc/sizing.rst) |
+| check-size | the same run into build/size, which signoff compares with the committed files |
+| compare | `python -m gotbias compare`: engine against ngspice on unit current, output resistance and sigma, report in build/compare/report.md |
 | symmetry | the common-centroid check of the bank layout (gotbias.layout.symmetry) |
 | signoff | `signoff run signoff/fbdac.toml` on what netlist and gds built |
-| test | tables, mismatch, netlist, gds, handsize, symmetry, pytest and the whole signoff run |
+| test | tables, mismatch, netlist, gds, symmetry, check-size, compare, pytest and the whole signoff run |
 | clean | removes build/ |
 
-GDS, netlists, tables and every other generated file go to build/ and are never committed. The one exception is doc/gmid.png, which `make tables` draws from the tables with gotbias.plots and which is committed so that the curves can be read without a build.
+GDS, netlists, tables and every other generated file go to build/ and are never committed. The exceptions are doc/gmid.png, which `make tables` draws from the tables with gotbias.plots, and design/fbdac.sizes.toml with doc/engine_report.rst, which `make size` writes. They are committed so that they can be read without a build, and each says that it is generated.
 
 ## Repository
 
 | path | contents |
 |---|---|
 | xschem/ | schematics and symbols |
-| gotbias/ | Python package: kit data, batch ngspice runs, gm/ID tables and their lookup, mismatch fit, layout primitives and cells, schematic netlisting |
-| design/fbdac.sizes.toml | device sizes, from the hand sizing until the sizing engine writes the file |
+| gotbias/ | Python package: kit data, batch ngspice runs, gm/ID tables and their lookup, mismatch fit, sizing engine and its comparison with ngspice, layout primitives and cells, schematic netlisting |
+| design/fbdac.sizes.toml | device sizes of the unit cell and the distribution, written by the sizing engine |
 | benches/ | ngspice testbenches that signoff runs |
-| sizing/ | hand-calculation decks, each listing the figures that it prints, and check_figures.py, which `make handsize` runs on each output |
 | signoff/ | sign-off configuration, the locked limits copied from the shared lock, the open-item list |
 | doc/ | design notes and the design review |
 | tests/ | pytest, with inputs the project writes in tests/cases and files taken from elsewhere in tests/fixtures |
