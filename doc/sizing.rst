@@ -73,7 +73,25 @@ The engine predicts the figure of two simulated faults beside the nominal one an
 Comparison with ngspice
 -----------------------
 
-``make compare`` runs gotbias.compare. It writes a netlist of the sized distribution, fed by an ideal 10 uA reference and an ideal 0.6 V loop input, with the unit under test. At tt, ss and ff, 27 C and VDD 1.2 V, ngspice gives the unit current from an operating point and the output resistance from the small-signal conductance at 1 Hz, at vout 0.45 and 0.75 V. A second deck holds 200 copies of the unit on the same distribution with the corner's mismatch models (seed 41), so the spread of their currents is the unit's own sigma over mean, which is what the engine predicts. The engine must agree within 10 % on the current and within 25 % on sigma and output resistance. The command prints both values and their ratio for every point, writes build/compare/report.md, and ends with "engine and ngspice disagree" and a non-zero status when a figure is out of tolerance or the engine gives none. The fault nmos_table_swap points the engine's nmos table at the pmos one, and signoff checks that the comparison then fails.
+``make compare`` runs gotbias.compare. It writes a netlist of the sized distribution, fed by an ideal 10 uA reference and an ideal 0.6 V loop input, with the unit under test, and runs it in ngspice at tt, ss and ff, VDD 1.2 V and vout 0.45 and 0.75 V. At -40, 27 and 85 C an operating point gives the unit current, VBC and the current from VDD, and the small-signal conductance at 1 Hz gives the output resistance. At 27 C a second deck holds 200 copies of the unit on the same distribution with the corner's mismatch models (seed 41), so the spread of their currents is the unit's own sigma over mean, which is what the engine predicts.
+
+.. list-table:: Tolerances of the comparison
+   :header-rows: 1
+
+   * - Figure
+     - Tolerance of engine over ngspice
+   * - unit current
+     - 10 %
+   * - output resistance
+     - 25 %
+   * - unit's own sigma over mean
+     - 25 %
+   * - VBC
+     - 5 %
+   * - current from VDD of the distribution with its reference branch
+     - 10 %
+
+The command prints both values and their ratio for every point, writes build/compare/report.md, and ends with "engine and ngspice disagree" and a non-zero status when a figure is out of tolerance or the engine gives none. The fault nmos_table_swap points the engine's nmos table at the pmos one, and signoff checks that the comparison then fails.
 
 Not covered
 -----------

@@ -12,10 +12,11 @@ from gotbias.sizes import SizesError
 
 CORNERS = ("tt", "ss", "ff")
 TEMP = 27
+TEMPS = (-40, 27, 85)
 VDD = sizing.VDD_NOMINAL
 SAMPLES = 200
 SEED = 41
-TOLERANCE = {"current_ua": 0.10, "rout_mohm": 0.25, "sigma_pct": 0.25}
+TOLERANCE = {"current_ua": 0.10, "rout_mohm": 0.25, "sigma_pct": 0.25, "vbc_v": 0.05, "supply_ua": 0.10}
 FAILED = "engine and ngspice disagree"
 
 
@@ -77,14 +78,14 @@ def netlist(design: sizing.Design, units: int) -> list:
     return lines
 
 
-def deck(design: sizing.Design, corner: str, units: int, seed: int = None) -> str:
+def deck(design: sizing.Design, corner: str, units: int, seed: int = None, temp: float = TEMP) -> str:
     loaded = kit.load()
     models = f"mos_{corner}" + ("_mismatch" if seed is not None else "")
-    lines = [f"engine comparison at {corner}, {units} units" + (f", seed {seed}" if seed else ""),
+    lines = [f"engine comparison at {corner}, {temp} C, {units} units" + (f", seed {seed}" if seed else ""),
              f".lib {loaded.model_lib('nmos')} {models}"]
     if seed is not None:
         lines.append(f".option seed={seed}")
-    lines += [f".temp {TEMP}", f"vsup vdd 0 {VDD}", "vheld held 0 0.6 ac 0", "vother other 0 0.6"]
+    lines += [f".temp {temp}", f"vsup vdd 0 {VDD}", "vheld held 0 0.6 ac 0", "vother other 0 0.6"]
     lines += netlist(design, units)
     lines += [".nodeset v(vbn)=0.35 v(vbc)=0.55 v(dm)=0.6 v(vbp)=0.6 v(vbpc)=0.5",
               ".control", "set num_threads=1", "option klu"]
@@ -92,9 +93,10 @@ def deck(design: sizing.Design, corner: str, units: int, seed: int = None) -> st
         lines += [f"alter vheld dc = {vout}", f"alter vother dc = {vout}", "op"]
         for k in range(units):
             lines += [f"let unit = -i(vo{k})", f"echo current_{k}_{int(vout * 100)} = $&unit"]
-        lines += [f"echo master_drain_{int(vout * 100)} = $&v(dm)"]
         if seed is None:
-            lines += ["alter @vheld[acmag] = 1", "ac lin 1 1 1",
+            lines += ["let supply = -i(vsup)", f"echo supply_{int(vout * 100)} = $&supply",
+                      "let line = v(vbc)", f"echo vbc_{int(vout * 100)} = $&line",
+                      "alter @vheld[acmag] = 1", "ac lin 1 1 1",
                       "let conductance = -real(i(vo0))",
                       f"echo conductance_{int(vout * 100)} = $&conductance",
                       "alter @vheld[acmag] = 0"]
@@ -106,6 +108,7 @@ def deck(design: sizing.Design, corner: str, units: int, seed: int = None) -> st
 @dataclass(frozen=True)
 class Row:
     corner: str
+    temp: float
     vout: float
     figure: str
     engine: float
@@ -121,45 +124,51 @@ class Row:
 
 
 def measured(logs: dict, units: int) -> dict:
-    """ngspice figures by (corner, vout): unit current, rout and sigma over mean."""
+    """ngspice figures by (corner, temperature, vout); sigma over mean at 27 C only."""
     found = {}
     for corner in CORNERS:
-        nominal = spice.figures(logs[(corner, "nominal")])
-        spread = spice.figures(logs[(corner, "mismatch")])
-        for vout in sizing.VOUT:
-            tag = int(vout * 100)
-            conductance = spice.figure(nominal, f"conductance_{tag}")
-            if not conductance > 0:
-                raise CompareError(f"{corner}: output conductance {conductance} at {vout} V is not positive")
-            currents = np.array([spice.figure(spread, f"current_{k}_{tag}") for k in range(units)])
-            if np.any(currents <= 0):
-                raise CompareError(f"{corner}: a unit carries no current at {vout} V")
-            found[(corner, vout)] = {
-                "current_ua": spice.figure(nominal, f"current_0_{tag}") * 1e6,
-                "rout_mohm": 1 / conductance / 1e6,
-                "sigma_pct": 100 * currents.std(ddof=1) / currents.mean(),
-            }
+        for temp in TEMPS:
+            nominal = spice.figures(logs[(corner, temp, "nominal")])
+            spread = spice.figures(logs[(corner, temp, "mismatch")]) if temp == TEMP else None
+            for vout in sizing.VOUT:
+                tag = int(vout * 100)
+                conductance = spice.figure(nominal, f"conductance_{tag}")
+                if not conductance > 0:
+                    raise CompareError(f"{corner} {temp} C: output conductance {conductance} at {vout} V "
+                                       "is not positive")
+                point = {
+                    "current_ua": spice.figure(nominal, f"current_0_{tag}") * 1e6,
+                    "rout_mohm": 1 / conductance / 1e6,
+                    "vbc_v": spice.figure(nominal, f"vbc_{tag}"),
+                    "supply_ua": spice.figure(nominal, f"supply_{tag}") * 1e6,
+                }
+                if spread is not None:
+                    currents = np.array([spice.figure(spread, f"current_{k}_{tag}") for k in range(units)])
+                    if np.any(currents <= 0):
+                        raise CompareError(f"{corner}: a unit carries no current at {vout} V")
+                    point["sigma_pct"] = 100 * currents.std(ddof=1) / currents.mean()
+                found[(corner, temp, vout)] = point
     return found
 
 
 def rows(design: sizing.Design, found: dict) -> tuple:
     """Comparison rows, and the points where the engine gave no figure."""
     table, missing = [], []
-    for (corner, vout), figures in found.items():
+    for (corner, temp, vout), figures in found.items():
         try:
-            predicted = sizing.predict(design, corner, TEMP, vout, VDD)
+            predicted = sizing.predict(design, corner, temp, vout, VDD)
         except (sizing.SizingError, lookup.QueryError) as error:
-            missing.append(f"{corner} vout {vout} V: {error}")
+            missing.append(f"{corner} {temp} C vout {vout} V: {error}")
             continue
-        table += [Row(corner, vout, name, predicted[name], figures[name]) for name in TOLERANCE]
+        table += [Row(corner, temp, vout, name, predicted[name], value) for name, value in figures.items()]
     return table, missing
 
 
 def report(table: list, missing: list) -> str:
-    lines = ["| corner | vout (V) | figure | engine | ngspice | engine/ngspice | tolerance | result |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| corner | temperature (C) | vout (V) | figure | engine | ngspice | engine/ngspice | tolerance | result |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for row in table:
-        lines.append(f"| {row.corner} | {row.vout:g} | {row.figure} | {row.engine:.4g} | {row.ngspice:.4g} "
+        lines.append(f"| {row.corner} | {row.temp:g} | {row.vout:g} | {row.figure} | {row.engine:.4g} | {row.ngspice:.4g} "
                      f"| {row.ratio:.3f} | ±{TOLERANCE[row.figure] * 100:g} % | {'ok' if row.ok else 'out of tolerance'} |")
     lines += [f"engine gives no figure at {text}" for text in missing]
     bad = sum(not row.ok for row in table) + len(missing)
@@ -174,10 +183,11 @@ def run(sizes: Path, folder: Path, workers: int, samples: int = SAMPLES) -> tupl
     design = sizing.read(sizes)
     jobs, keys = [], []
     for corner in CORNERS:
-        jobs.append((deck(design, corner, 1), folder / f"{corner}_nominal", "compare"))
-        keys.append((corner, "nominal"))
+        for temp in TEMPS:
+            jobs.append((deck(design, corner, 1, temp=temp), folder / f"{corner}_{temp}_nominal", "compare"))
+            keys.append((corner, temp, "nominal"))
         jobs.append((deck(design, corner, samples, SEED), folder / f"{corner}_mismatch", "compare"))
-        keys.append((corner, "mismatch"))
+        keys.append((corner, TEMP, "mismatch"))
     logs = dict(zip(keys, spice.batch(jobs, workers)))
     return rows(design, measured(logs, samples))
 

@@ -56,7 +56,6 @@ ROUT_TARGET = 1.25
 # limits of the specification and of the bank's own rows
 ROUT_LIMIT_MOHM = 2.0
 SIGMA_LIMIT_PCT = 0.5
-DROP_LIMIT_MV = 10.0
 SUPPLY_LIMIT_UA = 150.0
 
 # after trim the unit current may move by this share over temperature, supply and output
@@ -673,13 +672,23 @@ def failures(checked: list) -> list:
 
 # predictions
 
+def supply_current(point: Chain) -> float:
+    """Current from VDD of the reference branch, the mirror outputs, the cascode bias and the loop."""
+    reference = REFERENCE_UA * 1e-6 * point.case.scale
+    return (reference + point.master_current + point.vbc_current + point.pmos["bias"].sink.id
+            + point.loop["current"])
+
+
 def predict(design: Design, corner: str, temp: float, vout: float, vdd: float = VDD_NOMINAL) -> dict:
-    """Unit current (uA), rout (Mohm) and the unit's own sigma over mean (%) at one point."""
+    """Unit current (uA), rout (Mohm), the unit's own sigma over mean (%), VBC (V) and the
+    distribution's supply current (uA) at one point."""
     point = chain(design, Case(corner, temp, vdd, vout))
     return {
         "current_ua": point.unit["current"] * 1e6,
         "rout_mohm": point.unit["rout"] / 1e6,
         "sigma_pct": own_sigma(design.ms, point.unit["ms"].gm_id),
+        "vbc_v": point.vbc,
+        "supply_ua": supply_current(point) * 1e6,
     }
 
 
@@ -747,9 +756,8 @@ def supply(design: Design) -> Row:
               for corner in mos_corners() for temp in tables.TEMPS]
     worst_row = None
     for case, point in zip(listed, each(partial(chain, design), listed)):
-        total = (REFERENCE_UA * 1e-6 * case.scale + point.master_current + point.vbc_current
-                 + point.pmos["bias"].sink.id + point.loop["current"]) * 1e6
-        row = Row("distribution supply current (uA)", case.label(), total, SUPPLY_LIMIT_UA, "max")
+        row = Row("distribution supply current (uA)", case.label(), supply_current(point) * 1e6,
+                  SUPPLY_LIMIT_UA, "max")
         if worst_row is None or row.slack < worst_row.slack:
             worst_row = row
     return worst_row
