@@ -28,7 +28,7 @@ The ideal 10 uA reference current enters a cascoded pmos mirror of 2.5 uA finger
 
 The master is a copy of one unit (MS and MC of the same sizes) that carries the eight-finger mirror output. Its drain is one input of the drain loop, an nmos-input amplifier with pmos loads and a mirrored output, whose other input is 0.6 V and whose output is VBN. A rising master drain turns VBN up, which is negative feedback through the master. The output stage drives VBN from a pmos mirror and an nmos mirror, so the loop's output can sit at VBN, 0.3 to 0.4 V, where an input device of a plain five-transistor amplifier would leave saturation. The 0.6 V input is an ideal source in the comparison. It belongs to the reference, which is sized next (gotbias:engine:reference).
 
-The VBC branch is a self-biased cascode. Its diode, of cascode-like density, is stacked on a finger of the unit source whose gate is VBC, so the finger works in triode and the drop across it rises with temperature as the saturation voltage of MS does. The engine chooses the branch current (three or four mirror fingers) and the diode's length for the largest least saturation margin over every corner and temperature. A plain diode of long length was tried first and failed, because its gate voltage rose with temperature where VBC must fall.
+The VBC branch is a self-biased cascode. Its diode is stacked on a finger of the unit source whose gate is VBC, so the finger works in triode and the drop across it rises with temperature as the saturation voltage of MS does. The window of VBC that keeps both MS and MC in saturation is wide at -40 C and narrow at 85 C, so the branch is made to follow the hot end. The engine chooses the branch current (three or four mirror fingers) and the diode's length for the largest least saturation margin over every corner and temperature. In probes that were not kept, a single diode of one finger did not reach the window at any length up to 10 um, and a diode on a source finger whose gate is VBN left MS below saturation at ss and 85 C.
 
 Sizing steps
 ------------
@@ -55,7 +55,7 @@ Every check is evaluated at each of the 15 corners of signoff/fbdac.limits.toml,
    * - drop across the swapper that is on, at vout 0.45 V and the nominal current
      - at most 7 mV
 
-VDSAT is the vdss of the PSP model, a soft measure. Even with VBC set ideally for equal margins, MS and MC share only 34 to 42 mV of margin each at 85 C with the current 12 % high, because the saturation voltage of MS rises to about 0.21 V there. The margin bound is therefore 10 mV, and the output resistance, which the comparison below confirms with ngspice, is the figure that tells whether the margin is enough.
+VDSAT is the vdss of the PSP model, a soft measure. Even with VBC set ideally for equal margins, MS and MC keep only 33 to 37 mV of margin each at 85 C, VDD 1.08 V, vout 0.45 V and the current 12 % high, because the saturation voltage of MS rises to about 0.22 V there (doc/engine_report.rst, section Checks). The margin bound is therefore 10 mV, and the output resistance, which the comparison below checks against ngspice, is the figure that tells whether the margin is enough.
 
 Matching budget
 ---------------
