@@ -115,8 +115,8 @@ The mismatch row of the bank over temperature raised one more case, this one fro
    * - 14. Unit's own sigma at -40 C
      - The budget gives the unit about 0.35 % of its own at every temperature, and MS was sized for that at 27 C. On the rc-extracted bank the row bank_own_sigma read 0.340 % at 27 C, 0.422 % at -40 C and 0.285 % at 85 C (40 samples, tt, 1.08 V, signoff run in `bash .ci/run` on a fresh clone of commit ceb239a), because the gm/ID of MS rises at cold and the threshold term of its mismatch with it. The figure reads about 0.965 of the unit's own sigma, so the unit carries about 0.437 % of its own at -40 C, or 0.41 % about the bank mean that the trim sets. With the shared part and the trim quantisation at 0.10 % each, a sigma row at -40 C expects about 0.43 %, and a 40-sample estimate of that exceeds 0.5 % with a chance near 8 % for each unit, so one of the eight units fails at -40 C in roughly half of the seed sets.
      - serious
-     - Not fixed yet. The engine must size MS for its own 0.35 % at -40 C, which takes about 1.5 times the gate area (near 250 um2 a unit, 2000 um2 for eight, inside the bank area row).
-     - The row bank_own_sigma of signoff/fbdac.toml shows the figure at -40, 27 and 85 C. Open items: gotbias:engine:unit and fbdac:spec:unit0_sigma to fbdac:spec:unit7_sigma.
+     - The engine sizes MS for its own 0.35 % at -40 C (30/7.2 um in six segments, 216 um2, doc/engine_report.rst).
+     - The row bank_own_sigma of signoff/fbdac.toml reads 0.350 % at -40 C, 0.282 % at 27 C and 0.237 % at 85 C in the CI run of 4d6a8c1 (doc/fbdac_bank.rst). The sigma rows of the top cell are open: fbdac:spec:unit0_sigma to fbdac:spec:unit7_sigma.
 
 Cases that held
 ---------------

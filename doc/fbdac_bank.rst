@@ -130,9 +130,7 @@ The fault unit_area_quarter_bank applies tests/faults/unit_area_quarter.patch, w
 Results
 -------
 
-The figures below were printed by ``signoff run signoff/fbdac.toml`` in ``bash .ci/run`` on a fresh clone of commit ceb239a, run with an empty HOME on two cores. Two runs of the same layout differed by 0.02 % (a least unit current of 19.9085 uA in a run in the work tree and 19.9132 uA in this one), and two extractions of the same layout were found to differ in how some wire resistors connect. Whether that accounts for the whole difference was not traced. Mismatch is simulated in bank_own_sigma alone, at the typical corner with the kit's mismatch models and signoff's fixed seeds.
-
-The bank_rout figure alone comes from the same command on a fresh clone of commit 55f31f0, with an empty HOME on eight cores. Until that commit the bench took rout from the currents at the two ends of a 10 mV step. At 0.75 V, where a unit shows about 42 Mohm, that step moves the current by only 0.24 nA in 20 uA. This is below what the solver settles, and in the CI run of 1a3d479 one value in each of several corner runs of path 0 at 1.08 V read from -19.2 to 1.9 Mohm. The bench now takes the small-signal conductance of the output at 0.45 and 0.75 V. tests/test_bank_bench.py compares it on the schematic netlist with a 10 mV step solved at reltol 1e-6 (3.637 Mohm both ways for unit 0 at 0.45 V).
+The figures below were printed by ``signoff run signoff/fbdac.toml`` in ``bash .ci/run`` on a fresh clone of commit 4d6a8c1, run with an empty HOME on eight cores, with the sizes of the engine. Mismatch is simulated in bank_own_sigma alone, at the typical corner with the kit's mismatch models and signoff's fixed seeds. An earlier pair of runs of one layout differed by 0.02 % in the least unit current, and two extractions of the same layout were found to differ in how some wire resistors connect. Whether that accounts for the whole difference was not traced.
 
 .. list-table::
    :header-rows: 1
@@ -143,28 +141,28 @@ The bank_rout figure alone comes from the same command on a fresh clone of commi
      - Where
    * - bank_area (stretch)
      - at most 20000 um2
-     - 11653.8 um2
+     - 12580.8 um2
      - bounding box of the whole cell, ring included
    * - bank_unit_current
      - 17 to 23 uA
-     - 19.913 to 20.002 uA
-     - low end at ss, -40 C, 1.08 V, path 1
+     - 19.924 to 20.011 uA
+     - low end at ss, 85 C, 1.08 V, path 0
    * - bank_rout
      - at least 2 Mohm
-     - 3.01 Mohm (run of 55f31f0)
+     - 2.785 Mohm
      - ss, 85 C, 1.32 V, path 1
    * - bank_swapper_drop
      - at most 10 mV
-     - 8.30 mV
-     - ss, -40 C, 1.08 V, path 1
+     - 7.01 mV
+     - ss_rwcs, -40 C, 1.08 V, path 1
    * - bank_spread
      - at most 1 %
-     - 0.0090 %
-     - ss, -40 C, 1.08 V, path 1
+     - 0.0075 %
+     - ss_rwcs, -40 C, 1.08 V, path 1
    * - bank_own_sigma
      - at most 0.45 %
-     - 0.422 %
-     - tt, -40 C, 1.08 V, both paths
+     - 0.3498 %
+     - tt, -40 C, 1.08 V, path 0
 
 .. list-table:: bank_own_sigma at tt and 1.08 V, mean of 40 samples (same run)
    :header-rows: 1
@@ -172,20 +170,16 @@ The bank_rout figure alone comes from the same command on a fresh clone of commi
    * - Temperature
      - Path 0
      - Path 1
-     - With unit_area_quarter.patch
    * - -40 C
-     - 0.4221 %
-     - 0.4221 %
-     - 0.939 %
+     - 0.3498 %
+     - 0.3497 %
    * - 27 C
-     - 0.3399 %
-     - 0.3400 %
-     - 0.735 %
+     - 0.2823 %
+     - 0.2823 %
    * - 85 C
-     - 0.2848 %
-     - 0.2849 %
-     - 0.606 %
+     - 0.2371 %
+     - 0.2371 %
 
-The last column was read from the run logs of the fault unit_area_quarter_bank in the same run (path 0; path 1 agrees to the third digit), which signoff reported as caught at all six points. At 27 C the row reads 0.340 % against 0.338 % expected from the hand-sizing deck (0.965 times its pooled 0.350 %), and the quartered source 2.16 times the nominal figure, where the hand-sizing deck gives 2.17 (0.712 % against 0.328 % for one geometry each). The figure rises by a quarter at -40 C, because the gm/ID of MS rises at cold and the threshold term of the mismatch with it. At -40 C the row holds with 6 % to spare, and the unit's own part alone takes most of the budget of the top cell's sigma rows there. This is case 14 of doc/design_review.rst and is left to the sizing engine.
+signoff reported the fault unit_area_quarter_bank as caught in the same run. The row reads about 0.965 of the unit's own sigma, so at -40 C the unit carries about 0.362 % of its own, against 0.347 % that the engine predicts for the same point (doc/engine_report.rst), and 0.422 % of the row with the first sizes. The engine sizes MS for its own 0.35 % at -40 C, which settles case 14 of doc/design_review.rst for the bank. The drop of 7.01 mV is the engine's 6.5 mV with the wiring of the layout added.
 
-The 32 source segments carry 1288 um2 of gate and the dummy ring another 1127 um2. The array of segments with its ring takes 5491 um2 of the 11654 um2. The column of cascodes and swappers leaves the right part of its band empty, which a later floorplan can use for the distribution.
+The 48 source segments carry 1728 um2 of gate. The column of cascodes and swappers leaves the right part of its band empty, which a later floorplan can use for the distribution.

@@ -91,6 +91,8 @@ Comparison with ngspice
    * - current from VDD of the distribution with its reference branch
      - 10 %
 
+In the CI run of 4d6a8c1 all 78 figures agreed. The engine's unit current, VBC and supply current were within 0.1 % of ngspice, its output resistance between 0.5 % below and 1.8 % above, and its sigma 5.0 to 5.2 % above the 200-sample figure at every corner. The one draw of 200 samples is shared by the three corners, so its own error of about 5 % appears at all three alike.
+
 The command prints both values and their ratio for every point, writes build/compare/report.md, and ends with "engine and ngspice disagree" and a non-zero status when a figure is out of tolerance or the engine gives none. The fault nmos_table_swap points the engine's nmos table at the pmos one, and signoff checks that the comparison then fails.
 
 Not covered
