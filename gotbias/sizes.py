@@ -23,7 +23,7 @@ class Sizes:
     sw_fingers: int
 
 
-def _section(table, path, dotted):
+def section(table, path, dotted):
     node = table
     for part in dotted.split("."):
         if not isinstance(node, dict) or part not in node:
@@ -34,22 +34,22 @@ def _section(table, path, dotted):
     return node
 
 
-def _value(section, path, dotted, key):
-    if key not in section:
+def number(entry, path, dotted, key):
+    if key not in entry:
         raise SizesError(f"{path}: [{dotted}] has no {key}")
-    value = section[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SizesError(f"{path}: [{dotted}] {key} = {value!r} is not a number")
-    if not value > 0:
-        raise SizesError(f"{path}: [{dotted}] {key} = {value!r} must be positive")
-    return value
+    found = entry[key]
+    if isinstance(found, bool) or not isinstance(found, (int, float)):
+        raise SizesError(f"{path}: [{dotted}] {key} = {found!r} is not a number")
+    if not found > 0:
+        raise SizesError(f"{path}: [{dotted}] {key} = {found!r} must be positive")
+    return found
 
 
-def _count(section, path, dotted, key):
-    value = _value(section, path, dotted, key)
-    if not isinstance(value, int):
-        raise SizesError(f"{path}: [{dotted}] {key} = {value!r} must be a whole number")
-    return value
+def whole(entry, path, dotted, key):
+    found = number(entry, path, dotted, key)
+    if not isinstance(found, int):
+        raise SizesError(f"{path}: [{dotted}] {key} = {found!r} must be a whole number")
+    return found
 
 
 def grid_steps(value_um):
@@ -60,9 +60,9 @@ def grid_steps(value_um):
     return round(steps)
 
 
-def _device(section, path, dotted, fingers):
-    width = _value(section, path, dotted, "w")
-    length = _value(section, path, dotted, "l")
+def device(entry, path, dotted, fingers):
+    width = number(entry, path, dotted, "w")
+    length = number(entry, path, dotted, "l")
 
     # every finger is drawn on the grid, so the total width must split exactly
     width_steps = grid_steps(width)
@@ -74,7 +74,8 @@ def _device(section, path, dotted, fingers):
     return float(width), float(length)
 
 
-def read(path: Path) -> Sizes:
+def load(path: Path) -> dict:
+    """The parsed sizes file; a missing, unreadable or garbled file raises."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -83,20 +84,26 @@ def read(path: Path) -> Sizes:
     except OSError as error:
         raise SizesError(f"sizes file {path} cannot be read: {error}") from None
     try:
-        table = tomllib.loads(text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"sizes file {path} is not valid TOML: {error}") from None
 
-    source = _section(table, path, "unit.ms")
-    cascode = _section(table, path, "unit.mc")
-    swapper = _section(table, path, "unit.swapper")
-    segments = _count(source, path, "unit.ms", "segments")
-    source_fingers = _count(source, path, "unit.ms", "fingers")
-    cascode_fingers = _count(cascode, path, "unit.mc", "fingers")
-    swapper_fingers = _count(swapper, path, "unit.swapper", "fingers")
-    ms_w, ms_l = _device(source, path, "unit.ms", segments * source_fingers)
-    mc_w, mc_l = _device(cascode, path, "unit.mc", cascode_fingers)
-    sw_w, sw_l = _device(swapper, path, "unit.swapper", swapper_fingers)
+
+def unit(table: dict, path: Path) -> Sizes:
+    source = section(table, path, "unit.ms")
+    cascode = section(table, path, "unit.mc")
+    swapper = section(table, path, "unit.swapper")
+    segments = whole(source, path, "unit.ms", "segments")
+    source_fingers = whole(source, path, "unit.ms", "fingers")
+    cascode_fingers = whole(cascode, path, "unit.mc", "fingers")
+    swapper_fingers = whole(swapper, path, "unit.swapper", "fingers")
+    ms_w, ms_l = device(source, path, "unit.ms", segments * source_fingers)
+    mc_w, mc_l = device(cascode, path, "unit.mc", cascode_fingers)
+    sw_w, sw_l = device(swapper, path, "unit.swapper", swapper_fingers)
     return Sizes(ms_w=ms_w, ms_l=ms_l, segments=segments, ms_fingers=source_fingers,
                  mc_w=mc_w, mc_l=mc_l, mc_fingers=cascode_fingers,
                  sw_w=sw_w, sw_l=sw_l, sw_fingers=swapper_fingers)
+
+
+def read(path: Path) -> Sizes:
+    return unit(load(path), Path(path))
