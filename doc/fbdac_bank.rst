@@ -123,7 +123,7 @@ The bank bench (benches/bank.sp) biases the bank from an ideal replica of one un
 
 bank_own_sigma judges the mismatch of the units among themselves. Each unit's current is divided by the mean of the eight in the same sample, which takes out the replica's own mismatch and whatever else is common to the bank, as the trim will. signoff's statistics need one value a sample, so the bench itself pools the sample: it prints own_sigma_pct, the square root of the sum of the squared deviations of the eight units from their mean over both outputs of the path and both output voltages, divided by 4 x 7 degrees of freedom. The row then takes the mean of this figure over the 40 samples (statistic "mean"). A sample standard deviation of eight values reads about 0.965 of the unit's own sigma on average, and 1.032 of the sigma of a unit's deviation from the bank mean, so the row is a little stricter than the pooled deviation. tests/test_bank_bench.py checks the bench's arithmetic against the printed unit currents and against the spreads of a bank with one unit 2 % wide and one 2 % narrow, and compares the mean of 16 samples on the schematic netlist at tt, 27 C, 1.08 V with 0.965 times the unit's own sigma that the engine predicts at the same point, within 20 %.
 
-The bench sets KLU's pivot threshold (pivrel) to 0.1. At the default of 0.001 the operating point at 0.75 V on path 0 of the rc-extracted bank with the engine's sizes failed gmin and source stepping and ran in the transient operating point past signoff's 30-minute limit, where the default solver converged in a second. With pivrel 0.1 KLU converges in a second too, and a whole run agreed with the default solver to 1e-6.
+The bench sets KLU's pivot threshold (pivrel) to 0.1. In a ``signoff run --only spec`` in the work tree during the change to 5 um fingers (its log was not kept), the operating point at 0.75 V on path 0 of the rc-extracted bank failed gmin and source stepping at the default of 0.001 and ran in the transient operating point past signoff's 30-minute limit. On that deck the default solver converged in about a second, and so did KLU with pivrel 0.1, and a whole run agreed with the default solver to 1e-6. tests/test_bank_bench.py keeps comparing KLU with the default solver on the schematic netlist.
 
 The fault unit_area_quarter_bank applies tests/faults/unit_area_quarter.patch, which halves the width and the length of MS in design/fbdac.sizes.toml, rebuilds netlist and layout and must make bank_own_sigma fail. The same patch will serve the fault unit_area_quarter of the top cell's sigma rows, which stays open until the top cell exists.
 
