@@ -11,8 +11,12 @@ LAYOUTS = $(CELLS_GDS:%=build/gds/%.gds)
 
 TABLE_CASES = $(foreach device,nmos pmos,$(foreach corner,tt ss ff sf fs,$(device)_$(corner)))
 TABLES = $(TABLE_CASES:%=build/tables/%.csv)
+BINARIES = $(TABLE_CASES:%=build/tables/%.npz)
 
-.PHONY: all netlist gds tables mismatch size check-size compare signoff symmetry test clean
+# the engine as it stood before the binary tables and the array evaluation, which bench-size times
+BENCH_BEFORE = d710a54
+
+.PHONY: all netlist gds tables mismatch size check-size compare bench-size signoff symmetry test clean
 
 all: signoff
 
@@ -30,13 +34,17 @@ build/gds/fbdac_bank.gds: design/fbdac.sizes.toml $(wildcard gotbias/layout/*.py
 
 # one ngspice process a device and corner, one process a core
 tables:
-	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(CORES) $(TABLES) && \
+	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(CORES) $(TABLES) $(BINARIES) && \
 	$(MAKE) --no-print-directory doc/gmid.png; status=$$?; \
 	echo "=== tables took $$(( $$(date +%s) - start )) s"; exit $$status
 
 build/tables/%.csv: gotbias/tables.py gotbias/spice.py gotbias/kit.py
 	@mkdir -p build/tables
 	$(PYTHON) -m gotbias.tables $* $@
+
+# the binary copy that the lookup reads, stamped with the size and time of its csv
+build/tables/%.npz: build/tables/%.csv gotbias/lookup.py
+	$(PYTHON) -m gotbias.lookup $* $<
 
 doc/gmid.png: build/tables/nmos_tt.csv build/tables/pmos_tt.csv gotbias/plots.py gotbias/lookup.py
 	$(PYTHON) -m gotbias.plots $@
@@ -63,6 +71,13 @@ check-size: tables mismatch
 compare: tables mismatch
 	@start=$$(date +%s); $(PYTHON) -m gotbias compare --workers $(CORES); status=$$?; \
 	echo "=== compare took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# not part of test: the old engine alone takes several minutes
+bench-size: tables mismatch
+	@rm -rf build/bench/before && mkdir -p build/bench/before
+	git archive $(BENCH_BEFORE) gotbias | tar -x -C build/bench/before
+	git archive $(BENCH_BEFORE) signoff/fbdac.limits.toml | tar -x -C build/bench/before
+	$(PYTHON) -m gotbias.benchmark build/bench/before
 
 symmetry: build/gds/fbdac_bank.gds
 	$(PYTHON) -m gotbias.layout.symmetry $<

@@ -5,6 +5,41 @@ gotbias.sizing sizes the unit cell of fbdac_bank and the distribution that biase
 
 Every device is drawn in fingers of exactly 5 um, the finger width of the tables, because the lookup reads a single wider or narrower finger wrongly (gotbias:miss:finger_width in signoff/pending). Widths in the sizes file are totals.
 
+Package
+-------
+
+gotbias.sizing is cut as the circuit is.
+
+.. list-table:: Modules of gotbias.sizing
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - conditions
+     - supplies, output voltages, current spread, the corners of the locked limits, a case and a batch of cases
+   * - devices
+     - devices and their operating points over the lookup, the design, and the root finders
+   * - unit
+     - the unit cell's operating point and the sizing of MS, MC and the swapper
+   * - distribution
+     - the pmos mirror, the VBC branch, the master with its drain loop, the whole chain at a case, and the sizing of the VBC branch and the cascode bias diode
+   * - reference
+     - the ideal 10 uA reference that the distribution is sized against until the beta multiplier is sized (gotbias:engine:reference)
+   * - matching
+     - the mismatch coefficients and Pelgrom's law
+   * - checks
+     - the checks over every case and the pick of the worst case of each
+   * - predictions
+     - the matching budget, the fault predictions, the supply current and the headroom study
+   * - sizes_file, report
+     - design/fbdac.sizes.toml and doc/engine_report.rst
+   * - engine, workers
+     - the sizing steps in order with ``gotbias size``, and the pool of workers
+
+Every device function takes a batch of cases and works on arrays, one element a case: the corner and temperature of each element pick its table, and its supply, output voltage and current scale are arrays too. The lookup (gotbias.lookup.values) interpolates many points in one call, and the tables are read from the binary copies that ``make tables`` writes beside the CSV files (doc/tables.rst).
+
+Roots are found for every case of a batch at once, by Chandrupatla's bracketing method to 10 nV. Where a solve repeats at a nearby point, as in the fixed-point passes of the chain or the diode of the VBC branch at each trial node, it takes Newton steps from the last solution, with the slope from the gm, gds and gmb of the same lookup, and falls back to bracketing for any case that leaves its bracket or does not settle in 30 steps. Each case keeps its own bracket, its own steps and its own count of passes, so a case gives the same figures alone, in any batch and on any number of workers (tests/test_sizing.py). The workers split a batch of 80 cases or more, and each takes a share of 40 cases or more, because a smaller share costs a worker nearly as much as the whole batch costs one process.
+
 Circuit
 -------
 

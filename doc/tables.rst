@@ -8,6 +8,8 @@ Tables
 
 One ngspice process builds each file, one device at one corner. It loads the corner once and places twelve devices of W = 5 um (ng = 1), one for each length, on common gate, drain and bulk nodes. A nested DC sweep of VDS and VGS then gives every length at once. VSB is stepped with ``alter`` and the temperature with ``option temp`` inside the same process. The Makefile runs the ten processes in parallel, one a core.
 
+Each sweep is saved by ngspice's ``write`` command as a binary raw file and read with spicelib's RawRead. Vector names are matched without regard to case, and the i() or v() that ngspice puts around some probe names is accepted. A raw file that is missing or cannot be parsed, lacks a vector, holds another number of points or holds a value that is not finite raises TableError, with the file named. The raw file carries full doubles, and every value read is rounded to the eight significant digits that the text output of ``wrdata`` carried at numdgt = 7, from which the tables were first built. Without that rounding, 434,026 of the 73.4 million values in the ten files moved by one in the sixth printed digit.
+
 .. list-table::
    :header-rows: 1
 
@@ -68,9 +70,13 @@ Lookup
 
 gotbias.lookup reads one file, checks it and serves one temperature at a time. A file that is missing, carries a garbled line, names another device or corner, has currents of the wrong sign for its device or leaves a gap in its grid raises TableError. The sign check is what keeps a pmos table from being read as an nmos one.
 
+Reading a CSV file of 564,480 rows and checking it takes a few seconds, so ``make tables`` also writes a binary copy of each file (build/tables/nmos_tt.npz and so on, ``python -m gotbias.lookup``). The copy holds the arrays that the checks above produce, with the size and modification time of its CSV. The lookup reads the copy when both still match the CSV, and otherwise reads the CSV again with a note on stderr that the copy is stale, so a garbled CSV fails as before. A copy that cannot be read, was written in another layout, names another device or corner, lacks an array or holds a value that is not finite raises TableError and asks for ``make tables``. tests/test_lookup_cache.py covers each case and checks that the copy of a built table holds exactly what its CSV holds.
+
 ``lookup.point`` takes the device, corner, temperature, L, VSB, VDS and either VGS or gm/ID, with every voltage a magnitude (VSG, VSD and VBS for pmos). It returns ID/W, gm/ID, gds/ID, gmb/ID, vth, vdsat, the four capacitances per um, ft and both noise densities, all as magnitudes. The temperature must be one of the three in the table. A point outside the grid raises QueryError, never an extrapolation.
 
-Interpolation is cubic on the four grid nodes around the point in each axis, in log L. Currents, conductances, capacitances and noise densities are interpolated in log along L, VSB and VGS, because ID changes by about a factor of two per 25 mV in weak inversion, and in linear units along VDS, because the VDS = 0 column carries no current. gm/ID and the other ratios are formed from the interpolated values, so they are undefined at VDS = 0. A query by gm/ID solves for VGS on the strong-inversion side of the gm/ID peak, and a target above the peak or below the value at 1.32 V raises QueryError.
+Interpolation is cubic on the four grid nodes around the point in each axis, in log L, so every axis needs four nodes or more. Currents, conductances, capacitances and noise densities are interpolated in log along L, VSB and VGS, because ID changes by about a factor of two per 25 mV in weak inversion, and in linear units along VDS, because the VDS = 0 column carries no current. gm/ID and the other ratios are formed from the interpolated values, so they are undefined at VDS = 0. A query by gm/ID solves for VGS on the strong-inversion side of the gm/ID peak, and a target above the peak or below the value at 1.32 V raises QueryError.
+
+``lookup.values`` interpolates many points in one call, each in the table of its own corner and temperature, which the sizing engine uses with one point a case (doc/sizing.rst). A single length or bulk voltage is located once and kept, the three evenly spaced voltage axes are located by arithmetic, and every point is summed in a fixed order, so a point gives the same value alone and in any batch. tests/test_lookup_cache.py checks it against a table built from a cubic, which cubic interpolation gives back exactly, at fifty random points and one point worked by hand.
 
 tests/test_lookup_accuracy.py sets the lookup against direct ngspice operating points at twelve random points in every file and temperature, 360 in all, each between grid nodes on every axis. Run with ``pytest -s`` on the CI clone of ac823ab, the worst errors were 0.93 % in ID (nmos, fs, -40 C), 0.34 % in gm/ID (nmos, ss, 27 C) and 2.6 % in gds/ID (pmos, ff, 27 C), against the 2 %, 3 % and 10 % that the test holds.
 
@@ -123,7 +129,7 @@ Mismatch
 
 The coefficients follow the convention of the kit's model card and of the budgets in the architecture. One device has sigma(VT) = Avt / sqrt(W L) and sigma(beta)/beta = Abeta / sqrt(W L), with W and L in um. The card draws delvto and factuo with exactly these sigmas, so its Avt and Abeta are the parameters sg13g2_lv_nmos_delvto_mm and factuo_mm, read from the kit at run time.
 
-``make mismatch`` runs six geometries of each device at tt with the mismatch models. Each run holds 1000 instances with their own draws and a fixed seed. The gates share one node, swept from 0 to 1.2 V in 5 mV steps, with VDS at 0.6 V. For each instance two values are read:
+``make mismatch`` runs six geometries of each device at tt with the mismatch models. Each run holds 1000 instances with their own draws and a fixed seed. The gates share one node, swept from 0 to 1.2 V in 5 mV steps, with VDS at 0.6 V. The drain currents of every instance are written to one binary raw file, read and checked as the table sweeps are, with MismatchError for a faulty file. For each instance two values are read:
 
 * VGS at fixed current, where the current is the mean current at the peak of gm/ID in weak inversion (gm/ID = a, about 31 /V)
 * ID at fixed VGS = 1.2 V, where gm/ID = b is about 1.2 to 1.9 /V

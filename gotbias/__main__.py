@@ -1,8 +1,9 @@
 import sys
 
-from gotbias import compare, sizing
+from gotbias import compare
+from gotbias.sizing import engine
 
-COMMANDS = {"size": sizing.main, "compare": compare.main}
+COMMANDS = {"size": engine.main, "compare": compare.main}
 
 
 def main(argv=None) -> int:

@@ -7,13 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-from gotbias import kit, lookup, sizing, spice
+from gotbias import kit, lookup, spice
+from gotbias.sizing import conditions, distribution, predictions, reference, sizes_file
+from gotbias.sizing.devices import FINGER_W, Design, Device
 from gotbias.sizes import SizesError
 
 CORNERS = ("tt", "ss", "ff")
 TEMP = 27
 TEMPS = (-40, 27, 85)
-VDD = sizing.VDD_NOMINAL
+VDD = conditions.VDD_NOMINAL
 SAMPLES = 200
 SEED = 41
 TOLERANCE = {"current_ua": 0.10, "rout_mohm": 0.25, "sigma_pct": 0.25, "vbc_v": 0.05, "supply_ua": 0.10}
@@ -24,7 +26,7 @@ class CompareError(RuntimeError):
     pass
 
 
-def mos(name, drain, gate, source, device: sizing.Device, fingers: int = None) -> str:
+def mos(name, drain, gate, source, device: Device, fingers: int = None) -> str:
     fingers = device.fingers if fingers is None else fingers
     width = device.w / device.fingers * fingers
     model = kit.DEVICES[device.kind]
@@ -32,23 +34,23 @@ def mos(name, drain, gate, source, device: sizing.Device, fingers: int = None) -
     return f"x{name} {drain} {gate} {source} {bulk} {model} w={width:.4f}u l={device.l:.4f}u ng={fingers} m=1"
 
 
-def pmos_output(name, node, design: sizing.Design, fingers: int) -> list:
+def pmos_output(name, node, design: Design, fingers: int) -> list:
     return [mos(f"p{name}", f"p{name}", "vbp", "vdd", design.mirror, fingers),
             mos(f"pc{name}", node, "vbpc", f"p{name}", design.mirror_cascode, fingers)]
 
 
-def netlist(design: sizing.Design, units: int) -> list:
+def netlist(design: Design, units: int) -> list:
     """The sized distribution fed by an ideal reference current, and units copies of the unit."""
-    finger = sizing.Device("nmos", sizing.FINGER_W, design.ms.l, 1)
+    finger = Device("nmos", FINGER_W, design.ms.l, 1)
     lines = ["* pmos mirror: reference branch, cascode bias, outputs to the master, vbc and the loop tail"]
-    lines += [mos("pref", "pref", "vbp", "vdd", design.mirror, sizing.MIRROR_FINGERS["reference"]),
-              mos("pcref", "vbp", "vbpc", "pref", design.mirror_cascode, sizing.MIRROR_FINGERS["reference"]),
-              f"iref vbp 0 dc {sizing.REFERENCE_UA}u",
+    lines += [mos("pref", "pref", "vbp", "vdd", design.mirror, distribution.MIRROR_FINGERS["reference"]),
+              mos("pcref", "vbp", "vbpc", "pref", design.mirror_cascode, distribution.MIRROR_FINGERS["reference"]),
+              f"iref vbp 0 dc {reference.REFERENCE_UA}u",
               mos("pbias", "vbpc", "vbpc", "vdd", design.mirror_bias),
               mos("sink", "vbpc", "vbn", "0", design.mirror_sink)]
-    lines += pmos_output("master", "dm", design, sizing.MIRROR_FINGERS["master"])
+    lines += pmos_output("master", "dm", design, distribution.MIRROR_FINGERS["master"])
     lines += pmos_output("vbc", "vbc", design, design.vbc_fingers)
-    lines += pmos_output("tail", "vbt", design, sizing.MIRROR_FINGERS["loop"])
+    lines += pmos_output("tail", "vbt", design, distribution.MIRROR_FINGERS["loop"])
 
     lines += ["* master with its drain held at vmid by the loop"]
     lines += [mos(f"msm{j}", "sm", "vbn", "0", finger) for j in range(design.segments)]
@@ -56,7 +58,7 @@ def netlist(design: sizing.Design, units: int) -> list:
     lines += ["* vbc branch",
               mos("vbcd", "vbc", "vbc", "xv", design.vbc),
               mos("vbcs", "xv", "vbc", "0", design.vbc_source)]
-    lines += ["* drain loop", f"vmid vmid 0 {sizing.VMID}",
+    lines += ["* drain loop", f"vmid vmid 0 {conditions.VMID}",
               mos("td", "vbt", "vbt", "0", design.tail_diode),
               mos("tail", "tail", "vbt", "0", design.tail),
               mos("a1", "a1", "dm", "tail", design.pair),
@@ -78,7 +80,7 @@ def netlist(design: sizing.Design, units: int) -> list:
     return lines
 
 
-def deck(design: sizing.Design, corner: str, units: int, seed: int = None, temp: float = TEMP) -> str:
+def deck(design: Design, corner: str, units: int, seed: int = None, temp: float = TEMP) -> str:
     loaded = kit.load()
     models = f"mos_{corner}" + ("_mismatch" if seed is not None else "")
     lines = [f"engine comparison at {corner}, {temp} C, {units} units" + (f", seed {seed}" if seed else ""),
@@ -89,7 +91,7 @@ def deck(design: sizing.Design, corner: str, units: int, seed: int = None, temp:
     lines += netlist(design, units)
     lines += [".nodeset v(vbn)=0.35 v(vbc)=0.55 v(dm)=0.6 v(vbp)=0.6 v(vbpc)=0.5",
               ".control", "set num_threads=1", "option klu"]
-    for vout in sizing.VOUT:
+    for vout in conditions.VOUT:
         lines += [f"alter vheld dc = {vout}", f"alter vother dc = {vout}", "op"]
         for k in range(units):
             lines += [f"let unit = -i(vo{k})", f"echo current_{k}_{int(vout * 100)} = $&unit"]
@@ -130,7 +132,7 @@ def measured(logs: dict, units: int) -> dict:
         for temp in TEMPS:
             nominal = spice.figures(logs[(corner, temp, "nominal")])
             spread = spice.figures(logs[(corner, temp, "mismatch")]) if temp == TEMP else None
-            for vout in sizing.VOUT:
+            for vout in conditions.VOUT:
                 tag = int(vout * 100)
                 conductance = spice.figure(nominal, f"conductance_{tag}")
                 if not conductance > 0:
@@ -151,13 +153,13 @@ def measured(logs: dict, units: int) -> dict:
     return found
 
 
-def rows(design: sizing.Design, found: dict) -> tuple:
+def rows(design: Design, found: dict) -> tuple:
     """Comparison rows, and the points where the engine gave no figure."""
     table, missing = [], []
     for (corner, temp, vout), figures in found.items():
         try:
-            predicted = sizing.predict(design, corner, temp, vout, VDD)
-        except (sizing.SizingError, lookup.QueryError) as error:
+            predicted = predictions.predict(design, corner, temp, vout, VDD)
+        except (conditions.SizingError, lookup.QueryError) as error:
             missing.append(f"{corner} {temp} C vout {vout} V: {error}")
             continue
         table += [Row(corner, temp, vout, name, predicted[name], value) for name, value in figures.items()]
@@ -180,7 +182,7 @@ def report(table: list, missing: list) -> str:
 
 
 def run(sizes: Path, folder: Path, workers: int, samples: int = SAMPLES) -> tuple:
-    design = sizing.read(sizes)
+    design = sizes_file.read(sizes)
     jobs, keys = [], []
     for corner in CORNERS:
         for temp in TEMPS:
@@ -194,7 +196,7 @@ def run(sizes: Path, folder: Path, workers: int, samples: int = SAMPLES) -> tupl
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="gotbias compare", description="engine against ngspice")
-    parser.add_argument("--sizes", type=Path, default=sizing.SIZES)
+    parser.add_argument("--sizes", type=Path, default=sizes_file.SIZES)
     parser.add_argument("--folder", type=Path, default=Path("build/compare"))
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)

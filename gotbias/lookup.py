@@ -1,5 +1,6 @@
 import math
-from dataclasses import dataclass
+import sys
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
@@ -17,6 +18,9 @@ AXES = ("l", "vsb", "vgs", "vds")
 # interpolated in log, because they change by decades or in proportion to L across the grid
 LOG = ("id", "gm", "gds", "gmb", "sid", "sfl", "cgg", "cgs", "cgd", "cgb")
 LINEAR = ("vth", "vdsat")
+
+# layout of the binary copy; a copy of another layout is refused
+BINARY_FORMAT = 1
 
 
 class QueryError(ValueError):
@@ -56,6 +60,12 @@ class Table:
     axes: dict
     values: dict
     source: Path
+    stacked: "Stack" = field(default=None, init=False, repr=False, compare=False)
+
+    def stack(self) -> "Stack":
+        if self.stacked is None:
+            self.stacked = Stack([self])
+        return self.stacked
 
 
 def bad_line(file: Path) -> str:
@@ -65,13 +75,13 @@ def bad_line(file: Path) -> str:
             fields = line.rstrip("\n").split(",")
             if len(fields) != len(header):
                 return f"line {number} has {len(fields)} fields, not {len(header)}"
-            for name, field in zip(header, fields):
+            for name, field_text in zip(header, fields):
                 if name in ("device", "corner"):
                     continue
                 try:
-                    float(field)
+                    float(field_text)
                 except ValueError:
-                    return f"line {number}: {name} is {field!r}"
+                    return f"line {number}: {name} is {field_text!r}"
     return "no line could be singled out"
 
 
@@ -121,70 +131,321 @@ def read(file: Path, device: str, corner: str) -> dict:
     return found
 
 
-# the file's time and size are part of the key, so a table rebuilt under a running process is read again
-@lru_cache(maxsize=None)
-def cached(file: Path, stamp: tuple, device: str, corner: str) -> dict:
+# binary copy
+
+def binary_path(file: Path) -> Path:
+    return Path(file).with_suffix(".npz")
+
+
+def stamp(file: Path) -> tuple:
+    status = Path(file).stat()
+    return status.st_size, status.st_mtime_ns
+
+
+def write_binary(file: Path, device: str, corner: str) -> Path:
+    """Read a table file as the lookup does and keep the result beside it, stamped with the file's size and time."""
+    file = Path(file)
+    if not file.is_file():
+        raise TableError(f"{file} is missing; run make tables")
+    before = stamp(file)
+    found = read(file, device, corner)
+    if stamp(file) != before:
+        raise TableError(f"{file} changed while it was read")
+
+    arrays = {"format": np.array(BINARY_FORMAT), "device": np.array(device), "corner": np.array(corner),
+              "csv_size": np.array(before[0]), "csv_mtime_ns": np.array(before[1]),
+              "temps": np.array(sorted(found), dtype=float)}
+    for index, temp in enumerate(sorted(found)):
+        arrays |= {f"{index}.{name}": found[temp].axes[name] for name in AXES}
+        arrays |= {f"{index}.{name}": found[temp].values[name] for name in LOG + LINEAR}
+    target = binary_path(file)
+    partial = target.with_name(target.stem + ".part.npz")
+    np.savez(partial, **arrays)
+    partial.replace(target)
+    return target
+
+
+def read_binary(copy: Path, file: Path, device: str, corner: str) -> dict:
+    """Tables from the binary copy of file, or None when the copy does not match the file's size and time."""
+    try:
+        with np.load(copy, allow_pickle=False) as data:
+            held = {name: data[name] for name in data.files}
+    except Exception as error:
+        raise TableError(f"{copy} cannot be read ({type(error).__name__}: {error}); run make tables") from None
+
+    def entry(name):
+        if name not in held:
+            raise TableError(f"{copy} has no {name}; run make tables")
+        return held[name]
+
+    if entry("format").shape != () or int(entry("format")) != BINARY_FORMAT:
+        raise TableError(f"{copy} is not of binary format {BINARY_FORMAT}; run make tables")
+    if (int(entry("csv_size")), int(entry("csv_mtime_ns"))) != stamp(file):
+        return None
+    if str(entry("device")) != device or str(entry("corner")) != corner:
+        raise TableError(f"{copy} holds {entry('device')} at {entry('corner')}, not {device} at {corner}")
+
+    found = {}
+    temps = entry("temps")
+    if temps.ndim != 1 or len(temps) == 0:
+        raise TableError(f"{copy} holds no temperature; run make tables")
+    for index, temp in enumerate(temps):
+        axes = {name: entry(f"{index}.{name}") for name in AXES}
+        shape = tuple(len(axes[name]) for name in AXES)
+        values = {name: entry(f"{index}.{name}") for name in LOG + LINEAR}
+        for name, value in list(axes.items()) + list(values.items()):
+            if value.dtype != np.float64 or not np.all(np.isfinite(value)):
+                raise TableError(f"{copy}: {name} at {temp:g} C is not a finite float array; run make tables")
+        for name, value in axes.items():
+            if value.ndim != 1 or np.any(np.diff(value) <= 0):
+                raise TableError(f"{copy}: axis {name} at {temp:g} C does not rise; run make tables")
+        for name, value in values.items():
+            if value.shape != shape:
+                raise TableError(f"{copy}: {name} at {temp:g} C has shape {value.shape}, not {shape}; "
+                                 "run make tables")
+        found[float(temp)] = Table(device, corner, float(temp), axes, values, file)
+    return found
+
+
+def load(file: Path, device: str, corner: str) -> dict:
+    """Every temperature of a table file, from its binary copy where that matches the file."""
+    tables.check_case(device, corner)
+    file = Path(file)
+    if not file.is_file():
+        raise TableError(f"{file} is missing; run make tables")
+    copy = binary_path(file)
+    if copy.is_file():
+        found = read_binary(copy, file, device, corner)
+        if found is not None:
+            return found
+        print(f"lookup: {copy} is stale, so {file} is read", file=sys.stderr)
     return read(file, device, corner)
 
 
-def table(device: str, corner: str, temp: float, folder: Path = FOLDER) -> Table:
+# the file's time and size are part of the key, so a table rebuilt under a running process is read again
+@lru_cache(maxsize=None)
+def cached(file: Path, stamped: tuple, device: str, corner: str) -> dict:
+    return load(file, device, corner)
+
+
+def temperatures(device: str, corner: str, folder: Path = FOLDER) -> dict:
     file = tables.path(folder, device, corner).resolve()
     if not file.is_file():
         raise TableError(f"{file} is missing; run make tables")
-    status = file.stat()
-    found = cached(file, (status.st_mtime_ns, status.st_size), device, corner)
+    return cached(file, stamp(file), device, corner)
+
+
+def table(device: str, corner: str, temp: float, folder: Path = FOLDER) -> Table:
+    found = temperatures(device, corner, folder)
     if float(temp) not in found:
         held = ", ".join(f"{value:g}" for value in sorted(found))
         raise QueryError(f"temperature {temp} C is not in the {device} {corner} table ({held} C)")
     return found[float(temp)]
 
 
-def stencil(axis: np.ndarray, x: float, name: str, log: bool = False):
-    """Start index and cubic Lagrange weights of the four nodes around x."""
-    low, high = axis[0], axis[-1]
-    slack = 1e-9 * max(1.0, abs(high))
-    if not low - slack <= x <= high + slack:
-        raise QueryError(f"{name} = {x:g} is outside the table ({low:g} to {high:g})")
-    nodes = np.log(axis) if log else axis
-    at = math.log(x) if log else x
-    count = min(4, len(nodes))
-    start = int(np.searchsorted(nodes, at)) - 2
-    start = max(0, min(start, len(nodes) - count))
-    chosen = nodes[start:start + count]
-    weights = np.ones(count)
-    for i in range(count):
-        for j in range(count):
-            if i != j:
-                weights[i] *= (at - chosen[j]) / (chosen[i] - chosen[j])
-    return start, weights
+# interpolation on arrays
+
+FOUR = np.arange(4)
+OTHERS = np.array([[1, 0, 0, 0], [2, 2, 1, 1], [3, 3, 3, 2]])
+
+# denominators of the Lagrange weights on four evenly spaced nodes, in steps
+EVEN_SPANS = np.array([-1 / 6, 1 / 2, -1 / 2, 1 / 6])
 
 
-def interpolate(found: Table, l: float, vsb: float, vgs: float, vds: float, names: tuple = LOG + LINEAR) -> dict:
-    picks = [
-        stencil(found.axes["l"], l, "L", log=True),
-        stencil(found.axes["vsb"], vsb, "VSB"),
-        stencil(found.axes["vgs"], vgs, "VGS"),
-        stencil(found.axes["vds"], vds, "VDS"),
-    ]
-    window = tuple(slice(start, start + len(weights)) for start, weights in picks)
-    wl, wb, wg, wd = (weights for _, weights in picks)
+class Stack:
+    """Tables of one device on one grid, taken together so that each query may pick its own table."""
+
+    def __init__(self, members: list):
+        if not members:
+            raise TableError("a stack needs one table or more")
+        first = members[0]
+        for member in members[1:]:
+            if member.device != first.device:
+                raise TableError(f"{member.source} holds {member.device}, not {first.device}")
+            for name in AXES:
+                if not np.array_equal(member.axes[name], first.axes[name]):
+                    raise TableError(f"{member.source} at {member.temp:g} C has another {name} grid "
+                                     f"than {first.source} at {first.temp:g} C")
+        for name in AXES:
+            if len(first.axes[name]) < 4:
+                raise TableError(f"{first.source}: axis {name} has fewer than four nodes")
+        self.members = list(members)
+        self.device = first.device
+        self.axes = first.axes
+        self.index = {(member.corner, member.temp): number for number, member in enumerate(members)}
+        self.shape = (len(members),) + tuple(len(first.axes[name]) for name in AXES)
+        self.nodes = {name: np.log(self.axes[name]) if name == "l" else self.axes[name] for name in AXES}
+        self.columns = {}
+        self.known = {}
+
+        # a query a hair past an edge is taken as on it
+        self.bounds = {}
+        self.spans = {}
+        for name in AXES:
+            axis = self.axes[name]
+            slack = 1e-9 * max(1.0, abs(axis[-1]))
+            self.bounds[name] = (axis[0] - slack, axis[-1] + slack)
+
+            # denominators of the Lagrange weights for every start of four nodes, taken once
+            chosen = self.nodes[name][np.arange(len(axis) - 3)[:, None] + FOUR]
+            product = np.ones_like(chosen)
+            for i in range(4):
+                for j in range(4):
+                    if i != j:
+                        product[:, i] *= chosen[:, i] - chosen[:, j]
+            self.spans[name] = 1 / product
+
+        # evenly spaced axes take their stencils by arithmetic, all at once
+        self.evenly = {name for name in AXES[1:]
+                       if np.allclose(np.diff(self.axes[name]), self.axes[name][1] - self.axes[name][0], rtol=0, atol=1e-9)}
+        self.spacing = {}
+
+        # flat offsets of the 4 x 4 x 4 x 4 nodes around a point, vds first, then l, vsb and vgs
+        strides = np.cumprod((1,) + self.shape[:0:-1])[::-1]
+        self.strides = dict(zip(("table",) + AXES, strides))
+        grids = np.meshgrid(*(np.arange(4) * self.strides[name] for name in ("vds", "l", "vsb", "vgs")),
+                            indexing="ij")
+        self.offsets = sum(grids).reshape(4, 64)
+
+    def evenly_spaced(self, names: tuple) -> tuple:
+        """Origin, step, last start, edge slack in steps and strides of some evenly spaced axes."""
+        if names not in self.spacing:
+            axes = [self.axes[AXES[index]] for index in names]
+            step = np.array([(axis[-1] - axis[0]) / (len(axis) - 1) for axis in axes])
+            self.spacing[names] = (np.array([axis[0] for axis in axes]), step,
+                                   np.array([len(axis) - 4 for axis in axes], dtype=float),
+                                   1e-9 * max(1.0, max(abs(axis[-1]) for axis in axes)) / step.min(),
+                                   np.array([self.strides[AXES[index]] for index in names], dtype=float))
+        return self.spacing[names]
+
+    def where(self, corner: str, temp: float) -> int:
+        key = (corner, float(temp))
+        if key not in self.index:
+            raise QueryError(f"{self.device} at {corner}, {temp} C is not loaded")
+        return self.index[key]
+
+    def column(self, name: str) -> tuple:
+        """Flat values, and for a log column their logs and whether the block of 4 x 4 x 4 nodes
+        in l, vsb and vgs that starts at each node is positive throughout."""
+        if name not in self.columns:
+            if name not in LOG + LINEAR:
+                raise QueryError(f"the table has no column {name!r}")
+            grid = np.stack([member.values[name] for member in self.members])
+            if name in LINEAR:
+                self.columns[name] = (grid.ravel(), None, None)
+            else:
+                positive = grid > 0
+                logs = np.log(np.where(positive, grid, 1.0))
+                block = positive.copy()
+                for axis in (1, 2, 3):
+                    window = block.copy()
+                    for shift in (1, 2, 3):
+                        moved = np.ones_like(block)
+                        cut = [slice(None)] * 5
+                        cut[axis] = slice(0, block.shape[axis] - shift)
+                        source = [slice(None)] * 5
+                        source[axis] = slice(shift, None)
+                        moved[tuple(cut)] = block[tuple(source)]
+                        window &= moved
+                    block = window
+                self.columns[name] = (grid.ravel(), logs.ravel(), block.ravel())
+        return self.columns[name]
+
+
+def stencils(stack: Stack, name: str, x: np.ndarray) -> tuple:
+    """Start index and cubic Lagrange weights of the four nodes around each x on one axis."""
+    low, high = stack.bounds[name]
+    if x.min() < low or x.max() > high:
+        bad = x[(x < low) | (x > high)][0]
+        axis = stack.axes[name]
+        label = {"l": "L", "vsb": "VSB", "vgs": "VGS", "vds": "VDS"}[name]
+        raise QueryError(f"{label} = {bad:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
+    nodes = stack.nodes[name]
+    at = np.log(x) if name == "l" else x
+    start = np.minimum(np.maximum(np.searchsorted(nodes, at) - 2, 0), len(nodes) - 4)
+    away = at[:, None] - nodes[start[:, None] + FOUR]
+
+    # each weight multiplies the distances to the other three nodes
+    numerator = away[:, OTHERS[0]] * away[:, OTHERS[1]] * away[:, OTHERS[2]]
+    return start, numerator * stack.spans[name][start]
+
+
+def even_stencils(stack: Stack, names: tuple, x: np.ndarray) -> tuple:
+    """Start indices and cubic Lagrange weights on several evenly spaced axes at once, x of shape (points, axes)."""
+    origin, step, last, slack, strides = stack.evenly_spaced(names)
+    position = (x - origin) / step
+    if position.min() < -slack or (position - last).max() > 3 + slack:
+        row, column = np.argwhere((position < -slack) | (position - last > 3 + slack))[0]
+        axis = stack.axes[AXES[names[column]]]
+        label = {"vsb": "VSB", "vgs": "VGS", "vds": "VDS"}[AXES[names[column]]]
+        raise QueryError(f"{label} = {x[row, column]:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
+    start = np.minimum(np.maximum(np.ceil(position) - 2, 0), last)
+    away = (position - start)[:, :, None] - FOUR
+    weights = away[:, :, OTHERS[0]] * away[:, :, OTHERS[1]] * away[:, :, OTHERS[2]] * EVEN_SPANS
+    return (start @ strides).astype(np.intp), weights
+
+
+def single(stack: Stack, name: str, value: float) -> tuple:
+    """Start and weights of one value on one axis, kept, because lengths and bulk voltages repeat."""
+    key = (name, value)
+    if key not in stack.known:
+        stack.known[key] = stencils(stack, name, np.array([value]))
+    return stack.known[key]
+
+
+def values(stack: Stack, where, l, vsb, vgs, vds, names: tuple = LOG + LINEAR) -> dict:
+    """Interpolated columns at many points, each in the table of the stack that where picks.
+
+    Every argument is a number or an array of one length; each point is summed in a fixed order,
+    so a point gives the same value in any batch.
+    """
+    where = np.asarray(where, dtype=np.intp).reshape(-1)
+    if where.min() < 0 or where.max() >= stack.shape[0]:
+        raise QueryError(f"a query picks a table outside the {stack.shape[0]} of the stack")
+    given = (l, vsb, vgs, vds)
+    weights = [None] * 4
+    corner = where * stack.strides["table"]
+    spread = []
+    for axis, value in enumerate(given):
+        if isinstance(value, (float, int)) or np.ndim(value) == 0:
+            start, weights[axis] = single(stack, AXES[axis], float(value))
+            corner = corner + int(start[0]) * stack.strides[AXES[axis]]
+        elif axis and AXES[axis] in stack.evenly:
+            spread.append(axis)
+        else:
+            start, weights[axis] = stencils(stack, AXES[axis], np.asarray(value, dtype=float).reshape(-1))
+            corner = corner + start * stack.strides[AXES[axis]]
+    if spread:
+        x = np.stack([np.asarray(given[axis], dtype=float).reshape(-1) for axis in spread], axis=1)
+        offset, found = even_stencils(stack, tuple(spread), x)
+        corner = corner + offset
+        for column, axis in enumerate(spread):
+            weights[axis] = found[:, column]
+    wl, wb, wg, wd = weights
+    index = corner[:, None, None] + stack.offsets
+    inner = ((wl[:, :, None] * wb[:, None, :]).reshape(-1, 16, 1) * wg[:, None, :]).reshape(-1, 64, 1)
 
     result = {}
     for name in names:
-        block = found.values[name][window]
-        if name in LINEAR:
-            result[name] = float(np.einsum("abcd,a,b,c,d->", block, wl, wb, wg, wd))
-            continue
-        if name not in LOG:
-            raise QueryError(f"the table has no column {name!r}")
-
-        # the vds = 0 column carries no current, so it is taken in linear units
-        positive = np.all(block > 0, axis=(0, 1, 2))
-        along = np.einsum("abcd,a,b,c->d", block, wl, wb, wg)
-        if positive.any():
-            along[positive] = np.exp(np.einsum("abcd,a,b,c->d", np.log(block[..., positive]), wl, wb, wg))
-        result[name] = float(along @ wd)
+        flat, logs, usable = stack.column(name)
+        if logs is None:
+            along = np.matmul(flat[index], inner)[:, :, 0]
+        else:
+            # the vds = 0 column carries no current, so a block with a value at or below zero is taken in linear units
+            usable = usable[index[:, :, 0]]
+            along = np.exp(np.matmul(logs[index], inner)[:, :, 0])
+            if not usable.all():
+                rows = ~usable.all(axis=1)
+                linear = np.matmul(flat[index[rows]], inner[rows] if len(inner) > 1 else inner)[:, :, 0]
+                along[rows] = np.where(usable[rows], along[rows], linear)
+        result[name] = np.matmul(along[:, None, :], wd[:, :, None] if len(wd) > 1 or len(along) == 1
+                                 else np.broadcast_to(wd[:, :, None], (len(along), 4, 1)))[:, 0, 0]
     return result
+
+
+def interpolate(found: Table, l: float, vsb: float, vgs: float, vds: float, names: tuple = LOG + LINEAR) -> dict:
+    value = values(found.stack(), 0, l, vsb, vgs, vds, names)
+    return {name: float(column[0]) for name, column in value.items()}
 
 
 def point(device: str, corner: str, temp: float, l: float, vsb: float, vds: float,
@@ -227,13 +488,15 @@ def point(device: str, corner: str, temp: float, l: float, vsb: float, vds: floa
 def solve_vgs(found: Table, l: float, vsb: float, vds: float, target: float) -> float:
     """VGS on the strong-inversion side of the gm/ID peak where gm/ID equals target."""
     def ratio(vgs):
-        value = interpolate(found, l, vsb, vgs, vds)
+        value = interpolate(found, l, vsb, vgs, vds, ("id", "gm"))
         if not value["id"] > 0:
             return float("nan")
         return value["gm"] / value["id"]
 
     nodes = found.axes["vgs"]
-    curve = np.array([ratio(vgs) for vgs in nodes])
+    value = values(found.stack(), 0, l, vsb, nodes, vds, ("id", "gm"))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        curve = np.where(value["id"] > 0, value["gm"] / value["id"], np.nan)
     if not np.any(np.isfinite(curve)):
         raise QueryError(f"no drain current at VDS {vds:g} V")
     peak = int(np.nanargmax(curve))
@@ -247,3 +510,24 @@ def solve_vgs(found: Table, l: float, vsb: float, vds: float, target: float) -> 
                 return float(nodes[k])
             return float(brentq(lambda vgs: ratio(vgs) - target, nodes[k], nodes[k + 1], xtol=1e-7))
     raise QueryError(f"gm/ID = {target:g} /V is not reached monotonically above the peak")
+
+
+def main(argv=None) -> int:
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="gotbias.lookup", description="write the binary copy of a table file")
+    parser.add_argument("case", help="device and corner, for example nmos_tt")
+    parser.add_argument("table", type=Path)
+    args = parser.parse_args(argv)
+    device, _, corner = args.case.partition("_")
+    try:
+        copy = write_binary(args.table, device, corner)
+    except TableError as failure:
+        print(f"lookup: {args.case}: {failure}", file=sys.stderr)
+        return 1
+    print(f"lookup: {copy}: {copy.stat().st_size / 1e6:.1f} MB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,6 +16,7 @@ SEED = 11
 STEP = 0.005
 VGMAX = 1.2
 VDS = 0.6
+CURRENTS = "currents.raw"
 
 COEFFICIENT_COLUMNS = ("device", "avt_mv_um", "abeta_pct_um", "geometries", "instances",
                        "card_avt_mv_um", "card_abeta_pct_um")
@@ -58,6 +59,10 @@ def card_sigma(device: str, w: float, l: float, kit_name: str = kit.DEFAULT_KIT)
     return vt, beta
 
 
+def probe(device: str, index: int) -> str:
+    return f"@n.xm{index}.n{kit.DEVICES[device]}[ids]"
+
+
 def deck(device: str, w: float, l: float, instances: int, seed: int, kit_name: str = kit.DEFAULT_KIT) -> str:
     if device not in ("nmos", "pmos"):
         raise MismatchError(f"unknown device {device!r}")
@@ -71,12 +76,14 @@ def deck(device: str, w: float, l: float, instances: int, seed: int, kit_name: s
     ]
     lines += [f"xm{index} d g 0 0 {name} w={w}u l={l}u ng=1" for index in range(instances)]
     lines += ["vg g 0 0", f"vd d 0 {sign * VDS}"]
-    probes = " ".join(f"@n.xm{index}.n{name}[ids]" for index in range(instances))
+    probes = " ".join(probe(device, index) for index in range(instances))
+
+    # write takes at most 999 vectors, so it is given none and writes every vector that save kept
     lines += [
-        *spice.WRDATA_CONTROL,
+        *spice.CONTROL,
         f"save {probes}",
         f"dc vg 0 {sign * VGMAX} {sign * STEP}",
-        f"wrdata currents {probes}",
+        f"write {CURRENTS}",
         ".endc",
         ".end",
         "",
@@ -84,9 +91,11 @@ def deck(device: str, w: float, l: float, instances: int, seed: int, kit_name: s
     return "\n".join(lines)
 
 
-def read_currents(file: Path, instances: int) -> np.ndarray:
+def read_currents(file: Path, device: str, instances: int) -> tuple:
     """Gate voltages (magnitudes) and the drain current of every instance, [gate, instance]."""
-    _, data = spice.wrdata(file, round(VGMAX / STEP) + 1, instances + 1, MismatchError)
+    names = ["v-sweep"] + [probe(device, index) for index in range(instances)]
+    data = spice.raw(file, names, round(VGMAX / STEP) + 1, MismatchError)
+
     # psp reports ids as a magnitude for both devices, so a current at or below zero is a fault
     gate = np.abs(data[:, 0])
     currents = data[:, 1:]
@@ -158,14 +167,14 @@ def measure(folder: Path, workers: int, kit_name: str = kit.DEFAULT_KIT,
         for index, (w, l) in enumerate(geometries):
             seed = SEED + index
             run = Path(folder) / f"{device}_{index}"
-            (run / "currents").unlink(missing_ok=True)
+            (run / CURRENTS).unlink(missing_ok=True)
             jobs.append((deck(device, w, l, instances, seed, kit_name), run, "mismatch"))
             cases.append((device, w, l, seed, run))
     spice.batch(jobs, workers)
 
     rows = []
     for device, w, l, seed, run in cases:
-        gate, currents = read_currents(run / "currents", instances)
+        gate, currents = read_currents(run / CURRENTS, device, instances)
         found = spread(gate, currents)
         card_vt, card_beta = card_sigma(device, w, l, kit_name)
         rows.append({"device": device, "w": w, "l": l, "instances": instances, "seed": seed, **found,

@@ -6,13 +6,20 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
 from gotbias import kit
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
-# opening of a control block that writes its vectors with wrdata, one named column each
-WRDATA_CONTROL = (".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7")
+# opening of a control block whose write commands give binary raw files
+CONTROL = (".control", "set num_threads=1", "set filetype=binary")
+
+# ngspice names a probe of some outputs i(...) or v(...) in a raw file, after the output's type
+WRAPPED = re.compile(r"[iv]\((.+)\)")
+
+# powers of ten that a double holds exactly
+TENS = np.array([float(10**n) for n in range(23)])
 
 
 class SpiceError(RuntimeError):
@@ -56,26 +63,90 @@ def read(path: Path) -> dict:
     return figures(path.read_text())
 
 
-def wrdata(file: Path, rows: int, columns: int, error=SpiceError) -> tuple:
-    """Column names and values of a file written by wrdata with wr_vecnames set.
+def raw(file: Path, names: list, points: int, error=SpiceError) -> np.ndarray:
+    """The named vectors of a binary raw file written by ngspice, one column each.
 
-    A missing file, an unparsed value, a wrong count of rows or columns and a value
-    that is not finite raise error.
+    Names match case-insensitively, with or without the i() or v() that ngspice puts
+    around some of them.  A missing or unreadable file, a missing vector, a point
+    count other than points and a value that is not finite raise error.
     """
     file = Path(file)
     if not file.is_file():
         raise error(f"{file} was not written")
-    with open(file) as handle:
-        header = handle.readline().split()
+
+    # spicelib raises errors of many kinds on a damaged file, so every one is caught here
     try:
-        data = np.loadtxt(file, skiprows=1, ndmin=2)
-    except ValueError as failure:
-        raise error(f"{file}: unparsed value: {failure}") from None
-    if data.shape != (rows, columns):
-        raise error(f"{file}: {data.shape[0]} rows of {data.shape[1]} columns, expected {rows} of {columns}")
+        found = RawRead(file, traces_to_read="*", dialect="ngspice", verbose=False)
+        count = found.get_nr_plots()
+        carried = found.get_trace_names() if count else []
+    except Exception as failure:
+        raise error(f"{file}: not a readable raw file: {failure}") from None
+    if count != 1:
+        raise error(f"{file}: {count} plots, expected one")
+
+    by_name = {}
+    for name in carried:
+        by_name.setdefault(name.casefold(), []).append(name)
+        wrapped = WRAPPED.fullmatch(name.casefold())
+        if wrapped:
+            by_name.setdefault(wrapped.group(1), []).append(name)
+
+    columns = []
+    for name in names:
+        matches = by_name.get(name.casefold(), [])
+        if len(matches) != 1:
+            reason = "is missing" if not matches else f"matches {', '.join(matches)}"
+            raise error(f"{file}: vector {name} {reason}")
+        try:
+            wave = np.asarray(found.get_wave(matches[0]))
+        except Exception as failure:
+            raise error(f"{file}: vector {name} is unreadable: {failure}") from None
+        if np.iscomplexobj(wave):
+            raise error(f"{file}: vector {name} is complex")
+        if len(wave) != points:
+            raise error(f"{file}: vector {name} has {len(wave)} points, expected {points}")
+        columns.append(wave.astype(float))
+    data = np.column_stack(columns) if columns else np.empty((points, 0))
     if not np.all(np.isfinite(data)):
         raise error(f"{file}: a value is not finite")
-    return header, data
+
+    # every value is rounded to the eight digits that wrdata printed, so the tables stay as its
+    # text built them. Read at full precision, 434026 of the 73.4 million values in the ten
+    # table files moved by one in the sixth printed digit. The mismatch files did not move.
+    return eight_digits(data)
+
+
+def eight_digits(values: np.ndarray) -> np.ndarray:
+    """values rounded to eight significant digits, exactly the doubles that parsing their %.7e text gives.
+
+    Where a value's power of ten is an exact double, one multiplication or division
+    rounds correctly, so the digits are found and turned back into a double without text.
+    Values under 1e-15 or from 1e30 up, and values near a tie in the last digit, go
+    through the text.
+    """
+    flat = np.array(values, dtype=float).ravel()
+    size = np.abs(flat)
+    exponent = np.zeros(flat.shape, dtype=int)
+    normal = np.isfinite(size) & (size > 0)
+    exponent[normal] = np.floor(np.log10(size[normal])).astype(int) - 7
+    fast = np.flatnonzero(normal & (np.abs(exponent) < len(TENS)))
+
+    # scaled is rounded once, by under 1.2e-8, so rint gives the printed digits away from a tie
+    shift = exponent[fast]
+    power = TENS[np.abs(shift)]
+    up = shift > 0
+    scaled = np.where(up, size[fast] / power, size[fast] * power)
+    digits = np.rint(scaled)
+    exact = (scaled >= 1e7) & (scaled < 1e8) & (np.abs(scaled - np.floor(scaled) - 0.5) > 1e-6)
+    rounded = np.copysign(np.where(up, digits * power, digits / power), flat[fast])
+
+    result = flat.copy()
+    result[fast[exact]] = rounded[exact]
+    slow = normal.copy()
+    slow[fast[exact]] = False
+    text = ("%.7e " * np.count_nonzero(slow)) % tuple(flat[slow].tolist())
+    result[slow] = np.array(text.split(), dtype=float)
+    return result.reshape(np.shape(values))
 
 
 def run(deck: str, folder: Path, name: str = "deck") -> str:

@@ -51,6 +51,10 @@ def probe(device: str, index: int, output: str) -> str:
     return f"@n.xm{index}.n{kit.DEVICES[device]}[{output}]"
 
 
+def sweep_name(temp: float, vsb: float) -> str:
+    return f"sweep_{temp}_{vsb}.raw"
+
+
 def deck(device: str, corner: str, kit_name: str = kit.DEFAULT_KIT) -> str:
     check_case(device, corner)
     loaded = kit.load(kit_name)
@@ -66,14 +70,15 @@ def deck(device: str, corner: str, kit_name: str = kit.DEFAULT_KIT) -> str:
     probes = [probe(device, index, output) for index in range(len(LENGTHS_UM)) for output in OUTPUTS]
     last = sign * VMAX
     step = sign * STEP
-    lines += [*spice.WRDATA_CONTROL, "save v(g) v(d) v(b) " + " ".join(probes)]
+    vectors = " ".join(["v(g)", "v(d)", "v(b)", *probes])
+    lines += [*spice.CONTROL, f"save {vectors}"]
     for temp in TEMPS:
         lines.append(f"option temp={temp}")
         for vsb in VSB:
             lines += [
                 f"alter vb dc={-sign * vsb}",
                 f"dc vd 0 {last} {step} vg 0 {last} {step}",
-                f"wrdata sweep_{temp}_{vsb} v(g) v(d) v(b) " + " ".join(probes),
+                f"write {sweep_name(temp, vsb)} {vectors}",
             ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -88,21 +93,18 @@ def on_grid(values: np.ndarray, name: str) -> np.ndarray:
 
 def read_sweep(file: Path, device: str, corner: str, temp: float, vsb: float) -> pd.DataFrame:
     probes = [probe(device, index, output) for index in range(len(LENGTHS_UM)) for output in OUTPUTS]
-    expected = ["v-sweep", "v(g)", "v(d)", "v(b)"] + probes
-    header, data = spice.wrdata(file, len(voltages()) ** 2, len(expected), TableError)
-    if [name.lower() for name in header] != [name.lower() for name in expected]:
-        raise TableError(f"{file}: unexpected columns {header[:6]}")
+    data = spice.raw(file, ["v(g)", "v(d)", "v(b)", *probes], len(voltages()) ** 2, TableError)
 
     sign = 1 if device == "nmos" else -1
-    vgs = on_grid(sign * data[:, 1], "vgs")
-    vds = on_grid(sign * data[:, 2], "vds")
-    if np.max(np.abs(-sign * data[:, 3] - vsb)) > 1e-9:
+    vgs = on_grid(sign * data[:, 0], "vgs")
+    vds = on_grid(sign * data[:, 1], "vds")
+    if np.max(np.abs(-sign * data[:, 2] - vsb)) > 1e-9:
         raise TableError(f"{file}: bulk is not at vsb {vsb}")
 
     frames = []
     width = WIDTH_UM
     for index, length in enumerate(LENGTHS_UM):
-        base = 4 + index * len(OUTPUTS)
+        base = 3 + index * len(OUTPUTS)
         value = {output: data[:, base + k] for k, output in enumerate(OUTPUTS)}
         cgg = value["cgg"] + value["cgsol"] + value["cgdol"]
         frames.append(pd.DataFrame({
@@ -143,7 +145,7 @@ def build(device: str, corner: str, target: Path, work: Path, kit_name: str = ki
     frames = []
     for temp in TEMPS:
         for vsb in VSB:
-            frames.append(read_sweep(work / f"sweep_{temp}_{vsb}", device, corner, temp, vsb))
+            frames.append(read_sweep(work / sweep_name(temp, vsb), device, corner, temp, vsb))
     table = pd.concat(frames, ignore_index=True)
 
     target = Path(target)

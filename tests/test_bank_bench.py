@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from gotbias import sizing, spice
+from gotbias import spice
+from gotbias.sizing import distribution, matching, sizes_file
+from gotbias.sizing.conditions import Case
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "bank.sp"
@@ -400,9 +402,9 @@ def test_own_sigma_agrees_with_the_engine(tmp_path):
     # which the engine gives by Pelgrom's law at the unit's operating point in the lookup
     samples = [own_sigma(tmp_path / f"seed{seed}", seed) for seed in SEEDS]
 
-    design = sizing.read(SIZES)
-    point = sizing.chain(design, sizing.Case("tt", 27, 1.08, 0.6))
-    engine = sizing.own_sigma(design.ms, point.unit["ms"].gm_id)
+    design = sizes_file.read(SIZES)
+    point = distribution.chain_at(design, Case("tt", 27, 1.08, 0.6))
+    engine = matching.own_sigma(design.ms, point.unit["ms"].gm_id)
     mean = sum(samples) / len(samples)
     print(f"own sigma {mean:.4g} % from {len(samples)} samples, engine {engine:.4g} % x 0.965")
     assert mean == pytest.approx(0.965 * engine, rel=0.2)

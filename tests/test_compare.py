@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from gotbias import compare, sizing, spice
+from gotbias import compare, spice
+from gotbias.sizing import conditions, distribution, predictions, reference, sizes_file
 from gotbias.compare import Row
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,19 +91,19 @@ def test_unit_without_current_fails():
 
 def test_engine_that_cannot_predict_is_listed(monkeypatch):
     def refuse(*args, **kwargs):
-        raise sizing.SizingError("no solution")
-    monkeypatch.setattr(sizing, "predict", refuse)
-    table, missing = compare.rows(sizing.read(SIZES), {("tt", 85, 0.45): {}})
+        raise conditions.SizingError("no solution")
+    monkeypatch.setattr(predictions, "predict", refuse)
+    table, missing = compare.rows(sizes_file.read(SIZES), {("tt", 85, 0.45): {}})
     assert table == [] and missing == ["tt 85 C vout 0.45 V: no solution"]
 
 
 def test_netlist_holds_the_sized_devices():
-    design = sizing.read(SIZES)
+    design = sizes_file.read(SIZES)
     lines = compare.netlist(design, 3)
     sources = [line for line in lines if line.startswith("xms1_")]
     assert len(sources) == design.segments
     assert all(f"l={design.ms.l:.4f}u" in line and "w=5.0000u" in line for line in sources)
     assert sum(line.startswith("vo") for line in lines) == 3
-    assert f"iref vbp 0 dc {sizing.REFERENCE_UA}u" in lines
+    assert f"iref vbp 0 dc {reference.REFERENCE_UA}u" in lines
     master = [line for line in lines if line.startswith("xpmaster ")]
-    assert f"ng={sizing.MIRROR_FINGERS['master']}" in master[0]
+    assert f"ng={distribution.MIRROR_FINGERS['master']}" in master[0]

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -40,15 +41,6 @@ def draw(shape, seed):
     dbeta = chosen.normal(0, SIGMA_BETA, INSTANCES)
     currents = (1 + dbeta) * shape(GATE[:, None] - dvt)
     return dvt, dbeta, currents
-
-
-def write_currents(file, gate, currents, sign=1):
-    # psp prints ids as a magnitude for both devices, while a pmos gate sweeps negative
-    lines = [" ".join(["v-sweep"] + [f"@n.xm{index}.nsg13_lv_nmos[ids]" for index in range(currents.shape[1])])]
-    for v, row in zip(gate, currents):
-        lines.append(" ".join(f"{value:.7e}" for value in (sign * v, *row)))
-    file.write_text("\n".join(lines) + "\n")
-    return lines
 
 
 # fitted coefficients against the model card
@@ -129,50 +121,95 @@ def test_zero_current_fails():
 
 # currents file
 
-def small_set():
-    return draw(lambda gate: ekv(gate, 0.45), seed=5)[2][:, :3]
+RUN_INSTANCES = 3
 
 
-def test_currents_file_reads_as_magnitudes(tmp_path):
-    currents = small_set()
-    write_currents(tmp_path / "currents", GATE, currents, sign=-1)
-    gate, found = mismatch.read_currents(tmp_path / "currents", 3)
+def run_currents(folder, device):
+    spice.run(mismatch.deck(device, 1.0, 1.0, RUN_INSTANCES, mismatch.SEED), folder, "mismatch")
+    return folder / mismatch.CURRENTS
 
-    assert np.allclose(gate, GATE)
-    assert np.allclose(found, currents, rtol=1e-6)
+
+def split_raw(file):
+    """Header bytes and the values of a binary raw file, [point, vector]."""
+    content = file.read_bytes()
+    start = content.index(b"Binary:\n") + len(b"Binary:\n")
+    count = int(re.search(rb"No. Variables: *(\d+)", content[:start]).group(1))
+    return content[:start], np.frombuffer(content[start:], dtype="<f8").reshape(-1, count).copy()
+
+
+def join_raw(file, header, values):
+    points = f"No. Points: {len(values)}".encode()
+    file.write_bytes(re.sub(rb"No. Points: *\d+", points, header) + values.astype("<f8").tobytes())
+
+
+@pytest.mark.parametrize("device", ("nmos", "pmos"))
+def test_currents_file_reads_as_magnitudes(tmp_path, device):
+    gate, currents = mismatch.read_currents(run_currents(tmp_path, device), device, RUN_INSTANCES)
+
+    assert np.allclose(gate, GATE, rtol=0, atol=1e-9)
+    assert currents.shape == (len(GATE), RUN_INSTANCES)
+    assert np.all(currents > 0)
+    assert np.all(currents[-1] > 1e3 * currents[0])
 
 
 def test_negative_current_fails(tmp_path):
-    currents = small_set()
-    currents[100, 1] = -currents[100, 1]
-    write_currents(tmp_path / "currents", GATE, currents)
+    file = run_currents(tmp_path, "nmos")
+    header, values = split_raw(file)
+    values[100, 2] = -values[100, 2]
+    join_raw(file, header, values)
 
     with pytest.raises(MismatchError, match="not positive"):
-        mismatch.read_currents(tmp_path / "currents", 3)
+        mismatch.read_currents(file, "nmos", RUN_INSTANCES)
 
 
 def test_garbled_currents_file_fails(tmp_path):
-    lines = write_currents(tmp_path / "currents", GATE, small_set())
-    lines[40] = lines[40].replace("e-", "x-", 1)
-    (tmp_path / "currents").write_text("\n".join(lines) + "\n")
+    file = run_currents(tmp_path, "nmos")
+    file.write_bytes(file.read_bytes()[:-20])
 
-    with pytest.raises(MismatchError, match="unparsed value"):
-        mismatch.read_currents(tmp_path / "currents", 3)
+    with pytest.raises(MismatchError, match=f"{re.escape(str(file))}: not a readable raw file"):
+        mismatch.read_currents(file, "nmos", RUN_INSTANCES)
 
 
 def test_short_currents_file_fails(tmp_path):
-    currents = small_set()
-    write_currents(tmp_path / "currents", GATE[:-1], currents[:-1])
+    file = run_currents(tmp_path, "nmos")
+    header, values = split_raw(file)
+    join_raw(file, header, values[:-1])
 
-    with pytest.raises(MismatchError, match="240 rows of 4 columns, expected 241 of 4"):
-        mismatch.read_currents(tmp_path / "currents", 3)
-    with pytest.raises(MismatchError, match="expected"):
-        mismatch.read_currents(tmp_path / "currents", 4)
+    with pytest.raises(MismatchError, match="has 240 points, expected 241"):
+        mismatch.read_currents(file, "nmos", RUN_INSTANCES)
+
+
+def test_currents_file_without_an_instance_fails(tmp_path):
+    file = run_currents(tmp_path, "nmos")
+
+    with pytest.raises(MismatchError, match=re.escape("vector @n.xm3.nsg13_lv_nmos[ids] is missing")):
+        mismatch.read_currents(file, "nmos", RUN_INSTANCES + 1)
+    with pytest.raises(MismatchError, match="is missing"):
+        mismatch.read_currents(file, "pmos", RUN_INSTANCES)
+
+
+def test_current_that_is_not_finite_fails(tmp_path):
+    file = run_currents(tmp_path, "nmos")
+    header, values = split_raw(file)
+    values[40, 1] = np.inf
+    join_raw(file, header, values)
+
+    with pytest.raises(MismatchError, match="not finite"):
+        mismatch.read_currents(file, "nmos", RUN_INSTANCES)
 
 
 def test_missing_currents_file_fails(tmp_path):
     with pytest.raises(MismatchError, match="was not written"):
-        mismatch.read_currents(tmp_path / "currents", 3)
+        mismatch.read_currents(tmp_path / mismatch.CURRENTS, "nmos", RUN_INSTANCES)
+
+
+def test_deck_of_a_thousand_instances_writes_its_currents(tmp_path):
+    # write refuses a list of 1000 vectors, so the deck must leave the list to save
+    instances = mismatch.INSTANCES
+    spice.run(mismatch.deck("nmos", 1.0, 1.0, instances, mismatch.SEED), tmp_path, "mismatch")
+    _, currents = mismatch.read_currents(tmp_path / mismatch.CURRENTS, "nmos", instances)
+
+    assert currents.shape == (len(GATE), instances)
 
 
 # pelgrom fit

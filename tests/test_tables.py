@@ -1,9 +1,11 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 import pytest
+from spicelib import RawRead
 
 from gotbias import kit, lookup, spice, tables
 from gotbias.lookup import QueryError
@@ -330,84 +332,176 @@ def test_gm_id_query_gives_back_its_vgs(device):
     assert back.vgs == pytest.approx(vgs, abs=1e-3)
 
 
-# wrdata sweeps
+# raw sweeps
 
-SWEEP_LENGTHS = (1.0,)
+SWEEP_LENGTHS = (1.0, 5.5)
 SWEEP_VMAX = 2 * tables.STEP
 SWEEP_VSB = 0.2
+SWEEP_POINTS = 9
 
 
 @pytest.fixture
 def small_grid(monkeypatch):
-    # a one-length grid of three voltages keeps the sweep file to nine rows
+    # two lengths, one temperature and one vsb over three voltages keep a sweep to nine points
     monkeypatch.setattr(tables, "LENGTHS_UM", SWEEP_LENGTHS)
     monkeypatch.setattr(tables, "VMAX", SWEEP_VMAX)
+    monkeypatch.setattr(tables, "TEMPS", (TEMP,))
+    monkeypatch.setattr(tables, "VSB", (SWEEP_VSB,))
 
 
-def write_sweep(file, device, rows=None):
-    s = sign(device)
-    header = ["v-sweep", "v(g)", "v(d)", "v(b)"] + [
-        tables.probe(device, index, output)
-        for index in range(len(SWEEP_LENGTHS)) for output in tables.OUTPUTS]
-    lines = [" ".join(header)]
-    for vgs in tables.voltages():
-        for vds in tables.voltages():
-            outputs = [1e-6 * (1 + k) * (vgs + vds + 0.1) for k in range(len(tables.OUTPUTS))]
-            values = [s * vds, s * vgs, s * vds, -s * SWEEP_VSB] + outputs
-            lines.append(" ".join(f"{value:.7e}" for value in values))
-    if rows is not None:
-        lines = lines[:rows + 1]
-    file.write_text("\n".join(lines) + "\n")
-    return lines
+def run_sweep(folder, device, deck=None):
+    spice.run(deck or tables.deck(device, "tt"), folder, "table")
+    return folder / tables.sweep_name(TEMP, SWEEP_VSB)
+
+
+def sweep_vectors(device):
+    probes = [tables.probe(device, index, output)
+              for index in range(len(tables.LENGTHS_UM)) for output in tables.OUTPUTS]
+    return ["v(g)", "v(d)", "v(b)", *probes]
+
+
+def split_raw(file):
+    """Header bytes and the values of a binary raw file, [point, vector]."""
+    content = file.read_bytes()
+    start = content.index(b"Binary:\n") + len(b"Binary:\n")
+    count = int(re.search(rb"No. Variables: *(\d+)", content[:start]).group(1))
+    return content[:start], np.frombuffer(content[start:], dtype="<f8").reshape(-1, count).copy()
+
+
+def join_raw(file, header, values):
+    points = f"No. Points: {len(values)}".encode()
+    file.write_bytes(re.sub(rb"No. Points: *\d+", points, header) + values.astype("<f8").tobytes())
 
 
 @pytest.mark.parametrize("device", ("nmos", "pmos"))
 def test_sweep_file_reads(tmp_path, small_grid, device):
-    file = tmp_path / "sweep"
-    write_sweep(file, device)
+    file = run_sweep(tmp_path, device)
     frame = tables.read_sweep(file, device, "tt", TEMP, SWEEP_VSB)
 
-    assert len(frame) == len(tables.voltages()) ** 2
+    # vds is the inner sweep, so it steps fastest
+    grid = sign(device) * tables.voltages()
+    assert len(frame) == len(SWEEP_LENGTHS) * SWEEP_POINTS
+    assert list(frame["vgs"][:SWEEP_POINTS]) == list(np.repeat(grid, len(grid)))
+    assert list(frame["vds"][:SWEEP_POINTS]) == list(np.tile(grid, len(grid)))
     assert set(frame["vsb"]) == {sign(device) * SWEEP_VSB}
     assert np.all(np.sign(frame.loc[frame["vds"] != 0, "id"]) == sign(device))
+    assert np.all(frame.loc[frame["vgs"] != 0, "cgg"] > 0)
 
 
-def test_garbled_sweep_fails(tmp_path, small_grid):
-    file = tmp_path / "sweep"
-    lines = write_sweep(file, "nmos")
-    fields = lines[3].split()
-    fields[6] = "1.2.3e-06"
-    lines[3] = " ".join(fields)
-    file.write_text("\n".join(lines) + "\n")
+def test_small_table_builds(tmp_path, small_grid):
+    target = tmp_path / "nmos_tt.csv"
+    assert tables.build("nmos", "tt", target, tmp_path / "work") == len(SWEEP_LENGTHS) * SWEEP_POINTS
 
-    with pytest.raises(TableError, match="unparsed value"):
+    frame = pd.read_csv(target)
+    assert list(frame.columns) == list(tables.COLUMNS)
+    assert sorted(set(frame["l"])) == list(SWEEP_LENGTHS)
+    assert not list((tmp_path / "work").glob("sweep_*"))
+
+
+def test_raw_sweep_matches_wrdata_text(tmp_path, small_grid):
+    # the table deck with a wrdata beside each write, as the tables were read before
+    deck = tables.deck("nmos", "tt").replace(
+        ".control\n", ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n")
+    deck = re.sub(r"^write \S+ (.*)$", r"\g<0>\nwrdata sweep.txt \1", deck, flags=re.M)
+    file = run_sweep(tmp_path, "nmos", deck)
+
+    names = sweep_vectors("nmos")
+    text = tmp_path / "sweep.txt"
+    assert text.read_text().split()[1:len(names) + 1] == names
+    printed = np.loadtxt(text, skiprows=1)[:, 1:]
+    read = spice.raw(file, names, SWEEP_POINTS, TableError)
+    assert np.array_equal(read, printed)
+
+    # full doubles differ from the eight printed digits, so the rounding is what matches
+    found = RawRead(file, "*", dialect="ngspice", verbose=False)
+    full = np.column_stack([found.get_wave(name) for name in found.get_trace_names()[1:]])
+    assert not np.array_equal(full, printed)
+
+
+def test_eight_digits_match_their_text():
+    chosen = np.random.default_rng(3)
+    spread = chosen.standard_normal(100_000) * 10.0 ** chosen.uniform(-35, 35, 100_000)
+    ties = np.array([float(f"{mantissa}5e{exponent}") for mantissa, exponent in
+                     zip(chosen.integers(10**7, 10**8, 2000).tolist(), chosen.integers(-35, 35, 2000).tolist())])
+    carries = np.array([float(f"9.99999995e{exponent}") for exponent in range(-35, 35)])
+    values = np.concatenate([spread, ties, np.nextafter(ties, 0), np.nextafter(ties, np.inf), -ties,
+                             carries, np.nextafter(carries, 0), [0.0, -0.0, 1.0, 0.024, 5e-324]])
+
+    printed = np.array([float(f"{value:.7e}") for value in values])
+    rounded = spice.eight_digits(values)
+    assert np.array_equal(rounded.view(np.int64), printed.view(np.int64))
+
+
+def test_vector_names_match_in_any_case(tmp_path, small_grid):
+    file = run_sweep(tmp_path, "pmos")
+    names = sweep_vectors("pmos")
+
+    lower = spice.raw(file, names, SWEEP_POINTS, TableError)
+    upper = spice.raw(file, [name.upper() for name in names], SWEEP_POINTS, TableError)
+    assert np.array_equal(lower, upper)
+
+
+@pytest.mark.parametrize("damage", ("cut data", "cut header", "points garbled"))
+def test_damaged_sweep_fails(tmp_path, small_grid, damage):
+    file = run_sweep(tmp_path, "nmos")
+    content = file.read_bytes()
+    if damage == "cut data":
+        file.write_bytes(content[:-100])
+    elif damage == "cut header":
+        file.write_bytes(content[:content.index(b"Variables:")])
+    else:
+        file.write_bytes(re.sub(rb"No. Points: *\d+", b"No. Points: 9x", content))
+
+    with pytest.raises(TableError, match=f"{re.escape(str(file))}: (not a readable raw file|0 plots)"):
         tables.read_sweep(file, "nmos", "tt", TEMP, SWEEP_VSB)
 
 
-def test_sweep_short_by_a_row_fails(tmp_path, small_grid):
-    file = tmp_path / "sweep"
-    write_sweep(file, "nmos", rows=len(tables.voltages()) ** 2 - 1)
+def test_sweep_short_by_a_point_fails(tmp_path, small_grid):
+    file = run_sweep(tmp_path, "nmos")
+    header, values = split_raw(file)
+    join_raw(file, header, values[:-1])
 
-    with pytest.raises(TableError, match="8 rows of 18 columns, expected 9 of 18"):
+    with pytest.raises(TableError, match="has 8 points, expected 9"):
+        tables.read_sweep(file, "nmos", "tt", TEMP, SWEEP_VSB)
+
+
+def test_sweep_without_a_length_fails(tmp_path, small_grid, monkeypatch):
+    file = run_sweep(tmp_path, "nmos")
+    monkeypatch.setattr(tables, "LENGTHS_UM", (*SWEEP_LENGTHS, 10.0))
+
+    with pytest.raises(TableError, match=re.escape("vector @n.xm2.nsg13_lv_nmos[ids] is missing")):
+        tables.read_sweep(file, "nmos", "tt", TEMP, SWEEP_VSB)
+
+
+@pytest.mark.parametrize("value", (np.nan, np.inf))
+def test_sweep_value_that_is_not_finite_fails(tmp_path, small_grid, value):
+    file = run_sweep(tmp_path, "nmos")
+    header, values = split_raw(file)
+    values[4, 7] = value
+    join_raw(file, header, values)
+
+    with pytest.raises(TableError, match="not finite"):
         tables.read_sweep(file, "nmos", "tt", TEMP, SWEEP_VSB)
 
 
 def test_missing_sweep_fails(tmp_path, small_grid):
     with pytest.raises(TableError, match="was not written"):
-        tables.read_sweep(tmp_path / "sweep", "nmos", "tt", TEMP, SWEEP_VSB)
+        tables.read_sweep(tmp_path / tables.sweep_name(TEMP, SWEEP_VSB), "nmos", "tt", TEMP, SWEEP_VSB)
 
 
 # a table rebuilt under a running process
 
 def write_small_table(folder, scale):
+    # four nodes on every axis, the fewest that the cubic lookup takes
     rows = []
-    for length in (0.5, 1.0):
-        for vgs in (0.0, 0.6, 1.2):
-            for vds in (0.0, 0.6):
-                current = scale * 1e-6 * vgs * vds / length
-                rows.append(dict.fromkeys(tables.COLUMNS, 0.0) | {
-                    "device": "nmos", "corner": "tt", "temp": 27.0, "l": length, "vsb": 0.0,
-                    "vgs": vgs, "vds": vds, "id": current if vds > 0 else 0.0, "gm": 1e-6, "cgg": 1e-15})
+    for length in (0.25, 0.5, 1.0, 2.0):
+        for vsb in (0.0, 0.2, 0.4, 0.6):
+            for vgs in (0.0, 0.4, 0.8, 1.2):
+                for vds in (0.0, 0.3, 0.6, 0.9):
+                    current = scale * 1e-6 * vgs * vds / length
+                    rows.append(dict.fromkeys(tables.COLUMNS, 0.0) | {
+                        "device": "nmos", "corner": "tt", "temp": 27.0, "l": length, "vsb": vsb,
+                        "vgs": vgs, "vds": vds, "id": current if vds > 0 else 0.0, "gm": 1e-6, "cgg": 1e-15})
     # the zero-current corner at vgs = 0 would fail the sign check, so it carries a trickle
     for row in rows:
         if row["vds"] > 0 and row["id"] == 0:
@@ -416,11 +510,12 @@ def write_small_table(folder, scale):
 
 
 def test_rebuilt_table_is_read_again(tmp_path):
+    # the point sits on a node, where the lookup gives the node's own value
     write_small_table(tmp_path, 1.0)
-    first = lookup.point("nmos", "tt", 27, 0.5, 0.0, 0.6, vgs=0.6, folder=tmp_path).id_w
+    first = lookup.point("nmos", "tt", 27, 0.5, 0.0, 0.6, vgs=0.8, folder=tmp_path).id_w
 
     write_small_table(tmp_path, 2.0)
-    second = lookup.point("nmos", "tt", 27, 0.5, 0.0, 0.6, vgs=0.6, folder=tmp_path).id_w
+    second = lookup.point("nmos", "tt", 27, 0.5, 0.0, 0.6, vgs=0.8, folder=tmp_path).id_w
     assert second == pytest.approx(2 * first, rel=1e-6)
 
 
@@ -431,3 +526,11 @@ def test_table_without_gate_capacitance_fails(tmp_path):
     frame.to_csv(tables.path(tmp_path, "nmos", "tt"), index=False)
     with pytest.raises(QueryError, match="gate capacitance"):
         lookup.point("nmos", "tt", 27, 0.5, 0.0, 0.6, vgs=0.6, folder=tmp_path)
+
+
+def test_table_of_fewer_than_four_nodes_on_an_axis_fails(tmp_path):
+    write_small_table(tmp_path, 1.0)
+    frame = pd.read_csv(tables.path(tmp_path, "nmos", "tt"))
+    frame[frame["l"] <= 0.5].to_csv(tables.path(tmp_path, "nmos", "tt"), index=False)
+    with pytest.raises(TableError, match="axis l has fewer than four nodes"):
+        lookup.point("nmos", "tt", 27, 0.4, 0.0, 0.6, vgs=0.6, folder=tmp_path)

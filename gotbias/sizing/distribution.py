@@ -1,0 +1,389 @@
+from dataclasses import dataclass, replace
+from functools import partial
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+from gotbias import tables
+from gotbias.sizing import reference, unit
+from gotbias.sizing.conditions import SCALES, VDD, VMID, VOUT, Batch, Case, SizingError, mos_corners
+from gotbias.sizing.devices import (FINGER_W, L_MAX, L_MIN, Design, Device, Op, columns, current, diode, diode_from,
+                                    gate, gate_from, grid, op, settle, solve)
+from gotbias.sizing.workers import each
+
+FINGER_UA = 2.5
+MIRROR_FINGERS = {"reference": 4, "master": 8, "loop": 1}
+VBC_FINGERS = (3, 4)
+
+# operating targets at tt, 27 C
+MIRROR_GM_ID = 11.0
+MIRROR_CASCODE_GM_ID = 18.0
+PAIR_GM_ID = 18.0
+LOAD_GM_ID = 12.0
+TAIL_GM_ID = 12.0
+LOOP_MIRROR_GM_ID = 15.0
+
+
+def item(value, index: int):
+    if isinstance(value, Op):
+        return value.item(index)
+    if isinstance(value, dict):
+        return {key: item(entry, index) for key, entry in value.items()}
+    if isinstance(value, Mirror):
+        return Mirror(vbp=float(value.vbp[index]), vbpc=float(value.vbpc[index]), sink=value.sink.item(index))
+    return float(value[index])
+
+
+@dataclass(frozen=True)
+class Mirror:
+    vbp: np.ndarray
+    vbpc: np.ndarray
+    sink: Op
+
+
+@dataclass(frozen=True)
+class Chain:
+    """Every node of the distribution and one unit; a batch's Chain holds arrays, a case's holds numbers."""
+    case: Case
+    vbn: float
+    vbc: float
+    master_current: float
+    vbc_current: float
+    master_ms: Op
+    master_mc: Op
+    pmos: dict
+    loop: dict
+    unit: dict
+
+
+def widened(device: Device, fingers: int) -> Device:
+    return replace(device, w=device.w * fingers, fingers=fingers)
+
+
+def pmos_branch(design: Design, batch: Batch, lines: Mirror, fingers: int, node, last: dict = None, key: str = None):
+    """Current, mirror and cascode points of a pmos output of the given fingers into node.
+
+    With last, the node between the devices starts from its value there under key, and is kept there.
+    """
+    source = widened(design.mirror, fingers)
+    cascode = widened(design.mirror_cascode, fingers)
+    vdd = batch.vdd
+    floor = np.maximum(node, lines.vbpc) + 1e-3
+
+    def balance(p):
+        return (current(source, batch, vdd - lines.vbp, vdd - p, 0.0)
+                - current(cascode, batch, p - lines.vbpc, p - node, vdd - p))
+
+    def residual(p):
+        upper = columns(source, batch, vdd - lines.vbp, vdd - p, 0.0, ("id", "gds"))
+        lower = columns(cascode, batch, p - lines.vbpc, p - node, vdd - p, ("id", "gm", "gds", "gmb"))
+        return upper["id"] - lower["id"], -upper["gds"] - lower["gm"] - lower["gds"] - lower["gmb"]
+
+    def bracketed():
+        return solve(balance, floor, vdd - 1e-4, f"pmos branch into {fingers} fingers", batch)
+    p = warm(last, key, residual, floor, vdd - 1e-4, bracketed)
+    upper = op(source, batch, vdd - lines.vbp, vdd - p, 0.0)
+    lower = op(cascode, batch, p - lines.vbpc, p - node, vdd - p)
+    return upper.id, upper, lower
+
+
+def warm(last: dict, key: str, residual, low, high, bracketed):
+    """A root by Newton steps from its value in last under key, or by bracketing where last has none; kept in last."""
+    if last is None:
+        return bracketed()
+    found = bracketed() if key not in last else settle(residual, last[key], low, high, bracketed)
+    last[key] = found
+    return found
+
+
+def mirror_bias(design: Design, batch: Batch, vbn, last: dict = None) -> Mirror:
+    """Gate lines of the pmos mirror: vbp from the reference branch, vbpc from its diode."""
+    vdd = batch.vdd
+    amps = reference.current(batch)
+    source = widened(design.mirror, MIRROR_FINGERS["reference"])
+    cascode = widened(design.mirror_cascode, MIRROR_FINGERS["reference"])
+
+    # the sink on vbn and the pmos diode share one node; each pass starts from the last
+    if last is not None and "bias diode" in last:
+        drop = diode_from(design.mirror_bias, batch, current(design.mirror_sink, batch, vbn, 0.5, 0.0),
+                          last["bias diode"])
+    else:
+        drop = diode(design.mirror_bias, batch, current(design.mirror_sink, batch, vbn, 0.5, 0.0))
+    for _ in range(3):
+        sink = op(design.mirror_sink, batch, vbn, vdd - drop, 0.0)
+        drop = diode_from(design.mirror_bias, batch, sink.id, drop)
+    vbpc = vdd - drop
+
+    # the reference branch is wide-swing: vbp sits on the cascode drain
+    p = vdd - 0.2
+    warmed = last is not None and "reference node" in last
+    for step in range(6):
+        if step == 0 and not warmed:
+            gate_drop = gate(source, batch, amps, vdd - p, 0.0)
+        else:
+            gate_drop = gate_from(source, batch, amps, vdd - p, 0.0,
+                                  last["reference gate"] if step == 0 else gate_drop)
+        vbp = vdd - gate_drop
+        floor = np.maximum(vbp, vbpc) + 1e-4
+
+        def balance(x):
+            return current(cascode, batch, x - vbpc, x - vbp, vdd - x) - amps
+
+        def residual(x):
+            found = columns(cascode, batch, x - vbpc, x - vbp, vdd - x, ("id", "gm", "gds", "gmb"))
+            return found["id"] - amps, found["gm"] + found["gds"] + found["gmb"]
+
+        def bracketed():
+            return solve(balance, floor, vdd, "reference branch", batch)
+        if step == 0 and not warmed:
+            p = bracketed()
+        else:
+            p = settle(residual, last["reference node"] if step == 0 else p, floor, vdd, bracketed)
+    if last is not None:
+        last.update({"bias diode": drop, "reference gate": gate_drop, "reference node": p})
+    return Mirror(vbp=vbp, vbpc=vbpc, sink=sink)
+
+
+def vbc_line(design: Design, batch: Batch, amps, last: dict = None) -> tuple:
+    """VBC: a cascode-like diode on a source finger in triode whose gate is VBC too."""
+    # the diode's voltage at each trial node starts from its voltage at the case's last trial
+    held = np.array(last["vbc diode"]) if last is not None and "vbc diode" in last else np.full(len(batch), 0.5)
+
+    def balance(x):
+        held[:] = diode_from(design.vbc, batch, amps, held, x)
+        return current(design.vbc_source, batch, x + held, x, 0.0) - amps
+
+    # the diode's voltage rises with the node by its body effect, gmb / (gm + gds)
+    def residual(x):
+        held[:] = diode_from(design.vbc, batch, amps, held, x)
+        diode_point = columns(design.vbc, batch, held, held, x, ("gm", "gds", "gmb"))
+        finger = columns(design.vbc_source, batch, x + held, x, 0.0, ("id", "gm", "gds"))
+        rise = diode_point["gmb"] / (diode_point["gm"] + diode_point["gds"])
+        return finger["id"] - amps, finger["gm"] * (1 + rise) + finger["gds"]
+
+    def bracketed():
+        return solve(balance, 1e-3, 0.5, "vbc branch", batch)
+    node = warm(last, "vbc node", residual, 1e-3, 0.5, bracketed)
+
+    # a case whose root is found early goes on being evaluated while others search, so its warm
+    # start has moved; the diode at the root is therefore bracketed afresh
+    voltage = diode(design.vbc, batch, amps, node)
+    if last is not None:
+        last["vbc diode"] = voltage
+    return node + voltage, node
+
+
+def master(design: Design, batch: Batch, vbc, amps, last: dict = None) -> tuple:
+    """Master source and cascode with the drain held at VMID by its loop."""
+    def balance(s):
+        return current(design.master_mc, batch, vbc - s, VMID - s, s) - amps
+
+    def residual(s):
+        found = columns(design.master_mc, batch, vbc - s, VMID - s, s, ("id", "gm", "gds", "gmb"))
+        return found["id"] - amps, -found["gm"] - found["gds"] - found["gmb"]
+
+    def bracketed():
+        return solve(balance, 1e-3, np.minimum(vbc, VMID) - 1e-3, "master source node", batch)
+    s = warm(last, "master node", residual, 1e-3, np.minimum(vbc, VMID) - 1e-3, bracketed)
+    if last is not None and "vbn" in last:
+        vbn = gate_from(design.master_ms, batch, amps, s, 0.0, last["vbn"])
+    else:
+        vbn = gate(design.master_ms, batch, amps, s, 0.0)
+    if last is not None:
+        last["vbn"] = vbn
+    return vbn, op(design.master_ms, batch, vbn, s, 0.0), op(design.master_mc, batch, vbc - s, VMID - s, s)
+
+
+def bias_lines(design: Design, batch: Batch, vbc_amps, master_amps, last: dict = None) -> tuple:
+    vbc, _ = vbc_line(design, batch, vbc_amps, last)
+    vbn, ms, mc = master(design, batch, vbc, master_amps, last)
+    return vbn, vbc, ms, mc
+
+
+# the parts of a design that set VBN and VBC
+LINE_PARTS = ("vbc", "vbc_source", "vbc_fingers", "master_ms", "master_mc")
+_lines = {}
+
+
+def nominal_lines(design: Design, batch: Batch) -> tuple:
+    """Bias lines at the nominal mirror currents. They are kept, because the search of the
+    cascode bias diode asks for the same lines at every step."""
+    key = (tuple(getattr(design, name) for name in LINE_PARTS), batch.cases)
+    if key not in _lines:
+        if len(_lines) >= 16:
+            _lines.clear()
+        finger = FINGER_UA * 1e-6 * batch.scale
+        _lines[key] = bias_lines(design, batch, design.vbc_fingers * finger, MIRROR_FINGERS["master"] * finger)
+    return _lines[key]
+
+
+def loop(design: Design, batch: Batch, vbn, lines: Mirror) -> dict:
+    """Points of the drain-loop amplifier at balance, both inputs at VMID."""
+    vdd = batch.vdd
+    vbt = 0.5
+    passes = {}
+    for step in range(3):
+        diode_current, upper, lower = pmos_branch(design, batch, lines, MIRROR_FINGERS["loop"], vbt, passes, "tail")
+        if step == 0:
+            vbt = diode(design.tail_diode, batch, diode_current)
+        else:
+            vbt = diode_from(design.tail_diode, batch, diode_current, vbt)
+
+    # from the second pass on, each solve starts from the last
+    tail_node = 0.2
+    for step in range(8):
+        tail = op(design.tail, batch, vbt, tail_node, 0.0)
+        half = tail.id / 2
+        if step == 0:
+            load_drop = diode(design.load, batch, half)
+            vgs = gate(design.pair, batch, half, vdd - load_drop - tail_node, tail_node)
+        else:
+            load_drop = diode_from(design.load, batch, half, load_drop)
+            vgs = gate_from(design.pair, batch, half, vdd - load_drop - tail_node, tail_node, vgs)
+        load_gate = vdd - load_drop
+        tail_node = VMID - vgs
+    tail = op(design.tail, batch, vbt, tail_node, 0.0)
+    pair = op(design.pair, batch, VMID - tail_node, load_gate - tail_node, tail_node)
+    lower_gate = diode(design.loop_mirror, batch, half)
+    return {
+        "tail diode pmos": upper, "tail diode cascode": lower,
+        "tail": tail, "pair": pair,
+        "output pmos": op(design.load, batch, vdd - load_gate, vdd - vbn, 0.0),
+        "output nmos": op(design.loop_mirror, batch, lower_gate, vbn, 0.0),
+        "current": 2 * tail.id + diode_current,
+    }
+
+
+def chain(design: Design, batch: Batch) -> Chain:
+    """Every node of the distribution and one unit at every case, with the drain loop ideal."""
+    finger = FINGER_UA * 1e-6 * batch.scale
+    vbc_amps = design.vbc_fingers * finger
+    master_amps = MIRROR_FINGERS["master"] * finger
+
+    # each pass starts its solves from the last pass, which moved every node by a little
+    passes = {}
+    for _ in range(4):
+        vbn, vbc, ms, mc = bias_lines(design, batch, vbc_amps, master_amps, passes)
+        bias = mirror_bias(design, batch, vbn, passes)
+        master_amps, master_pmos, master_cascode = pmos_branch(design, batch, bias, MIRROR_FINGERS["master"], VMID,
+                                                               passes, "master")
+        vbc_amps, vbc_pmos, vbc_cascode = pmos_branch(design, batch, bias, design.vbc_fingers, vbc, passes, "vbc")
+    vbn, vbc, ms, mc = bias_lines(design, batch, vbc_amps, master_amps, passes)
+    pmos = {"master pmos": master_pmos, "master cascode": master_cascode,
+            "vbc pmos": vbc_pmos, "vbc cascode": vbc_cascode, "bias": bias}
+    return Chain(case=None, vbn=vbn, vbc=vbc, master_current=master_amps, vbc_current=vbc_amps,
+                 master_ms=ms, master_mc=mc, pmos=pmos, loop=loop(design, batch, vbn, bias),
+                 unit=unit.operate(design, batch, vbn, vbc))
+
+
+def chains(design: Design, batch: Batch) -> list:
+    """The chain of every case of a batch, one Chain of numbers a case."""
+    found = chain(design, batch)
+    return [Chain(case=case, vbn=item(found.vbn, index), vbc=item(found.vbc, index),
+                  master_current=item(found.master_current, index), vbc_current=item(found.vbc_current, index),
+                  master_ms=item(found.master_ms, index), master_mc=item(found.master_mc, index),
+                  pmos=item(found.pmos, index), loop=item(found.loop, index), unit=item(found.unit, index))
+            for index, case in enumerate(batch.cases)]
+
+
+_chains = {}
+
+
+def chains_of(design: Design, cases: list) -> list:
+    """The chain of each case, found once for a design and kept, because the checks, the fault
+    predictions and the report ask for many of the same cases."""
+    missing = [case for case in dict.fromkeys(cases) if (design, case) not in _chains]
+    if missing:
+        if len(_chains) > 4000:
+            _chains.clear()
+        _chains.update(((design, case), point) for case, point in zip(missing, each(partial(chains, design), missing)))
+    return [_chains[(design, case)] for case in cases]
+
+
+def forget() -> None:
+    _lines.clear()
+    _chains.clear()
+
+
+def chain_at(design: Design, case: Case) -> Chain:
+    return chains_of(design, [case])[0]
+
+
+def supply_current(point: Chain):
+    """Current from VDD of the reference branch, the mirror outputs, the cascode bias and the loop."""
+    amps = reference.REFERENCE_UA * 1e-6 * point.case.scale
+    return (amps + point.master_current + point.vbc_current + point.pmos["bias"].sink.id
+            + point.loop["current"])
+
+
+# sizing steps
+
+def headroom_cases(scales=SCALES) -> list:
+    return [Case(corner, temp, min(VDD), min(VOUT), scale)
+            for corner in mos_corners() for temp in tables.TEMPS for scale in scales]
+
+
+def unit_margins(design: Design, batch: Batch) -> list:
+    """Least saturation margin of MS and MC of the unit and of the master at every case."""
+    vbn, vbc, ms, mc = nominal_lines(design, batch)
+    point = unit.operate(design, batch, vbn, vbc)
+    least = np.minimum(np.minimum(point["ms"].margin, point["mc"].margin), np.minimum(ms.margin, mc.margin))
+    return [float(value) for value in least]
+
+
+def ideal_margins(design: Design, batch: Batch) -> list:
+    """Equal margin of MS and MC of the unit with VBC set ideally for it, and the VDSAT of MS there, at every case."""
+    amps = MIRROR_FINGERS["master"] * FINGER_UA * 1e-6 * batch.scale
+
+    def split(vbc):
+        vbn, _, _ = master(design, batch, vbc, amps)
+        point = unit.operate(design, batch, vbn, vbc)
+        return point["ms"].margin - point["mc"].margin
+    vbc = solve(split, 0.35, 0.8, "ideal vbc", batch)
+    vbn, _, _ = master(design, batch, vbc, amps)
+    point = unit.operate(design, batch, vbn, vbc)
+    return [(float(vbc[index]), float(point["ms"].margin[index]), float(point["ms"].vdsat[index]))
+            for index in range(len(batch))]
+
+
+def size_vbc(design: Design) -> Design:
+    """VBC branch: current and diode length that give the largest least margin over the cases."""
+    cases = headroom_cases()
+    best = None
+    for fingers in VBC_FINGERS:
+        def worst(l):
+            trial = replace(design, vbc=Device("nmos", FINGER_W, l, 1), vbc_fingers=fingers)
+            try:
+                return -min(each(partial(unit_margins, trial), cases))
+            except SizingError:
+                return 1.0
+        found = minimize_scalar(worst, bounds=(L_MIN, 3.0), method="bounded", options={"xatol": 0.01})
+        trial = replace(design, vbc=Device("nmos", FINGER_W, grid(found.x), 1), vbc_fingers=fingers)
+        score = worst(trial.vbc.l)
+        if best is None or score < best[0]:
+            best = (score, trial)
+    return best[1]
+
+
+def pmos_margins(design: Design, batch: Batch) -> list:
+    vbn, vbc, _, _ = nominal_lines(design, batch)
+    bias = mirror_bias(design, batch, vbn)
+    least = None
+    for fingers, node in ((MIRROR_FINGERS["master"], VMID), (design.vbc_fingers, vbc)):
+        _, upper, lower = pmos_branch(design, batch, bias, fingers, node)
+        for margin in (upper.margin, lower.margin):
+            least = margin if least is None else np.minimum(least, margin)
+    return [float(value) for value in least]
+
+
+def size_mirror_bias(design: Design) -> Device:
+    cases = headroom_cases()
+
+    def worst(l):
+        trial = replace(design, mirror_bias=Device("pmos", FINGER_W, l, 1))
+        try:
+            return -min(each(partial(pmos_margins, trial), cases))
+        except SizingError:
+            return 1.0
+    found = minimize_scalar(worst, bounds=(0.2, L_MAX), method="bounded", options={"xatol": 0.01})
+    return Device("pmos", FINGER_W, grid(found.x), 1)

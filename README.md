@@ -39,13 +39,14 @@ CI calls `bash .ci/run`, which first installs what these commands use.
 
 | target | result |
 |---|---|
-| tables | gm/ID tables build/tables/{nmos,pmos}_{tt,ss,ff,sf,fs}.csv, one ngspice process a file and a core, then doc/gmid.png (doc/tables.rst) |
+| tables | gm/ID tables build/tables/{nmos,pmos}_{tt,ss,ff,sf,fs}.csv, one ngspice process a file and a core, a binary copy of each (.npz) that the lookup reads, then doc/gmid.png (doc/tables.rst) |
 | mismatch | Avt and Abeta fitted from the kit's Monte Carlo, build/tables/mismatch.csv with its geometries beside it |
 | netlist | build/netlist/*.spice from the xschem schematics |
 | gds | build/gds/*.gds from the layout scripts |
 | size | `python -m gotbias size`: the sizing engine writes design/fbdac.sizes.toml and doc/engine_report.rst (doc/sizing.rst) |
 | check-size | the same run into build/size, which signoff compares with the committed files |
 | compare | `python -m gotbias compare`: engine against ngspice on unit current, output resistance and sigma, report in build/compare/report.md |
+| bench-size | times the table load, the interpolation and a whole sizing run against the engine of d710a54, which it takes from git (not part of test, because the old engine alone runs for minutes) |
 | symmetry | the common-centroid check of the bank layout (gotbias.layout.symmetry) |
 | signoff | `signoff run signoff/fbdac.toml` on what netlist and gds built |
 | test | tables, mismatch, netlist, gds, symmetry, check-size, compare, pytest and the whole signoff run |
@@ -58,7 +59,7 @@ GDS, netlists, tables and every other generated file go to build/ and are never 
 | path | contents |
 |---|---|
 | xschem/ | schematics and symbols |
-| gotbias/ | Python package: kit data, batch ngspice runs, gm/ID tables and their lookup, mismatch fit, sizing engine and its comparison with ngspice, layout primitives and cells, schematic netlisting |
+| gotbias/ | Python package: kit data, batch ngspice runs, gm/ID tables and their lookup, mismatch fit, the sizing engine (gotbias/sizing/, a module for each block) and its comparison with ngspice, layout primitives and cells, schematic netlisting |
 | design/fbdac.sizes.toml | device sizes of the unit cell and the distribution, written by the sizing engine |
 | benches/ | ngspice testbenches that signoff runs |
 | signoff/ | sign-off configuration, the locked limits copied from the shared lock, the open-item list |
