@@ -38,7 +38,9 @@ gotbias.sizing is cut as the circuit is.
 
 Every device function takes a batch of cases and works on arrays, one element a case: the corner and temperature of each element pick its table, and its supply, output voltage and current scale are arrays too. The lookup (gotbias.lookup.values) interpolates many points in one call, and the tables are read from the binary copies that ``make tables`` writes beside the CSV files (doc/tables.rst).
 
-Roots are found for every case of a batch at once, by Chandrupatla's bracketing method to 10 nV. Where a solve repeats at a nearby point, as in the fixed-point passes of the chain or the diode of the VBC branch at each trial node, it takes Newton steps from the last solution, with the slope from the gm, gds and gmb of the same lookup, and falls back to bracketing for any case that leaves its bracket or does not settle in 30 steps. Each case keeps its own bracket, its own steps and its own count of passes, so a case gives the same figures alone, in any batch and on any number of workers (tests/test_sizing.py). The workers split a batch of 80 cases or more, and each takes a share of 40 cases or more, because a smaller share costs a worker nearly as much as the whole batch costs one process.
+Roots are found for every case of a batch at once, by Chandrupatla's bracketing method to 0.1 uV, the tolerance that the first engine gave brentq. Where a solve repeats at a nearby point, as in the fixed-point passes of the chain or the diode of the VBC branch at each trial node, it takes Newton steps from the last solution, with the slope from the gm, gds and gmb of the same lookup. A step that would leave the bracket goes halfway to its edge, and a case that meets a zero slope or does not settle in 30 steps is bracketed instead. Each case keeps its own bracket, its own steps and its own count of passes, so a chain gives the same figures for a case alone, in any batch and on any number of workers (tests/test_sizing.py). The workers split a batch of 80 cases or more, and each takes a share of 40 cases or more, because a smaller share costs a worker nearly as much as the whole batch costs one process.
+
+The searches of the VBC branch and of the cascode bias diode run in one process, and each step of a search starts its solves from the step before. A step's figures therefore depend on the steps before it at the level of the root tolerance, which is far below the printed figures and the grid of 10 nm to which the lengths are rounded.
 
 Circuit
 -------

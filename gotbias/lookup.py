@@ -1,5 +1,6 @@
 import math
 import sys
+from collections.abc import Mapping
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -165,16 +166,60 @@ def write_binary(file: Path, device: str, corner: str) -> Path:
     return target
 
 
+class Columns(Mapping):
+    """The value columns of one temperature of a binary copy, each read and checked when first asked for.
+
+    The copy is opened again for every column, so that forked workers never share a file handle.
+    """
+
+    def __init__(self, copy: Path, index: int, temp: float, shape: tuple, stamped: tuple):
+        self.copy, self.index, self.temp, self.shape, self.stamped = copy, index, temp, shape, stamped
+        self.held = {}
+
+    def __getitem__(self, name: str) -> np.ndarray:
+        if name not in self.held:
+            if name not in LOG + LINEAR:
+                raise KeyError(name)
+            if stamp(self.copy) != self.stamped:
+                raise TableError(f"{self.copy} changed while it was in use; run make tables")
+            try:
+                with np.load(self.copy, allow_pickle=False) as data:
+                    value = data[f"{self.index}.{name}"]
+            except Exception as error:
+                raise TableError(f"{self.copy} cannot be read ({type(error).__name__}: {error}); "
+                                 "run make tables") from None
+            if value.dtype != np.float64 or not np.all(np.isfinite(value)):
+                raise TableError(f"{self.copy}: {name} at {self.temp:g} C is not a finite float array; "
+                                 "run make tables")
+            if value.shape != self.shape:
+                raise TableError(f"{self.copy}: {name} at {self.temp:g} C has shape {value.shape}, "
+                                 f"not {self.shape}; run make tables")
+            self.held[name] = value
+        return self.held[name]
+
+    def __iter__(self):
+        return iter(LOG + LINEAR)
+
+    def __len__(self) -> int:
+        return len(LOG + LINEAR)
+
+
 def read_binary(copy: Path, file: Path, device: str, corner: str) -> dict:
-    """Tables from the binary copy of file, or None when the copy does not match the file's size and time."""
+    """Tables from the binary copy of file, or None when the copy does not match the file's size and time.
+
+    The axes and the layout are checked here, and each value column when it is first read.
+    """
+    stamped = stamp(copy)
+    small = ("format", "device", "corner", "csv_size", "csv_mtime_ns", "temps")
     try:
         with np.load(copy, allow_pickle=False) as data:
-            held = {name: data[name] for name in data.files}
+            names = set(data.files)
+            held = {name: data[name] for name in names if name in small or name.split(".")[-1] in AXES}
     except Exception as error:
         raise TableError(f"{copy} cannot be read ({type(error).__name__}: {error}); run make tables") from None
 
     def entry(name):
-        if name not in held:
+        if name not in names:
             raise TableError(f"{copy} has no {name}; run make tables")
         return held[name]
 
@@ -191,18 +236,15 @@ def read_binary(copy: Path, file: Path, device: str, corner: str) -> dict:
         raise TableError(f"{copy} holds no temperature; run make tables")
     for index, temp in enumerate(temps):
         axes = {name: entry(f"{index}.{name}") for name in AXES}
-        shape = tuple(len(axes[name]) for name in AXES)
-        values = {name: entry(f"{index}.{name}") for name in LOG + LINEAR}
-        for name, value in list(axes.items()) + list(values.items()):
-            if value.dtype != np.float64 or not np.all(np.isfinite(value)):
-                raise TableError(f"{copy}: {name} at {temp:g} C is not a finite float array; run make tables")
         for name, value in axes.items():
-            if value.ndim != 1 or np.any(np.diff(value) <= 0):
+            if value.dtype != np.float64 or value.ndim != 1 or not np.all(np.isfinite(value)) \
+                    or np.any(np.diff(value) <= 0):
                 raise TableError(f"{copy}: axis {name} at {temp:g} C does not rise; run make tables")
-        for name, value in values.items():
-            if value.shape != shape:
-                raise TableError(f"{copy}: {name} at {temp:g} C has shape {value.shape}, not {shape}; "
-                                 "run make tables")
+        missing = [name for name in LOG + LINEAR if f"{index}.{name}" not in names]
+        if missing:
+            raise TableError(f"{copy} has no {index}.{missing[0]}; run make tables")
+        shape = tuple(len(axes[name]) for name in AXES)
+        values = Columns(copy, index, float(temp), shape, stamped)
         found[float(temp)] = Table(device, corner, float(temp), axes, values, file)
     return found
 
@@ -307,16 +349,14 @@ class Stack:
                             indexing="ij")
         self.offsets = sum(grids).reshape(4, 64)
 
-    def evenly_spaced(self, names: tuple) -> tuple:
-        """Origin, step, last start, edge slack in steps and strides of some evenly spaced axes."""
-        if names not in self.spacing:
-            axes = [self.axes[AXES[index]] for index in names]
-            step = np.array([(axis[-1] - axis[0]) / (len(axis) - 1) for axis in axes])
-            self.spacing[names] = (np.array([axis[0] for axis in axes]), step,
-                                   np.array([len(axis) - 4 for axis in axes], dtype=float),
-                                   1e-9 * max(1.0, max(abs(axis[-1]) for axis in axes)) / step.min(),
-                                   np.array([self.strides[AXES[index]] for index in names], dtype=float))
-        return self.spacing[names]
+    def evenly_spaced(self, name: str) -> tuple:
+        """Origin, step, last start, edge slack in steps and stride of an evenly spaced axis."""
+        if name not in self.spacing:
+            axis = self.axes[name]
+            step = (axis[-1] - axis[0]) / (len(axis) - 1)
+            self.spacing[name] = (axis[0], step, float(len(axis) - 4), 1e-9 * max(1.0, abs(axis[-1])) / step,
+                                  self.strides[name])
+        return self.spacing[name]
 
     def where(self, corner: str, temp: float) -> int:
         key = (corner, float(temp))
@@ -336,18 +376,15 @@ class Stack:
             else:
                 positive = grid > 0
                 logs = np.log(np.where(positive, grid, 1.0))
-                block = positive.copy()
+
+                # a block may start only where four nodes follow on each of l, vsb and vgs
+                window = positive
                 for axis in (1, 2, 3):
-                    window = block.copy()
-                    for shift in (1, 2, 3):
-                        moved = np.ones_like(block)
-                        cut = [slice(None)] * 5
-                        cut[axis] = slice(0, block.shape[axis] - shift)
-                        source = [slice(None)] * 5
-                        source[axis] = slice(shift, None)
-                        moved[tuple(cut)] = block[tuple(source)]
-                        window &= moved
-                    block = window
+                    length = window.shape[axis] - 3
+                    window = (window.take(range(0, length), axis) & window.take(range(1, length + 1), axis)
+                              & window.take(range(2, length + 2), axis) & window.take(range(3, length + 3), axis))
+                block = np.zeros_like(positive)
+                block[:, :window.shape[1], :window.shape[2], :window.shape[3]] = window
                 self.columns[name] = (grid.ravel(), logs.ravel(), block.ravel())
         return self.columns[name]
 
@@ -370,19 +407,19 @@ def stencils(stack: Stack, name: str, x: np.ndarray) -> tuple:
     return start, numerator * stack.spans[name][start]
 
 
-def even_stencils(stack: Stack, names: tuple, x: np.ndarray) -> tuple:
-    """Start indices and cubic Lagrange weights on several evenly spaced axes at once, x of shape (points, axes)."""
-    origin, step, last, slack, strides = stack.evenly_spaced(names)
+def even_stencil(stack: Stack, name: str, x: np.ndarray) -> tuple:
+    """Flat offset and cubic Lagrange weights of the four nodes around each x on one evenly spaced axis."""
+    origin, step, last, slack, stride = stack.evenly_spaced(name)
     position = (x - origin) / step
-    if position.min() < -slack or (position - last).max() > 3 + slack:
-        row, column = np.argwhere((position < -slack) | (position - last > 3 + slack))[0]
-        axis = stack.axes[AXES[names[column]]]
-        label = {"vsb": "VSB", "vgs": "VGS", "vds": "VDS"}[AXES[names[column]]]
-        raise QueryError(f"{label} = {x[row, column]:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
+    if position.min() < -slack or position.max() > last + 3 + slack:
+        bad = x[(position < -slack) | (position > last + 3 + slack)][0]
+        axis = stack.axes[name]
+        label = {"vsb": "VSB", "vgs": "VGS", "vds": "VDS"}[name]
+        raise QueryError(f"{label} = {bad:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
     start = np.minimum(np.maximum(np.ceil(position) - 2, 0), last)
-    away = (position - start)[:, :, None] - FOUR
-    weights = away[:, :, OTHERS[0]] * away[:, :, OTHERS[1]] * away[:, :, OTHERS[2]] * EVEN_SPANS
-    return (start @ strides).astype(np.intp), weights
+    away = (position - start)[:, None] - FOUR
+    weights = away[:, OTHERS[0]] * away[:, OTHERS[1]] * away[:, OTHERS[2]] * EVEN_SPANS
+    return start.astype(np.intp) * stride, weights
 
 
 def single(stack: Stack, name: str, value: float) -> tuple:
@@ -415,31 +452,28 @@ def values(stack: Stack, where, l, vsb, vgs, vds, names: tuple = LOG + LINEAR) -
         else:
             start, weights[axis] = stencils(stack, AXES[axis], np.asarray(value, dtype=float).reshape(-1))
             corner = corner + start * stack.strides[AXES[axis]]
-    if spread:
-        x = np.stack([np.asarray(given[axis], dtype=float).reshape(-1) for axis in spread], axis=1)
-        offset, found = even_stencils(stack, tuple(spread), x)
+    for axis in spread:
+        offset, weights[axis] = even_stencil(stack, AXES[axis], np.asarray(given[axis], dtype=float).reshape(-1))
         corner = corner + offset
-        for column, axis in enumerate(spread):
-            weights[axis] = found[:, column]
     wl, wb, wg, wd = weights
     index = corner[:, None, None] + stack.offsets
-    inner = ((wl[:, :, None] * wb[:, None, :]).reshape(-1, 16, 1) * wg[:, None, :]).reshape(-1, 64, 1)
+    inner = ((wl[:, :, None] * wb[:, None, :]).reshape(-1, 16, 1) * wg[:, None, :]).reshape(-1, 1, 64)
 
     result = {}
+
     for name in names:
         flat, logs, usable = stack.column(name)
         if logs is None:
-            along = np.matmul(flat[index], inner)[:, :, 0]
+            along = (flat[index] * inner).sum(axis=2)
         else:
             # the vds = 0 column carries no current, so a block with a value at or below zero is taken in linear units
             usable = usable[index[:, :, 0]]
-            along = np.exp(np.matmul(logs[index], inner)[:, :, 0])
+            along = np.exp((logs[index] * inner).sum(axis=2))
             if not usable.all():
                 rows = ~usable.all(axis=1)
-                linear = np.matmul(flat[index[rows]], inner[rows] if len(inner) > 1 else inner)[:, :, 0]
+                linear = (flat[index[rows]] * inner[rows if len(inner) > 1 else slice(None)]).sum(axis=2)
                 along[rows] = np.where(usable[rows], along[rows], linear)
-        result[name] = np.matmul(along[:, None, :], wd[:, :, None] if len(wd) > 1 or len(along) == 1
-                                 else np.broadcast_to(wd[:, :, None], (len(along), 4, 1)))[:, 0, 0]
+        result[name] = (along * wd).sum(axis=1)
     return result
 
 

@@ -29,6 +29,13 @@ def write_small_table(folder, scale=1.0):
     return file
 
 
+def read_every_column(file):
+    # the value columns of a binary copy are read when first asked for
+    for table in lookup.load(file, "nmos", "tt").values():
+        for name in lookup.LOG + lookup.LINEAR:
+            table.values[name]
+
+
 def fail_on_csv(monkeypatch):
     def refuse(*args):
         raise AssertionError("the csv was read")
@@ -102,7 +109,7 @@ def test_garbled_binary_copy_fails(tmp_path, damage):
         data = bytearray()
     copy.write_bytes(bytes(data))
     with pytest.raises(TableError, match="cannot be read"):
-        lookup.load(file, "nmos", "tt")
+        read_every_column(file)
 
 
 def rewrite(copy, **changes):
@@ -138,7 +145,7 @@ def test_binary_copy_with_a_value_that_is_not_finite_fails(tmp_path):
     current[1, 1, 1, 1] = np.nan
     rewrite(copy, **{"0.id": current})
     with pytest.raises(TableError, match="not a finite"):
-        lookup.load(file, "nmos", "tt")
+        read_every_column(file)
 
 
 def test_binary_copy_short_of_a_column_fails(tmp_path):
@@ -149,6 +156,16 @@ def test_binary_copy_short_of_a_column_fails(tmp_path):
     np.savez(copy, **arrays)
     with pytest.raises(TableError, match="has no 0.gm"):
         lookup.load(file, "nmos", "tt")
+
+
+def test_binary_copy_replaced_while_in_use_fails(tmp_path):
+    file = write_small_table(tmp_path)
+    copy = lookup.write_binary(file, "nmos", "tt")
+    found = lookup.load(file, "nmos", "tt")
+    status = copy.stat()
+    os.utime(copy, ns=(status.st_atime_ns, status.st_mtime_ns + 10 ** 9))
+    with pytest.raises(TableError, match="changed while it was in use"):
+        found[27.0].values["gm"]
 
 
 def test_binary_copy_of_a_missing_csv_fails(tmp_path):
@@ -209,23 +226,27 @@ def test_point_gives_the_same_value_alone_and_in_a_batch():
     stack = Stack([synthetic()])
     chosen = np.random.default_rng(4)
     vgs, vds = chosen.uniform(0, 1.2, 40), chosen.uniform(0.05, 1.2, 40)
-    together = lookup.values(stack, 0, 0.6, 0.2, vgs, vds, ("id", "vth"))
-    for index in (0, 17, 39):
-        alone = lookup.values(stack, 0, 0.6, 0.2, vgs[index:index + 1], vds[index:index + 1], ("id", "vth"))
-        assert alone["id"][0] == together["id"][index]
-        assert alone["vth"][0] == together["vth"][index]
+    vsb = chosen.uniform(0, 0.8, 40)
+    together = lookup.values(stack, 0, 0.6, vsb, vgs, vds, ("id", "vth"))
+    for first, count in ((0, 1), (17, 1), (39, 1), (3, 2), (10, 7)):
+        part = slice(first, first + count)
+        alone = lookup.values(stack, 0, 0.6, vsb[part], vgs[part], vds[part], ("id", "vth"))
+        assert np.array_equal(alone["id"], together["id"][part])
+        assert np.array_equal(alone["vth"], together["vth"][part])
 
 
 def test_evenly_spaced_stencils_match_the_general_ones():
     stack = Stack([synthetic()])
     chosen = np.random.default_rng(6)
-    x = np.column_stack([chosen.uniform(0, 0.8, 30), chosen.uniform(0, 1.2, 30)])
-    offset, weights = lookup.even_stencils(stack, (1, 2), x)
-    for column, name in enumerate(("vsb", "vgs")):
-        start, general = lookup.stencils(stack, name, x[:, column])
-        assert np.allclose(weights[:, column], general, rtol=0, atol=1e-12)
-    starts = [lookup.stencils(stack, name, x[:, column])[0] for column, name in enumerate(("vsb", "vgs"))]
-    assert np.array_equal(offset, starts[0] * stack.strides["vsb"] + starts[1] * stack.strides["vgs"])
+    for name, high in (("vsb", 0.8), ("vgs", 1.2), ("vds", 1.2)):
+        x = np.concatenate([chosen.uniform(0, high, 30), stack.axes[name]])
+        offset, weights = lookup.even_stencil(stack, name, x)
+        start, general = lookup.stencils(stack, name, x)
+        assert np.allclose(weights, general, rtol=0, atol=1e-12)
+
+        # on a node either neighbouring stencil holds it, with a weight of one there
+        between = ~np.isin(x, stack.axes[name])
+        assert np.array_equal(offset[between], start[between] * stack.strides[name])
 
 
 @pytest.mark.parametrize("axis, value", [("vgs", 1.2001), ("vds", -0.001), ("vsb", 0.81), ("l", 0.12)])

@@ -18,8 +18,8 @@ L_STEP = 0.01
 
 OP_NAMES = ("id", "gm", "gds", "gmb", "vdsat")
 
-# roots are found to 0.1 nV, far inside the printed figures, and within a fixed count of steps
-TOLERANCE = 1e-8
+# roots are found to 0.1 uV, far inside the printed figures, and within a fixed count of steps
+TOLERANCE = 1e-7
 STEPS = 200
 NEWTON_STEPS = 30
 
@@ -198,8 +198,9 @@ def diode(device: Device, batch: Batch, amps, vsb=0.0) -> np.ndarray:
 def newton(function, start, low, high) -> tuple:
     """Newton steps from start, function giving value and slope; the roots and where they converged.
 
-    A case that leaves [low, high], meets a zero slope or has not converged within a fixed count of
-    steps is marked, so that the caller can settle it by bracketing.
+    A step that would leave [low, high] goes halfway to the edge instead. A case that meets a zero
+    slope or has not converged within a fixed count of steps is marked, so that the caller can
+    settle it by bracketing.
     """
     x = np.array(start, dtype=float)
     settled = np.zeros(len(x), dtype=bool)
@@ -208,10 +209,13 @@ def newton(function, start, low, high) -> tuple:
         for _ in range(NEWTON_STEPS):
             value, slope = function(x)
             step = value / slope
-            moved = np.where(settled | failed, x, x - step)
-            failed |= ~settled & ~((moved >= low) & (moved <= high))
-            settled |= ~failed & (np.abs(step) < TOLERANCE)
-            x = np.where(failed, x, moved)
+            failed |= ~settled & ~np.isfinite(step)
+            moved = x - step
+            inside = (moved >= low) & (moved <= high)
+            moved = np.where(moved < low, (x + low) / 2, np.where(moved > high, (x + high) / 2, moved))
+            frozen = settled | failed
+            settled |= ~frozen & inside & (np.abs(step) < TOLERANCE)
+            x = np.where(frozen, x, moved)
             if (settled | failed).all():
                 break
     return x, settled

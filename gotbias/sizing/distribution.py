@@ -165,9 +165,12 @@ def vbc_line(design: Design, batch: Batch, amps, last: dict = None) -> tuple:
         return solve(balance, 1e-3, 0.5, "vbc branch", batch)
     node = warm(last, "vbc node", residual, 1e-3, 0.5, bracketed)
 
-    # a case whose root is found early goes on being evaluated while others search, so its warm
-    # start has moved; the diode at the root is therefore bracketed afresh
-    voltage = diode(design.vbc, batch, amps, node)
+    # a case whose root is found early goes on being evaluated while others search, so the warm start
+    # of the trials has moved; the diode at the root starts from the last call's diode or is bracketed
+    if last is not None and "vbc diode" in last:
+        voltage = diode_from(design.vbc, batch, amps, last["vbc diode"], node)
+    else:
+        voltage = diode(design.vbc, batch, amps, node)
     if last is not None:
         last["vbc diode"] = voltage
     return node + voltage, node
@@ -323,10 +326,18 @@ def headroom_cases(scales=SCALES) -> list:
             for corner in mos_corners() for temp in tables.TEMPS for scale in scales]
 
 
-def unit_margins(design: Design, batch: Batch) -> list:
-    """Least saturation margin of MS and MC of the unit and of the master at every case."""
-    vbn, vbc, ms, mc = nominal_lines(design, batch)
-    point = unit.operate(design, batch, vbn, vbc)
+def unit_margins(design: Design, batch: Batch, last: dict = None) -> list:
+    """Least saturation margin of MS and MC of the unit and of the master at every case.
+
+    With last, every solve starts from the solution kept there, as a search does from its last step.
+    """
+    if last is None:
+        vbn, vbc, ms, mc = nominal_lines(design, batch)
+    else:
+        finger = FINGER_UA * 1e-6 * batch.scale
+        vbn, vbc, ms, mc = bias_lines(design, batch, design.vbc_fingers * finger, MIRROR_FINGERS["master"] * finger,
+                                      last)
+    point = unit.operate(design, batch, vbn, vbc, last)
     least = np.minimum(np.minimum(point["ms"].margin, point["mc"].margin), np.minimum(ms.margin, mc.margin))
     return [float(value) for value in least]
 
@@ -348,13 +359,16 @@ def ideal_margins(design: Design, batch: Batch) -> list:
 
 def size_vbc(design: Design) -> Design:
     """VBC branch: current and diode length that give the largest least margin over the cases."""
-    cases = headroom_cases()
+    batch = Batch(headroom_cases())
     best = None
     for fingers in VBC_FINGERS:
+        # each step of the search starts its solves from the step before, so the search runs in one process
+        last = {}
+
         def worst(l):
             trial = replace(design, vbc=Device("nmos", FINGER_W, l, 1), vbc_fingers=fingers)
             try:
-                return -min(each(partial(unit_margins, trial), cases))
+                return -min(unit_margins(trial, batch, last))
             except SizingError:
                 return 1.0
         found = minimize_scalar(worst, bounds=(L_MIN, 3.0), method="bounded", options={"xatol": 0.01})
@@ -365,24 +379,26 @@ def size_vbc(design: Design) -> Design:
     return best[1]
 
 
-def pmos_margins(design: Design, batch: Batch) -> list:
+def pmos_margins(design: Design, batch: Batch, last: dict = None) -> list:
+    """Least saturation margin of the pmos outputs to the master and the VBC branch at every case."""
     vbn, vbc, _, _ = nominal_lines(design, batch)
-    bias = mirror_bias(design, batch, vbn)
+    bias = mirror_bias(design, batch, vbn, last)
     least = None
     for fingers, node in ((MIRROR_FINGERS["master"], VMID), (design.vbc_fingers, vbc)):
-        _, upper, lower = pmos_branch(design, batch, bias, fingers, node)
+        _, upper, lower = pmos_branch(design, batch, bias, fingers, node, last, f"output of {fingers}")
         for margin in (upper.margin, lower.margin):
             least = margin if least is None else np.minimum(least, margin)
     return [float(value) for value in least]
 
 
 def size_mirror_bias(design: Design) -> Device:
-    cases = headroom_cases()
+    batch = Batch(headroom_cases())
+    last = {}
 
     def worst(l):
         trial = replace(design, mirror_bias=Device("pmos", FINGER_W, l, 1))
         try:
-            return -min(each(partial(pmos_margins, trial), cases))
+            return -min(pmos_margins(trial, batch, last))
         except SizingError:
             return 1.0
     found = minimize_scalar(worst, bounds=(0.2, L_MAX), method="bounded", options={"xatol": 0.01})

@@ -20,18 +20,24 @@ MC_GM_ID = (18.0, 19.0, 20.0)
 DROP_TARGET_MV = 7.0
 
 
-def operate(design: Design, batch: Batch, vbn, vbc) -> dict:
-    """Source, cascode and the swapper that is on, at every case of the batch."""
+def operate(design: Design, batch: Batch, vbn, vbc, last: dict = None) -> dict:
+    """Source, cascode and the swapper that is on, at every case of the batch.
+
+    With last, the first pass starts from the drop and source node kept there, and leaves its own.
+    """
     vout, vdd = batch.vout, batch.vdd
     amps = current(design.ms, batch, vbn, MS_VDS, 0.0)
     node = source = swapper_drop = None
+    start = last.get("unit source") if last is not None else None
+    start_drop = last.get("unit drop") if last is not None else None
     active = np.ones(len(batch), dtype=bool)
     for _ in range(6):
         # after the first pass each solve starts from the last one, a few microvolts away
-        if swapper_drop is None:
+        if swapper_drop is None and start_drop is None:
             swapper_drop = drop(design.swapper, batch, amps, vdd, vout)
         else:
-            swapper_drop = drop_from(design.swapper, batch, amps, vdd, vout, swapper_drop)
+            swapper_drop = drop_from(design.swapper, batch, amps, vdd, vout,
+                                     start_drop if swapper_drop is None else swapper_drop)
         top = vout - swapper_drop
         ceiling = np.minimum(top, vbc) - 1e-3
 
@@ -45,7 +51,10 @@ def operate(design: Design, batch: Batch, vbn, vbc) -> dict:
 
         def bracketed():
             return solve(balance, 1e-3, ceiling, "unit source node", batch)
-        found = bracketed() if source is None else settle(residual, source, 1e-3, ceiling, bracketed)
+        if source is None and start is None:
+            found = bracketed()
+        else:
+            found = settle(residual, start if source is None else source, 1e-3, ceiling, bracketed)
         new = current(design.ms, batch, vbn, found, 0.0)
         node = top if node is None else np.where(active, top, node)
         source = found if source is None else np.where(active, found, source)
@@ -56,6 +65,8 @@ def operate(design: Design, batch: Batch, vbn, vbc) -> dict:
         active = active & ~settled
         if not active.any():
             break
+    if last is not None:
+        last.update({"unit source": source, "unit drop": vout - node})
     ms = op(design.ms, batch, vbn, source, 0.0)
     mc = op(design.mc, batch, vbc - source, node - source, source)
     sw = op(design.swapper, batch, vdd - node, vout - node, node)
