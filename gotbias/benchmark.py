@@ -37,7 +37,8 @@ def cases() -> list:
 
 
 def table_load(old_lookup, folder: Path) -> tuple:
-    """Seconds to read the ten table files from their CSV as before, and from their binary copies now."""
+    """Seconds to read the ten table files from their CSV as before, and from their binary copies now,
+    every column of every temperature included."""
     files = [(tables.path(folder, device, corner), device, corner) for device, corner in cases()]
     for file, device, corner in files:
         copy = lookup.binary_path(file)
@@ -49,7 +50,9 @@ def table_load(old_lookup, folder: Path) -> tuple:
     before = time.perf_counter() - start
     start = time.perf_counter()
     for file, device, corner in files:
-        lookup.load(file, device, corner)
+        for table in lookup.load(file, device, corner).values():
+            for name in lookup.LOG + lookup.LINEAR:
+                table.values[name]
     return before, time.perf_counter() - start
 
 
