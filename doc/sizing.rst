@@ -42,6 +42,37 @@ Roots are found for every case of a batch at once, by Chandrupatla's bracketing 
 
 The searches of the VBC branch and of the cascode bias diode run in one process, and each step of a search starts its solves from the step before. A step's figures therefore depend on the steps before it at the level of the root tolerance, which is far below the printed figures and the grid of 10 nm to which the lengths are rounded.
 
+Speed
+-----
+
+``make bench-size`` times the engine against the engine of d710a54, which it takes from git, and is not part of ``make test``. It was run on the code of commit 5335227, pinned to one core of the eight-core machine while a CI run held two others:
+
+.. list-table:: make bench-size on the code of 5335227
+   :header-rows: 1
+
+   * - Figure
+     - d710a54
+     - 5335227
+     - Gain
+   * - ten table files read, every column (s)
+     - 30.0
+     - 2.67
+     - 11.3
+   * - interpolations a second, two columns (one point a call against batches of 120)
+     - 2288
+     - 64,250
+     - 28.1
+   * - whole sizing run on one worker, wall (s)
+     - 907
+     - 15.8
+     - 57.5
+   * - whole sizing run on one worker, core-seconds
+     - 905
+     - 15.5
+     - 58.4
+
+Both engines wrote the same sizes file and report, apart from the line that names the generator. Three runs of ``gotbias size --workers 1`` on the code of 944f046, which holds the same engine, took 13.7 to 14.0 core-seconds (user and system time of /usr/bin/time) on one core of the same machine. Repeated runs of the engine of 47ad1b8, before the searches started each step from the last, took 14.8 to 21.1 core-seconds on this machine at different times of the day, so a single figure moves by about a third with the load of the machine, and the limit of 20 core-seconds leaves little margin for a loaded machine. On the fresh clone of the two-core CI run of 944f046, with the machine otherwise idle, two runs took 13.1 and 14.4 core-seconds on one worker (11.5 and 12.6 s wall) and 16.2 and 14.2 core-seconds on eight (11.7 and 10.2 s wall), and all four wrote identical files. Eight workers gain little, because only the batches of 80 cases or more are split, which are the checks over every case. The engine check of CI (``make check-size``) took 13 s in the two-core CI run of 944f046 and 15 s in the eight-core CI run of 47ad1b8, against 411 s and 177 s before.
+
 Circuit
 -------
 
