@@ -8,6 +8,7 @@ import pytest
 
 from gotbias import kit, mismatch, spice
 from gotbias.mismatch import MismatchError
+from raw_files import join_raw, split_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
@@ -127,19 +128,6 @@ RUN_INSTANCES = 3
 def run_currents(folder, device):
     spice.run(mismatch.deck(device, 1.0, 1.0, RUN_INSTANCES, mismatch.SEED), folder, "mismatch")
     return folder / mismatch.CURRENTS
-
-
-def split_raw(file):
-    """Header bytes and the values of a binary raw file, [point, vector]."""
-    content = file.read_bytes()
-    start = content.index(b"Binary:\n") + len(b"Binary:\n")
-    count = int(re.search(rb"No. Variables: *(\d+)", content[:start]).group(1))
-    return content[:start], np.frombuffer(content[start:], dtype="<f8").reshape(-1, count).copy()
-
-
-def join_raw(file, header, values):
-    points = f"No. Points: {len(values)}".encode()
-    file.write_bytes(re.sub(rb"No. Points: *\d+", points, header) + values.astype("<f8").tobytes())
 
 
 @pytest.mark.parametrize("device", ("nmos", "pmos"))

@@ -160,20 +160,16 @@ def test_case_gives_the_same_chain_alone_and_in_a_batch(design):
 
 
 def test_checks_are_identical_on_one_and_eight_workers(design):
-    distribution.forget()
-    workers.start(1)
-    try:
-        single = checks.rows(design)
-    finally:
-        workers.stop()
-    distribution.forget()
-    workers.start(8)
-    try:
-        shared = checks.rows(design)
-    finally:
-        workers.stop()
-    assert len(single) == len(shared) > 1000
-    assert single == shared
+    found = []
+    for count in (1, 8):
+        distribution.forget()
+        workers.start(count)
+        try:
+            found.append(checks.rows(design))
+        finally:
+            workers.stop()
+    assert len(found[0]) == len(found[1]) > 1000
+    assert found[0] == found[1]
 
 
 # sizes file

@@ -10,6 +10,7 @@ from spicelib import RawRead
 from gotbias import kit, lookup, spice, tables
 from gotbias.lookup import QueryError
 from gotbias.tables import TableError
+from raw_files import join_raw, split_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
@@ -358,19 +359,6 @@ def sweep_vectors(device):
     probes = [tables.probe(device, index, output)
               for index in range(len(tables.LENGTHS_UM)) for output in tables.OUTPUTS]
     return ["v(g)", "v(d)", "v(b)", *probes]
-
-
-def split_raw(file):
-    """Header bytes and the values of a binary raw file, [point, vector]."""
-    content = file.read_bytes()
-    start = content.index(b"Binary:\n") + len(b"Binary:\n")
-    count = int(re.search(rb"No. Variables: *(\d+)", content[:start]).group(1))
-    return content[:start], np.frombuffer(content[start:], dtype="<f8").reshape(-1, count).copy()
-
-
-def join_raw(file, header, values):
-    points = f"No. Points: {len(values)}".encode()
-    file.write_bytes(re.sub(rb"No. Points: *\d+", points, header) + values.astype("<f8").tobytes())
 
 
 @pytest.mark.parametrize("device", ("nmos", "pmos"))

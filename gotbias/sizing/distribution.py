@@ -326,17 +326,13 @@ def headroom_cases(scales=SCALES) -> list:
             for corner in mos_corners() for temp in tables.TEMPS for scale in scales]
 
 
-def unit_margins(design: Design, batch: Batch, last: dict = None) -> list:
+def unit_margins(design: Design, batch: Batch, last: dict) -> list:
     """Least saturation margin of MS and MC of the unit and of the master at every case.
 
-    With last, every solve starts from the solution kept there, as a search does from its last step.
+    Every solve starts from the solution kept in last, as a search does from its step before.
     """
-    if last is None:
-        vbn, vbc, ms, mc = nominal_lines(design, batch)
-    else:
-        finger = FINGER_UA * 1e-6 * batch.scale
-        vbn, vbc, ms, mc = bias_lines(design, batch, design.vbc_fingers * finger, MIRROR_FINGERS["master"] * finger,
-                                      last)
+    finger = FINGER_UA * 1e-6 * batch.scale
+    vbn, vbc, ms, mc = bias_lines(design, batch, design.vbc_fingers * finger, MIRROR_FINGERS["master"] * finger, last)
     point = unit.operate(design, batch, vbn, vbc, last)
     least = np.minimum(np.minimum(point["ms"].margin, point["mc"].margin), np.minimum(ms.margin, mc.margin))
     return [float(value) for value in least]
