@@ -51,7 +51,7 @@ doc/gmid.png: build/tables/nmos_tt.csv build/tables/pmos_tt.csv gotbias/plots.py
 
 mismatch: build/tables/mismatch.csv
 
-build/tables/mismatch.csv: gotbias/mismatch.py gotbias/spice.py gotbias/kit.py
+build/tables/mismatch.csv: gotbias/mismatch.py gotbias/tables.py gotbias/spice.py gotbias/kit.py
 	@mkdir -p build/tables
 	@start=$$(date +%s); $(PYTHON) -m gotbias.mismatch --workers $(CORES) $@; status=$$?; \
 	echo "=== mismatch took $$(( $$(date +%s) - start )) s"; exit $$status

@@ -19,6 +19,7 @@ AXES = ("l", "vsb", "vgs", "vds")
 # interpolated in log, because they change by decades or in proportion to L across the grid
 LOG = ("id", "gm", "gds", "gmb", "sid", "sfl", "cgg", "cgs", "cgd", "cgb")
 LINEAR = ("vth", "vdsat")
+LABELS = {"l": "L", "vsb": "VSB", "vgs": "VGS", "vds": "VDS"}
 
 # layout of the binary copy; a copy of another layout is refused
 BINARY_FORMAT = 1
@@ -337,26 +338,22 @@ class Stack:
                         product[:, i] *= chosen[:, i] - chosen[:, j]
             self.spans[name] = 1 / product
 
-        # evenly spaced axes take their stencils by arithmetic, all at once
-        self.evenly = {name for name in AXES[1:]
-                       if np.allclose(np.diff(self.axes[name]), self.axes[name][1] - self.axes[name][0], rtol=0, atol=1e-9)}
-        self.spacing = {}
-
         # flat offsets of the 4 x 4 x 4 x 4 nodes around a point, vds first, then l, vsb and vgs
         strides = np.cumprod((1,) + self.shape[:0:-1])[::-1]
         self.strides = dict(zip(("table",) + AXES, strides))
+
         grids = np.meshgrid(*(np.arange(4) * self.strides[name] for name in ("vds", "l", "vsb", "vgs")),
                             indexing="ij")
         self.offsets = sum(grids).reshape(4, 64)
 
-    def evenly_spaced(self, name: str) -> tuple:
-        """Origin, step, last start, edge slack in steps and stride of an evenly spaced axis."""
-        if name not in self.spacing:
+        # evenly spaced voltage axes are located by arithmetic: origin, step, last start, edge slack in steps, stride
+        self.evenly = {}
+        for name in AXES[1:]:
             axis = self.axes[name]
             step = (axis[-1] - axis[0]) / (len(axis) - 1)
-            self.spacing[name] = (axis[0], step, float(len(axis) - 4), 1e-9 * max(1.0, abs(axis[-1])) / step,
-                                  self.strides[name])
-        return self.spacing[name]
+            if np.allclose(np.diff(axis), step, rtol=0, atol=1e-9):
+                slack = axis[0] - self.bounds[name][0]
+                self.evenly[name] = (axis[0], step, float(len(axis) - 4), slack / step, self.strides[name])
 
     def where(self, corner: str, temp: float) -> int:
         key = (corner, float(temp))
@@ -395,8 +392,7 @@ def stencils(stack: Stack, name: str, x: np.ndarray) -> tuple:
     if x.min() < low or x.max() > high:
         bad = x[(x < low) | (x > high)][0]
         axis = stack.axes[name]
-        label = {"l": "L", "vsb": "VSB", "vgs": "VGS", "vds": "VDS"}[name]
-        raise QueryError(f"{label} = {bad:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
+        raise QueryError(f"{LABELS[name]} = {bad:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
     nodes = stack.nodes[name]
     at = np.log(x) if name == "l" else x
     start = np.minimum(np.maximum(np.searchsorted(nodes, at) - 2, 0), len(nodes) - 4)
@@ -409,13 +405,12 @@ def stencils(stack: Stack, name: str, x: np.ndarray) -> tuple:
 
 def even_stencil(stack: Stack, name: str, x: np.ndarray) -> tuple:
     """Flat offset and cubic Lagrange weights of the four nodes around each x on one evenly spaced axis."""
-    origin, step, last, slack, stride = stack.evenly_spaced(name)
+    origin, step, last, slack, stride = stack.evenly[name]
     position = (x - origin) / step
     if position.min() < -slack or position.max() > last + 3 + slack:
         bad = x[(position < -slack) | (position > last + 3 + slack)][0]
         axis = stack.axes[name]
-        label = {"vsb": "VSB", "vgs": "VGS", "vds": "VDS"}[name]
-        raise QueryError(f"{label} = {bad:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
+        raise QueryError(f"{LABELS[name]} = {bad:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
     start = np.minimum(np.maximum(np.ceil(position) - 2, 0), last)
     away = (position - start)[:, None] - FOUR
     weights = away[:, OTHERS[0]] * away[:, OTHERS[1]] * away[:, OTHERS[2]] * EVEN_SPANS
@@ -460,7 +455,6 @@ def values(stack: Stack, where, l, vsb, vgs, vds, names: tuple = LOG + LINEAR) -
     inner = ((wl[:, :, None] * wb[:, None, :]).reshape(-1, 16, 1) * wg[:, None, :]).reshape(-1, 1, 64)
 
     result = {}
-
     for name in names:
         flat, logs, usable = stack.column(name)
         if logs is None:
@@ -471,7 +465,7 @@ def values(stack: Stack, where, l, vsb, vgs, vds, names: tuple = LOG + LINEAR) -
             along = np.exp((logs[index] * inner).sum(axis=2))
             if not usable.all():
                 rows = ~usable.all(axis=1)
-                linear = (flat[index[rows]] * inner[rows if len(inner) > 1 else slice(None)]).sum(axis=2)
+                linear = (flat[index[rows]] * np.broadcast_to(inner, (len(index), 1, 64))[rows]).sum(axis=2)
                 along[rows] = np.where(usable[rows], along[rows], linear)
         result[name] = (along * wd).sum(axis=1)
     return result

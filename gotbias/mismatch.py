@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gotbias import kit, spice
+from gotbias import kit, spice, tables
 
 # width and length in um of every geometry drawn, the same for both devices
 GEOMETRIES = ((1.0, 1.0), (2.0, 2.0), (4.0, 4.0), (10.0, 2.0), (2.0, 10.0), (28.0, 5.75))
@@ -59,10 +59,6 @@ def card_sigma(device: str, w: float, l: float, kit_name: str = kit.DEFAULT_KIT)
     return vt, beta
 
 
-def probe(device: str, index: int) -> str:
-    return f"@n.xm{index}.n{kit.DEVICES[device]}[ids]"
-
-
 def deck(device: str, w: float, l: float, instances: int, seed: int, kit_name: str = kit.DEFAULT_KIT) -> str:
     if device not in ("nmos", "pmos"):
         raise MismatchError(f"unknown device {device!r}")
@@ -76,7 +72,7 @@ def deck(device: str, w: float, l: float, instances: int, seed: int, kit_name: s
     ]
     lines += [f"xm{index} d g 0 0 {name} w={w}u l={l}u ng=1" for index in range(instances)]
     lines += ["vg g 0 0", f"vd d 0 {sign * VDS}"]
-    probes = " ".join(probe(device, index) for index in range(instances))
+    probes = " ".join(tables.probe(device, index, "ids") for index in range(instances))
 
     # write takes at most 999 vectors, so it is given none and writes every vector that save kept
     lines += [
@@ -93,7 +89,7 @@ def deck(device: str, w: float, l: float, instances: int, seed: int, kit_name: s
 
 def read_currents(file: Path, device: str, instances: int) -> tuple:
     """Gate voltages (magnitudes) and the drain current of every instance, [gate, instance]."""
-    names = ["v-sweep"] + [probe(device, index) for index in range(instances)]
+    names = ["v-sweep"] + [tables.probe(device, index, "ids") for index in range(instances)]
     data = spice.raw(file, names, round(VGMAX / STEP) + 1, MismatchError)
 
     # psp reports ids as a magnitude for both devices, so a current at or below zero is a fault

@@ -185,16 +185,6 @@ def solve(function, low, high, what: str, batch: Batch) -> np.ndarray:
     raise SizingError(f"{what} at {batch.label(index)}: no convergence in {STEPS} steps")
 
 
-def gate(device: Device, batch: Batch, amps, vds, vsb) -> np.ndarray:
-    return solve(lambda v: current(device, batch, v, vds, vsb) - amps, 0.0, tables.VMAX - np.asarray(vsb),
-                 f"gate of {device}", batch)
-
-
-def diode(device: Device, batch: Batch, amps, vsb=0.0) -> np.ndarray:
-    return solve(lambda v: current(device, batch, v, v, vsb) - amps, 0.02, tables.VMAX - np.asarray(vsb),
-                 f"diode {device}", batch)
-
-
 def newton(function, start, low, high) -> tuple:
     """Newton steps from start, function giving value and slope; the roots and where they converged.
 
@@ -222,42 +212,54 @@ def newton(function, start, low, high) -> tuple:
 
 
 def settle(residual, start, low, high, bracketed) -> np.ndarray:
-    """Newton steps from start, and the bracketed root wherever they do not converge."""
+    """Newton steps from start, and the bracketed root wherever they do not converge or where there is no start."""
+    if start is None:
+        return bracketed()
     found, settled = newton(residual, start, low, high)
     if settled.all():
         return found
     return np.where(settled, found, bracketed())
 
 
-def diode_from(device: Device, batch: Batch, amps, start, vsb=0.0) -> np.ndarray:
-    """The voltage of a diode, by Newton steps from a nearby start."""
-    def residual(v):
-        found = columns(device, batch, v, v, vsb, ("id", "gm", "gds"))
-        return found["id"] - amps, found["gm"] + found["gds"]
-    return settle(residual, start, 0.02, tables.VMAX - np.asarray(vsb), lambda: diode(device, batch, amps, vsb))
+def kept(last: dict, key: str):
+    """The solution kept in last under key, or None for a solve that has none to start from."""
+    return None if last is None else last.get(key)
 
 
-def gate_from(device: Device, batch: Batch, amps, vds, vsb, start) -> np.ndarray:
-    """The gate voltage that passes amps, by Newton steps from a nearby start."""
+def gate(device: Device, batch: Batch, amps, vds, vsb, start=None) -> np.ndarray:
+    """The gate voltage that passes amps, by Newton steps from start where one is given."""
     def residual(v):
         found = columns(device, batch, v, vds, vsb, ("id", "gm"))
         return found["id"] - amps, found["gm"]
-    return settle(residual, start, 0.0, tables.VMAX - np.asarray(vsb), lambda: gate(device, batch, amps, vds, vsb))
+
+    def bracketed():
+        return solve(lambda v: current(device, batch, v, vds, vsb) - amps, 0.0, tables.VMAX - np.asarray(vsb),
+                     f"gate of {device}", batch)
+    return settle(residual, start, 0.0, tables.VMAX - np.asarray(vsb), bracketed)
 
 
-def drop_from(device: Device, batch: Batch, amps, gate_voltage, drain, start) -> np.ndarray:
-    """The drop of a switch in triode, by Newton steps from a nearby start."""
+def diode(device: Device, batch: Batch, amps, vsb=0.0, start=None) -> np.ndarray:
+    """The voltage of a diode that passes amps, by Newton steps from start where one is given."""
+    def residual(v):
+        found = columns(device, batch, v, v, vsb, ("id", "gm", "gds"))
+        return found["id"] - amps, found["gm"] + found["gds"]
+
+    def bracketed():
+        return solve(lambda v: current(device, batch, v, v, vsb) - amps, 0.02, tables.VMAX - np.asarray(vsb),
+                     f"diode {device}", batch)
+    return settle(residual, start, 0.02, tables.VMAX - np.asarray(vsb), bracketed)
+
+
+def drop(device: Device, batch: Batch, amps, gate_voltage, drain, start=None) -> np.ndarray:
+    """Drain-source voltage of a switch in triode that passes amps from drain to its source."""
     def residual(x):
         found = columns(device, batch, gate_voltage - (drain - x), x, drain - x, ("id", "gm", "gds", "gmb"))
         return found["id"] - amps, found["gm"] + found["gds"] + found["gmb"]
-    return settle(residual, start, 1e-6, 0.3, lambda: drop(device, batch, amps, gate_voltage, drain))
 
-
-def drop(device: Device, batch: Batch, amps, gate_voltage, drain) -> np.ndarray:
-    """Drain-source voltage of a switch in triode that passes amps from drain to its source."""
-    def balance(x):
-        return current(device, batch, gate_voltage - (drain - x), x, drain - x) - amps
-    return solve(balance, 1e-6, 0.3, f"switch {device}", batch)
+    def bracketed():
+        return solve(lambda x: current(device, batch, gate_voltage - (drain - x), x, drain - x) - amps, 1e-6, 0.3,
+                     f"switch {device}", batch)
+    return settle(residual, start, 1e-6, 0.3, bracketed)
 
 
 def length_for(kind: str, corner: str, temp: float, gm_id: float, amps_per_finger: float, vds: float,

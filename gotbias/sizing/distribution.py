@@ -7,8 +7,8 @@ from scipy.optimize import minimize_scalar
 from gotbias import tables
 from gotbias.sizing import reference, unit
 from gotbias.sizing.conditions import SCALES, VDD, VMID, VOUT, Batch, Case, SizingError, mos_corners
-from gotbias.sizing.devices import (FINGER_W, L_MAX, L_MIN, Design, Device, Op, columns, current, diode, diode_from,
-                                    gate, gate_from, grid, op, settle, solve)
+from gotbias.sizing.devices import (FINGER_W, L_MAX, L_MIN, Design, Device, Op, columns, current, diode, gate, grid,
+                                    kept, op, settle, solve)
 from gotbias.sizing.workers import each
 
 FINGER_UA = 2.5
@@ -89,10 +89,9 @@ def pmos_branch(design: Design, batch: Batch, lines: Mirror, fingers: int, node,
 
 def warm(last: dict, key: str, residual, low, high, bracketed):
     """A root by Newton steps from its value in last under key, or by bracketing where last has none; kept in last."""
-    if last is None:
-        return bracketed()
-    found = bracketed() if key not in last else settle(residual, last[key], low, high, bracketed)
-    last[key] = found
+    found = settle(residual, kept(last, key), low, high, bracketed)
+    if last is not None:
+        last[key] = found
     return found
 
 
@@ -104,25 +103,18 @@ def mirror_bias(design: Design, batch: Batch, vbn, last: dict = None) -> Mirror:
     cascode = widened(design.mirror_cascode, MIRROR_FINGERS["reference"])
 
     # the sink on vbn and the pmos diode share one node; each pass starts from the last
-    if last is not None and "bias diode" in last:
-        drop = diode_from(design.mirror_bias, batch, current(design.mirror_sink, batch, vbn, 0.5, 0.0),
-                          last["bias diode"])
-    else:
-        drop = diode(design.mirror_bias, batch, current(design.mirror_sink, batch, vbn, 0.5, 0.0))
+    drop = diode(design.mirror_bias, batch, current(design.mirror_sink, batch, vbn, 0.5, 0.0),
+                 start=kept(last, "bias diode"))
     for _ in range(3):
         sink = op(design.mirror_sink, batch, vbn, vdd - drop, 0.0)
-        drop = diode_from(design.mirror_bias, batch, sink.id, drop)
+        drop = diode(design.mirror_bias, batch, sink.id, start=drop)
     vbpc = vdd - drop
 
     # the reference branch is wide-swing: vbp sits on the cascode drain
     p = vdd - 0.2
-    warmed = last is not None and "reference node" in last
-    for step in range(6):
-        if step == 0 and not warmed:
-            gate_drop = gate(source, batch, amps, vdd - p, 0.0)
-        else:
-            gate_drop = gate_from(source, batch, amps, vdd - p, 0.0,
-                                  last["reference gate"] if step == 0 else gate_drop)
+    gate_drop, start = kept(last, "reference gate"), kept(last, "reference node")
+    for _ in range(6):
+        gate_drop = gate(source, batch, amps, vdd - p, 0.0, start=gate_drop)
         vbp = vdd - gate_drop
         floor = np.maximum(vbp, vbpc) + 1e-4
 
@@ -135,10 +127,7 @@ def mirror_bias(design: Design, batch: Batch, vbn, last: dict = None) -> Mirror:
 
         def bracketed():
             return solve(balance, floor, vdd, "reference branch", batch)
-        if step == 0 and not warmed:
-            p = bracketed()
-        else:
-            p = settle(residual, last["reference node"] if step == 0 else p, floor, vdd, bracketed)
+        p = start = settle(residual, start, floor, vdd, bracketed)
     if last is not None:
         last.update({"bias diode": drop, "reference gate": gate_drop, "reference node": p})
     return Mirror(vbp=vbp, vbpc=vbpc, sink=sink)
@@ -150,12 +139,12 @@ def vbc_line(design: Design, batch: Batch, amps, last: dict = None) -> tuple:
     held = np.array(last["vbc diode"]) if last is not None and "vbc diode" in last else np.full(len(batch), 0.5)
 
     def balance(x):
-        held[:] = diode_from(design.vbc, batch, amps, held, x)
+        held[:] = diode(design.vbc, batch, amps, x, start=held)
         return current(design.vbc_source, batch, x + held, x, 0.0) - amps
 
     # the diode's voltage rises with the node by its body effect, gmb / (gm + gds)
     def residual(x):
-        held[:] = diode_from(design.vbc, batch, amps, held, x)
+        held[:] = diode(design.vbc, batch, amps, x, start=held)
         diode_point = columns(design.vbc, batch, held, held, x, ("gm", "gds", "gmb"))
         finger = columns(design.vbc_source, batch, x + held, x, 0.0, ("id", "gm", "gds"))
         rise = diode_point["gmb"] / (diode_point["gm"] + diode_point["gds"])
@@ -167,10 +156,7 @@ def vbc_line(design: Design, batch: Batch, amps, last: dict = None) -> tuple:
 
     # a case whose root is found early goes on being evaluated while others search, so the warm start
     # of the trials has moved; the diode at the root starts from the last call's diode or is bracketed
-    if last is not None and "vbc diode" in last:
-        voltage = diode_from(design.vbc, batch, amps, last["vbc diode"], node)
-    else:
-        voltage = diode(design.vbc, batch, amps, node)
+    voltage = diode(design.vbc, batch, amps, node, start=kept(last, "vbc diode"))
     if last is not None:
         last["vbc diode"] = voltage
     return node + voltage, node
@@ -188,10 +174,7 @@ def master(design: Design, batch: Batch, vbc, amps, last: dict = None) -> tuple:
     def bracketed():
         return solve(balance, 1e-3, np.minimum(vbc, VMID) - 1e-3, "master source node", batch)
     s = warm(last, "master node", residual, 1e-3, np.minimum(vbc, VMID) - 1e-3, bracketed)
-    if last is not None and "vbn" in last:
-        vbn = gate_from(design.master_ms, batch, amps, s, 0.0, last["vbn"])
-    else:
-        vbn = gate(design.master_ms, batch, amps, s, 0.0)
+    vbn = gate(design.master_ms, batch, amps, s, 0.0, start=kept(last, "vbn"))
     if last is not None:
         last["vbn"] = vbn
     return vbn, op(design.master_ms, batch, vbn, s, 0.0), op(design.master_mc, batch, vbc - s, VMID - s, s)
@@ -223,26 +206,21 @@ def nominal_lines(design: Design, batch: Batch) -> tuple:
 def loop(design: Design, batch: Batch, vbn, lines: Mirror) -> dict:
     """Points of the drain-loop amplifier at balance, both inputs at VMID."""
     vdd = batch.vdd
+    # from the second pass on, each solve starts from the last
     vbt = 0.5
     passes = {}
-    for step in range(3):
+    start = None
+    for _ in range(3):
         diode_current, upper, lower = pmos_branch(design, batch, lines, MIRROR_FINGERS["loop"], vbt, passes, "tail")
-        if step == 0:
-            vbt = diode(design.tail_diode, batch, diode_current)
-        else:
-            vbt = diode_from(design.tail_diode, batch, diode_current, vbt)
+        vbt = start = diode(design.tail_diode, batch, diode_current, start=start)
 
-    # from the second pass on, each solve starts from the last
     tail_node = 0.2
-    for step in range(8):
+    load_drop = vgs = None
+    for _ in range(8):
         tail = op(design.tail, batch, vbt, tail_node, 0.0)
         half = tail.id / 2
-        if step == 0:
-            load_drop = diode(design.load, batch, half)
-            vgs = gate(design.pair, batch, half, vdd - load_drop - tail_node, tail_node)
-        else:
-            load_drop = diode_from(design.load, batch, half, load_drop)
-            vgs = gate_from(design.pair, batch, half, vdd - load_drop - tail_node, tail_node, vgs)
+        load_drop = diode(design.load, batch, half, start=load_drop)
+        vgs = gate(design.pair, batch, half, vdd - load_drop - tail_node, tail_node, start=vgs)
         load_gate = vdd - load_drop
         tail_node = VMID - vgs
     tail = op(design.tail, batch, vbt, tail_node, 0.0)

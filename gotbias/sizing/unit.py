@@ -4,8 +4,8 @@ from scipy.optimize import brentq
 from gotbias import tables
 from gotbias.sizing import matching
 from gotbias.sizing.conditions import VDD, VOUT, Batch, Case, SizingError, mos_corners
-from gotbias.sizing.devices import (FINGER_W, L_MAX, L_MIN, Design, Device, columns, current, drop, drop_from, gate, grid, op,
-                                    settle, solve, stack_rout)
+from gotbias.sizing.devices import (FINGER_W, L_MAX, L_MIN, Design, Device, columns, current, drop, gate, grid, kept,
+                                    op, settle, solve, stack_rout)
 
 UNIT_UA = 20.0
 MS_VDS = 0.25
@@ -27,17 +27,12 @@ def operate(design: Design, batch: Batch, vbn, vbc, last: dict = None) -> dict:
     """
     vout, vdd = batch.vout, batch.vdd
     amps = current(design.ms, batch, vbn, MS_VDS, 0.0)
-    node = source = swapper_drop = None
-    start = last.get("unit source") if last is not None else None
-    start_drop = last.get("unit drop") if last is not None else None
+    node = source = None
+    start, start_drop = kept(last, "unit source"), kept(last, "unit drop")
     active = np.ones(len(batch), dtype=bool)
     for _ in range(6):
         # after the first pass each solve starts from the last one, a few microvolts away
-        if swapper_drop is None and start_drop is None:
-            swapper_drop = drop(design.swapper, batch, amps, vdd, vout)
-        else:
-            swapper_drop = drop_from(design.swapper, batch, amps, vdd, vout,
-                                     start_drop if swapper_drop is None else swapper_drop)
+        swapper_drop = start_drop = drop(design.swapper, batch, amps, vdd, vout, start=start_drop)
         top = vout - swapper_drop
         ceiling = np.minimum(top, vbc) - 1e-3
 
@@ -51,13 +46,10 @@ def operate(design: Design, batch: Batch, vbn, vbc, last: dict = None) -> dict:
 
         def bracketed():
             return solve(balance, 1e-3, ceiling, "unit source node", batch)
-        if source is None and start is None:
-            found = bracketed()
-        else:
-            found = settle(residual, start if source is None else source, 1e-3, ceiling, bracketed)
+        found = settle(residual, start, 1e-3, ceiling, bracketed)
         new = current(design.ms, batch, vbn, found, 0.0)
         node = top if node is None else np.where(active, top, node)
-        source = found if source is None else np.where(active, found, source)
+        source = start = found if source is None else np.where(active, found, source)
 
         # a case whose current has settled keeps its last nodes, as it would alone
         settled = np.abs(new - amps) < 1e-12
