@@ -8,7 +8,7 @@ Tables
 
 One ngspice process builds each file, one device at one corner. It loads the corner once and places twelve devices of W = 5 um (ng = 1), one for each length, on common gate, drain and bulk nodes. A nested DC sweep of VDS and VGS then gives every length at once. VSB is stepped with ``alter`` and the temperature with ``option temp`` inside the same process. The Makefile runs the ten processes in parallel, one a core.
 
-Each sweep is saved by ngspice's ``write`` command as a binary raw file and read with spicelib's RawRead. Vector names are matched without regard to case, and the i() or v() that ngspice puts around some probe names is accepted. A raw file that is missing or cannot be parsed, lacks a vector, holds another number of points or holds a value that is not finite raises TableError, with the file named. The raw file carries full doubles, and every value read is rounded to the eight significant digits that the text output of ``wrdata`` carried at numdgt = 7, from which the tables were first built. Without that rounding, 434,026 of the 73.4 million values in the ten files moved by one in the sixth printed digit.
+Each sweep is saved by ngspice's ``write`` command as a binary raw file and read with spicelib's RawRead. Vector names are matched without regard to case, and the i() or v() that ngspice puts around some probe names is accepted. A raw file that is missing or cannot be parsed, lacks a vector, holds another number of points or holds a value that is not finite raises TableError, with the file named. The raw file carries full doubles, and every value read is rounded to the eight significant digits that the text output of ``wrdata`` carried at numdgt = 7, from which the tables were first built. A build of the ten files with the raw reader of 47ad1b8 and the rounding left out, set against the files of d710a54 while the reader was written, had 434,026 of its 73.4 million values one unit off in the sixth printed digit, and no other difference. With the rounding, the ten files and both mismatch files of the eight-core CI run of 8f1b2ce are byte-identical to those of d710a54 (compared with cmp).
 
 .. list-table::
    :header-rows: 1
