@@ -16,7 +16,8 @@ BINARIES = $(TABLE_CASES:%=build/tables/%.npz)
 # the engine as it stood before the binary tables and the array evaluation, which bench-size times
 BENCH_BEFORE = d710a54
 
-.PHONY: all netlist gds tables mismatch size check-size compare bench-size signoff symmetry test clean
+.PHONY: all netlist gds tables mismatch size check-size compare compare-mutations bench-size signoff symmetry \
+  test clean
 
 all: signoff
 
@@ -51,7 +52,8 @@ doc/gmid.png: build/tables/nmos_tt.csv build/tables/pmos_tt.csv gotbias/plots.py
 
 mismatch: build/tables/mismatch.csv
 
-build/tables/mismatch.csv: gotbias/mismatch.py gotbias/tables.py gotbias/spice.py gotbias/kit.py
+build/tables/mismatch.csv: gotbias/mismatch.py gotbias/tables.py gotbias/spice.py gotbias/kit.py gotbias/lookup.py \
+  build/tables/nmos_tt.npz build/tables/pmos_tt.npz
 	@mkdir -p build/tables
 	@start=$$(date +%s); $(PYTHON) -m gotbias.mismatch --workers $(CORES) $@; status=$$?; \
 	echo "=== mismatch took $$(( $$(date +%s) - start )) s"; exit $$status
@@ -71,6 +73,34 @@ check-size: tables mismatch
 compare: tables mismatch
 	@start=$$(date +%s); $(PYTHON) -m gotbias compare --workers $(CORES); status=$$?; \
 	echo "=== compare took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# not part of test: the comparison on a patched copy of the working files for each deliberate test bug;
+# a mutation that passes is reported, a patch that does not apply or a crashed run fails the target
+MUTATIONS = $(sort $(wildcard tests/cases/compare_*.patch))
+
+compare-mutations: tables mismatch
+	@start=$$(date +%s); rm -rf build/mutations; mkdir -p build/mutations/tree; status=0; \
+	python="$(if $(findstring /,$(PYTHON)),$(abspath $(PYTHON)),$(PYTHON))"; \
+	git ls-files -z --cached --others --exclude-standard | \
+	  rsync -a --from0 --files-from=- --ignore-missing-args . build/mutations/tree/ || exit 1; \
+	for patch in $(MUTATIONS); do \
+	  name=$$(basename $$patch .patch); copy=build/mutations/$$name; log=build/mutations/$$name.log; \
+	  if ! { cp -a build/mutations/tree $$copy && mkdir -p $$copy/build && \
+	         ln -s $(CURDIR)/build/tables $$copy/build/tables; } > $$log 2>&1; then \
+	    result="run failed, no copy of the tree, see $$log"; \
+	  elif ! patch -d $$copy -p1 --batch --no-backup-if-mismatch < $$patch >> $$log 2>&1; then \
+	    result="run failed, the patch does not apply, see $$log"; \
+	  elif (cd $$copy && $$python -m gotbias compare --workers $(CORES) --folder compare) >> $$log 2>&1; then \
+	    result="not caught, compare passed"; \
+	  elif grep -q "engine and ngspice disagree" $$copy/compare/report.md 2>/dev/null; then \
+	    result="caught, compare failed"; \
+	  else \
+	    result="run failed, see $$log"; \
+	  fi; \
+	  case "$$result" in "run failed"*) status=1;; esac; \
+	  echo "- $$name: $$result" | tee -a build/mutations/summary.md; \
+	done; \
+	echo "=== compare mutations took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # not part of test: the old engine alone takes several minutes
 bench-size: tables mismatch

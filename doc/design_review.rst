@@ -91,7 +91,7 @@ A second reading of the architecture and the specification raised three more cas
      - The sigma rows run at 27 C, where the trim also runs, so the shared mismatch of the mirrors and the reference cancels there. At -40 C the gm/ID of the unit source rises by about a fifth and part of that shared error returns, which can take a design at 0.36 % at 27 C to near 0.57 % with no row showing it.
      - serious
      - The locked sigma rows unit0_sigma to unit7_sigma run at -40, 27 and 85 C with the code found at 27 C held at the row's temperature, and the architecture's budget keeps the shared part that the trim cancels at 27 C near 0.10 % at -40 and 85 C too (the architecture, section Budgets).
-     - The rows unit0_sigma to unit7_sigma of signoff/fbdac.limits.toml, open until the top cell exists (fbdac:spec:unit0_sigma to fbdac:spec:unit7_sigma). The engine reports the shared part of the master and the pmos mirror at the three temperatures, 0.098 % at -40 C and 0.066 % at 85 C after trim (doc/engine_report.rst). The reference's share is open in gotbias:engine:reference.
+     - The rows unit0_sigma to unit7_sigma of signoff/fbdac.limits.toml, open until the top cell exists (fbdac:spec:unit0_sigma to fbdac:spec:unit7_sigma). The engine reports the shared part of every device of the distribution at the three temperatures, 0.097 % at -40 C and 0.065 % at 85 C after trim (doc/engine_report.rst), and ``make compare`` holds its untrimmed shared part to ngspice on copies of the distribution (doc/sizing.rst). The reference's share is open in gotbias:engine:reference.
    * - 13. Nothing sources the 80 uA that the bank sinks from each output
      - At mid-code four units are steered to each side, so the bank sinks 80 uA from each output. An integrator input cannot supply a direct current through its capacitor, so with 5 pF both outputs would slew at 16 V/us out of the 0.45 to 0.75 V range. The benches hold the outputs with ideal sources, which supply the current, so every row passes.
      - moderate

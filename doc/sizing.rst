@@ -128,7 +128,23 @@ VDSAT is the vdss of the PSP model, a soft measure. Even with VBC set ideally fo
 Matching budget
 ---------------
 
-The budget follows the architecture (*fbdac and gotbias*, section Budgets). The unit's own part enters with a factor 7/8, because the trim removes the mean of the eight units. The shared part is the master source and the ratio of the master and reference outputs of the pmos mirror. The trim cancels it at 27 C, and only its threshold part returns elsewhere, in proportion to the change of gm/ID of each device. The trim quantisation is a step of 46 % over 127 codes divided by sqrt(12). The reference's own mismatch is not in the budget yet.
+The budget follows the architecture (*fbdac and gotbias*, section Budgets). Every device of the unit and of the distribution adds its threshold and current-factor deviations, weighted by the sensitivity of the unit current to each. The sensitivities come from a small-signal network of the whole chain at the engine's operating point (gotbias.sizing.matching). Each device is a transconductance, an output conductance and a body transconductance between its nodes, from the same lookup as the operating point, with its own error as a current from drain to source beside it. The supply, ground, the 0.6 V loop input and the output voltage are held. The network is solved once by its adjoint for the change of the unit current per unit of each error current, which is then scaled by gm for a threshold deviation and by the drain current for a current-factor deviation.
+
+Each device takes the fitted coefficients by its gate area (doc/tables.rst, section Mismatch). The threshold also takes the roll-off term, the slope of the threshold with drawn length times the fitted sigma of the length, which matters only near the minimum length.
+
+.. list-table:: Parts of the unit's sigma
+   :header-rows: 1
+
+   * - Part
+     - Devices
+   * - own
+     - every source segment of the unit, its cascode and the swapper that is on
+   * - shared
+     - the reference and output branches of the pmos mirror with their cascodes, the cascode bias diode and its sink, every segment of the master source, the master cascode, the VBC branch and every device of the drain loop
+
+The source is the whole of the own part while it is saturated. With the cascode at the minimum length the source is in triode and the cascode's threshold sets most of the own part. A model of the source alone put the own part there at 0.21 to 0.60 of ngspice's. The shared part is fed by an ideal reference, so the reference's own mismatch is not in it yet. The unit's own part enters the total with a factor 7/8, because the trim removes the mean of the eight units. The trim cancels the shared error at 27 C. At another temperature it leaves the change of each device's sensitivity from 27 C, times that device's deviation. The trim quantisation is a step of 46 % over 127 codes divided by sqrt(12).
+
+The source of the unit is still sized by Pelgrom's law of the source alone (matching.source_sigma), because the cascode and the swapper are sized after it. The budget then checks the unit with every device in its path.
 
 Fault predictions
 -----------------
@@ -141,27 +157,29 @@ The engine predicts the figure of two simulated faults beside the nominal one an
 Comparison with ngspice
 -----------------------
 
-``make compare`` runs gotbias.compare. It writes a netlist of the sized distribution, fed by an ideal 10 uA reference and an ideal 0.6 V loop input, with the unit under test, and runs it in ngspice at tt, ss and ff, VDD 1.2 V and vout 0.45 and 0.75 V. At -40, 27 and 85 C an operating point gives the unit current, VBC and the current from VDD, and the small-signal conductance at 1 Hz gives the output resistance. At 27 C a second deck holds 200 copies of the unit on the same distribution with the corner's mismatch models (seed 41), so the spread of their currents is the unit's own sigma over mean, which is what the engine predicts.
+``make compare`` runs gotbias.compare on two designs: the sizes file as it stands (nominal), and the same sizes with the cascode of every unit at 0.13 um (cascode_l_min, the sizes of the fault of that name). Both share one distribution, fed by an ideal 10 uA reference and an ideal 0.6 V loop input, so each deck holds one unit of each design.
 
-.. list-table:: Tolerances of the comparison
+At tt, ss and ff, at -40, 27 and 85 C and at vout 0.45 and 0.75 V, an operating point at VDD 1.2 V gives the unit currents, VBC, VBP, VBPC and the current from VDD, the small-signal conductance at 1 Hz gives the output resistance, and two more operating points at 1.08 and 1.32 V give the line figure, the change of the unit current over that range per volt and per unit current. With an ideal reference the line figure is set by the output resistance of the pmos mirror outputs and of the unit, so it is a figure that the pmos devices set.
+
+At 27 C the mismatch decks hold 100 copies of the distribution at each corner, in four runs of 25 copies with seeds 41 to 44, each copy driving four units of each design. The own sigma is the pooled spread of the units within the copies, with 300 degrees of freedom. The shared sigma is the spread of the copies' means less the own variance over four, so its own error is about 7 %. The copies' currents are written to binary raw files, because an echo of each of 800 currents took longer than the operating point.
+
+.. list-table:: Tolerances of the comparison, engine over ngspice
    :header-rows: 1
 
    * - Figure
-     - Tolerance of engine over ngspice
-   * - unit current
+     - Tolerance
+   * - unit current, current from VDD of the distribution with its reference branch
      - 10 %
-   * - output resistance
+   * - output resistance, own and shared sigma over mean, line figure
      - 25 %
-   * - unit's own sigma over mean
-     - 25 %
-   * - VBC
+   * - VBC, VBP, VBPC
      - 5 %
-   * - current from VDD of the distribution with its reference branch
-     - 10 %
 
-In the CI run of 4d6a8c1 all 78 figures agreed. The engine's unit current, VBC and supply current were within 0.1 % of ngspice, its output resistance between 0.5 % below and 1.8 % above, and its sigma 5.0 to 5.2 % above the 200-sample figure at every corner. The one draw of 200 samples is shared by the three corners, so its own error of about 5 % appears at all three alike.
+VBC, VBP, VBPC and the current from VDD do not depend on the unit, so they are compared for the nominal design only. Every other figure is compared for both.
 
 The command prints both values and their ratio for every point, writes build/compare/report.md, and ends with "engine and ngspice disagree" and a non-zero status when a figure is out of tolerance or the engine gives none. The fault nmos_table_swap points the engine's nmos table at the pmos one, and signoff checks that the comparison then fails.
+
+``make compare-mutations`` runs the comparison on patched copies of the tree, one for each deliberate test bug in tests/cases/compare_*.patch (pmos Abeta halved, pmos Avt tripled, pmos gm doubled in the operating point, pmos gm doubled at the table read), and writes build/mutations/summary.md. It is not part of ``make test``, because each comparison takes about a minute. A mutation that the comparison does not catch is listed in signoff/pending as a gotbias:miss row.
 
 Not covered
 -----------

@@ -16,14 +16,31 @@ CORNERS = ("tt", "ss", "ff")
 TEMP = 27
 TEMPS = (-40, 27, 85)
 VDD = conditions.VDD_NOMINAL
-SAMPLES = 200
 SEED = 41
-TOLERANCE = {"current_ua": 0.10, "rout_mohm": 0.25, "sigma_pct": 0.25, "vbc_v": 0.05, "supply_ua": 0.10}
+
+# copies of the distribution a mismatch deck, decks a corner, and units of each design a copy
+COPIES = 25
+DECKS = 4
+UNITS = 4
+
+# the design as sized, and the same with every unit cascode at the minimum length
+DESIGNS = ("nominal", "cascode_l_min")
+
+TOLERANCE = {"current_ua": 0.10, "rout_mohm": 0.25, "own_sigma_pct": 0.25, "shared_sigma_pct": 0.25,
+             "vbc_v": 0.05, "vbp_v": 0.05, "vbpc_v": 0.05, "supply_ua": 0.10, "line_pct_v": 0.25}
+
+# figures of the distribution alone, the same for both designs, so compared once
+DISTRIBUTION = ("vbc_v", "vbp_v", "vbpc_v", "supply_ua")
+SCALE = {"vbc_v": 1.0, "vbp_v": 1.0, "vbpc_v": 1.0, "supply_ua": 1e6}
 FAILED = "engine and ngspice disagree"
 
 
 class CompareError(RuntimeError):
     pass
+
+
+def designs(design: Design) -> dict:
+    return {"nominal": design, "cascode_l_min": predictions.cascode_at_minimum(design)}
 
 
 def mos(name, drain, gate, source, device: Device, fingers: int = None) -> str:
@@ -39,8 +56,8 @@ def pmos_output(name, node, design: Design, fingers: int) -> list:
             mos(f"pc{name}", node, "vbpc", f"p{name}", design.mirror_cascode, fingers)]
 
 
-def netlist(design: Design, units: int) -> list:
-    """The sized distribution fed by an ideal reference current, and units copies of the unit."""
+def netlist(design: Design, units: list) -> list:
+    """The sized distribution fed by an ideal reference current, and one unit of each design in units."""
     finger = Device("nmos", FINGER_W, design.ms.l, 1)
     lines = ["* pmos mirror: reference branch, cascode bias, outputs to the master, vbc and the loop tail"]
     lines += [mos("pref", "pref", "vbp", "vdd", design.mirror, distribution.MIRROR_FINGERS["reference"]),
@@ -71,44 +88,126 @@ def netlist(design: Design, units: int) -> list:
               mos("n2", "vbn", "n1", "0", design.loop_mirror)]
 
     lines += ["* units, each on its own ammeter; the off swappers go to a line held at the same voltage"]
-    for k in range(units):
-        lines += [mos(f"ms{k}_{j}", f"s{k}", "vbn", "0", finger) for j in range(design.segments)]
-        lines += [mos(f"mc{k}", f"c{k}", "vbc", f"s{k}", design.mc),
-                  mos(f"on{k}", f"o{k}", "vdd", f"c{k}", design.swapper)]
-        lines += [mos(f"off{k}_{j}", "other", "0", f"c{k}", design.swapper) for j in range(3)]
+    for k, unit in enumerate(units):
+        unit_finger = Device("nmos", FINGER_W, unit.ms.l, 1)
+        lines += [mos(f"ms{k}_{j}", f"s{k}", "vbn", "0", unit_finger) for j in range(unit.segments)]
+        lines += [mos(f"mc{k}", f"c{k}", "vbc", f"s{k}", unit.mc),
+                  mos(f"on{k}", f"o{k}", "vdd", f"c{k}", unit.swapper)]
+        lines += [mos(f"off{k}_{j}", "other", "0", f"c{k}", unit.swapper) for j in range(3)]
         lines += [f"vo{k} o{k} held 0"]
     return lines
 
 
-def deck(design: Design, corner: str, units: int, seed: int = None, temp: float = TEMP) -> str:
+def nodes(design: Design, units: list, case: conditions.Case) -> dict:
+    """Node voltages of the netlist as the engine solves them, to start ngspice near its solution."""
+    point = distribution.chain_at(design, case)
+    bias, pmos, loop = point.pmos["bias"], point.pmos, point.loop
+    vdd = case.vdd
+    found = {"vbn": point.vbn, "vbc": point.vbc, "vbp": bias.vbp, "vbpc": bias.vbpc, "dm": conditions.VMID,
+             "sm": point.master_ms.vds, "pref": vdd - bias.source.vds, "pmaster": vdd - pmos["master pmos"].vds,
+             "pvbc": vdd - pmos["vbc pmos"].vds, "ptail": vdd - loop["tail diode pmos"].vds,
+             "vbt": loop["tail diode"].vgs, "tail": loop["tail"].vds, "a1": vdd - loop["load"].vgs,
+             "a2": vdd - loop["load"].vgs, "n1": loop["mirror diode"].vgs, "xv": point.vbc_branch["source"].vds}
+    for k, unit in enumerate(units):
+        own = distribution.chain_at(unit, case).unit
+        found |= {f"s{k}": own["ms"].vds, f"c{k}": case.vout - own["drop"]}
+    return found
+
+
+def models(corner: str, seed: int = None) -> list:
     loaded = kit.load()
-    models = f"mos_{corner}" + ("_mismatch" if seed is not None else "")
-    lines = [f"engine comparison at {corner}, {temp} C, {units} units" + (f", seed {seed}" if seed else ""),
-             f".lib {loaded.model_lib('nmos')} {models}"]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    lines += [f".temp {temp}", f"vsup vdd 0 {VDD}", "vheld held 0 0.6 ac 0", "vother other 0 0.6"]
+    lines = [f".lib {loaded.model_lib('nmos')} mos_{corner}" + ("_mismatch" if seed is not None else "")]
+    return lines + ([f".option seed={seed}"] if seed is not None else [])
+
+
+def deck(design: Design, corner: str, temp: float = TEMP) -> str:
+    """One unit of each design at every vout: current, output conductance, the bias lines, the supply
+    current, and the unit currents at both ends of the supply range."""
+    units = list(designs(design).values())
+    start = nodes(design, units, conditions.Case(corner, temp, VDD, conditions.VOUT[0]))
+    lines = [f"engine comparison at {corner}, {temp} C, one unit of each design", *models(corner),
+             f".temp {temp}", f"vsup vdd 0 {VDD}", f"vheld held 0 {conditions.VOUT[0]} ac 0",
+             f"vother other 0 {conditions.VOUT[0]}"]
     lines += netlist(design, units)
-    lines += [".nodeset v(vbn)=0.35 v(vbc)=0.55 v(dm)=0.6 v(vbp)=0.6 v(vbpc)=0.5",
+    lines += [".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in start.items()),
               ".control", "set num_threads=1", "option klu"]
     for vout in conditions.VOUT:
-        lines += [f"alter vheld dc = {vout}", f"alter vother dc = {vout}", "op"]
-        for k in range(units):
-            lines += [f"let unit = -i(vo{k})", f"echo current_{k}_{int(vout * 100)} = $&unit"]
-        if seed is None:
-            lines += ["let supply = -i(vsup)", f"echo supply_{int(vout * 100)} = $&supply",
-                      "let line = v(vbc)", f"echo vbc_{int(vout * 100)} = $&line",
-                      "alter @vheld[acmag] = 1", "ac lin 1 1 1",
-                      "let conductance = -real(i(vo0))",
-                      f"echo conductance_{int(vout * 100)} = $&conductance",
-                      "alter @vheld[acmag] = 0"]
-        lines += ["destroy all"]
+        tag = round(vout * 100)
+        lines += [f"alter vheld dc = {vout}", f"alter vother dc = {vout}", f"alter vsup dc = {VDD}", "op",
+                  "let supply = -i(vsup)", f"echo supply_{tag} = $&supply",
+                  "let line = v(vbc)", f"echo vbc_{tag} = $&line",
+                  "let line = v(vbp)", f"echo vbp_{tag} = $&line",
+                  "let line = v(vbpc)", f"echo vbpc_{tag} = $&line"]
+        for k in range(len(units)):
+            lines += [f"let unit = -i(vo{k})", f"echo current_{k}_{tag} = $&unit"]
+        lines += ["alter @vheld[acmag] = 1", "ac lin 1 1 1"]
+        for k in range(len(units)):
+            lines += [f"let conductance = -real(i(vo{k}))", f"echo conductance_{k}_{tag} = $&conductance"]
+        lines += ["alter @vheld[acmag] = 0", "destroy all"]
+        for end, vdd in (("low", min(conditions.VDD)), ("high", max(conditions.VDD))):
+            lines += [f"alter vsup dc = {vdd}", "op"]
+            for k in range(len(units)):
+                lines += [f"let unit = -i(vo{k})", f"echo current_{end}_{k}_{tag} = $&unit"]
+            lines += ["destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def raw_name(tag: int) -> str:
+    return f"currents_{tag}.raw"
+
+
+def copies_deck(design: Design, corner: str, seed: int, copies: int = COPIES, units: int = UNITS) -> str:
+    """Copies of the distribution with mismatch, each driving units of each design, one raw file a vout."""
+    listed = [unit for unit in designs(design).values() for _ in range(units)]
+    start = nodes(design, listed, conditions.Case(corner, TEMP, VDD, conditions.VOUT[0]))
+    lines = [f"engine comparison at {corner}, {TEMP} C, {copies} copies of the distribution, seed {seed}",
+             *models(corner, seed), f".temp {TEMP}", f"vsup vdd 0 {VDD}", f"vheld held 0 {conditions.VOUT[0]}",
+             f"vother other 0 {conditions.VOUT[0]}", ".subckt copy vdd held other"]
+    lines += netlist(design, listed)
+    lines += [".ends"]
+    lines += [f"x{copy} vdd held other copy" for copy in range(copies)]
+    lines += [".nodeset " + " ".join(f"v(x{copy}.{node})={value:.4f}" for node, value in start.items())
+              for copy in range(copies)]
+
+    # echo of each of many currents costs more than the operating point, so they go to raw files
+    probes = " ".join(f"v.x{copy}.vo{k}#branch" for copy in range(copies) for k in range(len(listed)))
+    lines += [*spice.CONTROL, "option klu", f"save {probes}"]
+    for vout in conditions.VOUT:
+        lines += [f"alter vheld dc = {vout}", f"alter vother dc = {vout}", "op", f"write {raw_name(round(vout * 100))}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def copy_currents(folder: Path, tag: int, copies: int = COPIES, units: int = UNITS) -> dict:
+    """Unit currents of a copies run at one vout, an array of copies by units for each design."""
+    names = [f"v.x{copy}.vo{k}" for copy in range(copies) for k in range(units * len(DESIGNS))]
+    values = -spice.raw(Path(folder) / raw_name(tag), names, 1, CompareError)[0]
+    table = values.reshape(copies, len(DESIGNS), units)
+    return {name: table[:, index, :] for index, name in enumerate(DESIGNS)}
+
+
+def split(currents: np.ndarray) -> tuple:
+    """Own and shared sigma over mean in % from unit currents, one row a copy of the distribution.
+
+    The own part is the pooled spread within the copies. The spread of the copies' means holds the
+    shared part and the own part over the count of units, which is taken out.
+    """
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 2 or currents.shape[0] < 2 or currents.shape[1] < 2:
+        raise CompareError(f"own and shared sigma need two copies of two units or more, not {currents.shape}")
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise CompareError("a unit carries no current")
+    copies, units = currents.shape
+    mean = currents.mean()
+    within = ((currents - currents.mean(axis=1, keepdims=True)) ** 2).sum() / (copies * (units - 1))
+    across = currents.mean(axis=1).var(ddof=1) - within / units
+    return 100 * math.sqrt(within) / mean, 100 * math.sqrt(max(across, 0.0)) / mean
+
+
 @dataclass(frozen=True)
 class Row:
+    design: str
     corner: str
     temp: float
     vout: float
@@ -118,60 +217,68 @@ class Row:
 
     @property
     def ratio(self) -> float:
-        return self.engine / self.ngspice
+        return self.engine / self.ngspice if self.ngspice else math.inf
 
     @property
     def ok(self) -> bool:
         return math.isfinite(self.ratio) and abs(self.ratio - 1) <= TOLERANCE[self.figure]
 
 
-def measured(logs: dict, units: int) -> dict:
-    """ngspice figures by (corner, temperature, vout); sigma over mean at 27 C only."""
+def measured(logs: dict, folders: dict) -> dict:
+    """ngspice figures by (design, corner, temperature, vout); sigma at 27 C only."""
     found = {}
     for corner in CORNERS:
+        spread = {}
+        for vout in conditions.VOUT:
+            tag = round(vout * 100)
+            parts = [copy_currents(folder, tag) for folder in folders[corner]]
+            for name in DESIGNS:
+                spread[(name, vout)] = split(np.vstack([part[name] for part in parts]))
         for temp in TEMPS:
-            nominal = spice.figures(logs[(corner, temp, "nominal")])
-            spread = spice.figures(logs[(corner, temp, "mismatch")]) if temp == TEMP else None
+            nominal = spice.figures(logs[(corner, temp)])
             for vout in conditions.VOUT:
-                tag = int(vout * 100)
-                conductance = spice.figure(nominal, f"conductance_{tag}")
-                if not conductance > 0:
-                    raise CompareError(f"{corner} {temp} C: output conductance {conductance} at {vout} V "
-                                       "is not positive")
-                point = {
-                    "current_ua": spice.figure(nominal, f"current_0_{tag}") * 1e6,
-                    "rout_mohm": 1 / conductance / 1e6,
-                    "vbc_v": spice.figure(nominal, f"vbc_{tag}"),
-                    "supply_ua": spice.figure(nominal, f"supply_{tag}") * 1e6,
-                }
-                if spread is not None:
-                    currents = np.array([spice.figure(spread, f"current_{k}_{tag}") for k in range(units)])
-                    if np.any(currents <= 0):
-                        raise CompareError(f"{corner}: a unit carries no current at {vout} V")
-                    point["sigma_pct"] = 100 * currents.std(ddof=1) / currents.mean()
-                found[(corner, temp, vout)] = point
+                tag = round(vout * 100)
+                for k, name in enumerate(DESIGNS):
+                    conductance = spice.figure(nominal, f"conductance_{k}_{tag}")
+                    if not conductance > 0:
+                        raise CompareError(f"{name} {corner} {temp} C: output conductance {conductance} at {vout} V "
+                                           "is not positive")
+                    amps = spice.figure(nominal, f"current_{k}_{tag}")
+                    low, high = (spice.figure(nominal, f"current_{end}_{k}_{tag}") for end in ("low", "high"))
+                    if not min(amps, low, high) > 0:
+                        raise CompareError(f"{name} {corner} {temp} C: a unit carries no current at {vout} V")
+                    point = {"current_ua": amps * 1e6, "rout_mohm": 1 / conductance / 1e6,
+                             "line_pct_v": 100 * (high - low) / (amps * (max(conditions.VDD) - min(conditions.VDD)))}
+                    if name == DESIGNS[0]:
+                        point |= {figure: spice.figure(nominal, f"{figure.rsplit('_', 1)[0]}_{tag}") * SCALE[figure]
+                                  for figure in DISTRIBUTION}
+                    if temp == TEMP:
+                        point["own_sigma_pct"], point["shared_sigma_pct"] = spread[(name, vout)]
+                    found[(name, corner, temp, vout)] = point
     return found
 
 
 def rows(design: Design, found: dict) -> tuple:
     """Comparison rows, and the points where the engine gave no figure."""
     table, missing = [], []
-    for (corner, temp, vout), figures in found.items():
+    listed = designs(design)
+    for (name, corner, temp, vout), figures in found.items():
         try:
-            predicted = predictions.predict(design, corner, temp, vout, VDD)
+            predicted = predictions.predict(listed[name], corner, temp, vout, VDD)
         except (conditions.SizingError, lookup.QueryError) as error:
-            missing.append(f"{corner} {temp} C vout {vout} V: {error}")
+            missing.append(f"{name} {corner} {temp} C vout {vout} V: {error}")
             continue
-        table += [Row(corner, temp, vout, name, predicted[name], value) for name, value in figures.items()]
+        table += [Row(name, corner, temp, vout, figure, predicted[figure], value) for figure, value in figures.items()]
     return table, missing
 
 
 def report(table: list, missing: list) -> str:
-    lines = ["| corner | temperature (C) | vout (V) | figure | engine | ngspice | engine/ngspice | tolerance | result |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| design | corner | temperature (C) | vout (V) | figure | engine | ngspice | engine/ngspice | tolerance "
+             "| result |", "|---|---|---|---|---|---|---|---|---|---|"]
     for row in table:
-        lines.append(f"| {row.corner} | {row.temp:g} | {row.vout:g} | {row.figure} | {row.engine:.4g} | {row.ngspice:.4g} "
-                     f"| {row.ratio:.3f} | ±{TOLERANCE[row.figure] * 100:g} % | {'ok' if row.ok else 'out of tolerance'} |")
+        lines.append(f"| {row.design} | {row.corner} | {row.temp:g} | {row.vout:g} | {row.figure} | {row.engine:.4g} "
+                     f"| {row.ngspice:.4g} | {row.ratio:.3f} | ±{TOLERANCE[row.figure] * 100:g} % "
+                     f"| {'ok' if row.ok else 'out of tolerance'} |")
     lines += [f"engine gives no figure at {text}" for text in missing]
     bad = sum(not row.ok for row in table) + len(missing)
     if bad:
@@ -181,17 +288,19 @@ def report(table: list, missing: list) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run(sizes: Path, folder: Path, workers: int, samples: int = SAMPLES) -> tuple:
+def run(sizes: Path, folder: Path, workers: int) -> tuple:
     design = sizes_file.read(sizes)
-    jobs, keys = [], []
+    jobs, keys, folders = [], [], {}
     for corner in CORNERS:
         for temp in TEMPS:
-            jobs.append((deck(design, corner, 1, temp=temp), folder / f"{corner}_{temp}_nominal", "compare"))
-            keys.append((corner, temp, "nominal"))
-        jobs.append((deck(design, corner, samples, SEED), folder / f"{corner}_mismatch", "compare"))
-        keys.append((corner, TEMP, "mismatch"))
+            jobs.append((deck(design, corner, temp), folder / f"{corner}_{temp}_nominal", "compare"))
+            keys.append((corner, temp))
+        folders[corner] = [folder / f"{corner}_copies_{index}" for index in range(DECKS)]
+        for index, place in enumerate(folders[corner]):
+            jobs.append((copies_deck(design, corner, SEED + index), place, "copies"))
+            keys.append(None)
     logs = dict(zip(keys, spice.batch(jobs, workers)))
-    return rows(design, measured(logs, samples))
+    return rows(design, measured(logs, folders))
 
 
 def main(argv=None) -> int:

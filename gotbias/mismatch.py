@@ -3,14 +3,17 @@ import csv
 import math
 import re
 import sys
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
-from gotbias import kit, spice, tables
+from gotbias import kit, lookup, spice, tables
 
-# width and length in um of every geometry drawn, the same for both devices
+# width and length in um of every geometry drawn, the same for both devices; the area law is fitted
+# on the long ones, and the spread of the drawn length on the short ones
 GEOMETRIES = ((1.0, 1.0), (2.0, 2.0), (4.0, 4.0), (10.0, 2.0), (2.0, 10.0), (28.0, 5.75))
+SHORT = ((5.0, 0.13), (20.0, 0.13))
 INSTANCES = 1000
 SEED = 11
 STEP = 0.005
@@ -18,10 +21,10 @@ VGMAX = 1.2
 VDS = 0.6
 CURRENTS = "currents.raw"
 
-COEFFICIENT_COLUMNS = ("device", "avt_mv_um", "abeta_pct_um", "geometries", "instances",
-                       "card_avt_mv_um", "card_abeta_pct_um")
+COEFFICIENT_COLUMNS = ("device", "avt_mv_um", "abeta_pct_um", "dl_nm", "geometries", "instances",
+                       "card_avt_mv_um", "card_abeta_pct_um", "card_dl_nm")
 GEOMETRY_COLUMNS = ("device", "w", "l", "instances", "seed", "gm_id_low", "gm_id_high", "current_low",
-                    "sigma_vt_mv", "sigma_beta_pct", "card_sigma_vt_mv", "card_sigma_beta_pct")
+                    "sigma_vt_mv", "sigma_beta_pct", "card_sigma_vt_mv", "card_sigma_beta_pct", "roll_off_mv_nm")
 
 
 class MismatchError(RuntimeError):
@@ -156,11 +159,35 @@ def pelgrom(sigmas: list, geometries: list) -> float:
     return float(x @ y / (x @ x))
 
 
+@lru_cache(maxsize=None)
+def roll_off(device: str, l: float, folder: Path = None) -> float:
+    """Slope of the threshold with drawn length in V/um at tt and 27 C, between the table's lengths around l."""
+    found = lookup.table(device, "tt", 27, Path(folder or lookup.FOLDER))
+    lengths = tables.LENGTHS_UM
+    upper = min(max(1, int(np.searchsorted(lengths, l, side="right"))), len(lengths) - 1)
+    short, long = lengths[upper - 1], lengths[upper]
+    vth = [lookup.interpolate(found, length, 0.0, VGMAX / 2, VDS, ("vth",))["vth"] for length in (short, long)]
+    return (vth[1] - vth[0]) / (long - short)
+
+
+def length_fit(excess: list, slopes: list) -> float:
+    """Least-squares sigma of the drawn length (nm) through the origin of threshold sigma beyond the
+    area law (mV) against the threshold's slope with length (mV/nm)."""
+    if len(excess) != len(slopes) or not excess:
+        raise MismatchError("a length fit needs one short geometry or more")
+    x, y = np.abs(np.array(slopes, dtype=float)), np.array(excess, dtype=float)
+    if not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise MismatchError("a slope or sigma of the length fit is not a number")
+    if not np.all(x > 0):
+        raise MismatchError("a slope of the length fit is zero")
+    return float(x @ y / (x @ x))
+
+
 def measure(folder: Path, workers: int, kit_name: str = kit.DEFAULT_KIT,
-            geometries=GEOMETRIES, instances: int = INSTANCES) -> tuple:
+            geometries=GEOMETRIES, instances: int = INSTANCES, short=SHORT) -> tuple:
     jobs, cases = [], []
     for device in ("nmos", "pmos"):
-        for index, (w, l) in enumerate(geometries):
+        for index, (w, l) in enumerate(tuple(geometries) + tuple(short)):
             seed = SEED + index
             run = Path(folder) / f"{device}_{index}"
             (run / CURRENTS).unlink(missing_ok=True)
@@ -174,21 +201,29 @@ def measure(folder: Path, workers: int, kit_name: str = kit.DEFAULT_KIT,
         found = spread(gate, currents)
         card_vt, card_beta = card_sigma(device, w, l, kit_name)
         rows.append({"device": device, "w": w, "l": l, "instances": instances, "seed": seed, **found,
-                     "card_sigma_vt_mv": card_vt, "card_sigma_beta_pct": card_beta})
+                     "card_sigma_vt_mv": card_vt, "card_sigma_beta_pct": card_beta,
+                     "roll_off_mv_nm": roll_off(device, l)})
 
     coefficients = []
     for device in ("nmos", "pmos"):
-        own = [row for row in rows if row["device"] == device]
+        own = [row for row in rows if row["device"] == device and (row["w"], row["l"]) in geometries]
         shapes = [(row["w"], row["l"]) for row in own]
+        avt = pelgrom([row["sigma_vt_mv"] for row in own], shapes)
+
+        # at short lengths the threshold also moves with the drawn length, by its roll-off
+        brief = [row for row in rows if row["device"] == device and (row["w"], row["l"]) in short]
+        excess = [math.sqrt(max(row["sigma_vt_mv"] ** 2 - avt ** 2 / (row["w"] * row["l"]), 0.0)) for row in brief]
         value = card(device, kit_name)
         coefficients.append({
             "device": device,
-            "avt_mv_um": pelgrom([row["sigma_vt_mv"] for row in own], shapes),
+            "avt_mv_um": avt,
             "abeta_pct_um": pelgrom([row["sigma_beta_pct"] for row in own], shapes),
-            "geometries": len(own),
+            "dl_nm": length_fit(excess, [row["roll_off_mv_nm"] for row in brief]),
+            "geometries": len(own) + len(brief),
             "instances": instances,
             "card_avt_mv_um": 1e3 * value["delvto"],
             "card_abeta_pct_um": 100 * value["factuo"],
+            "card_dl_nm": 1e9 * value["dl"],
         })
     return coefficients, rows
 
@@ -206,7 +241,7 @@ def write(file: Path, columns: tuple, rows: list) -> None:
 
 
 def read(file: Path = Path("build/tables/mismatch.csv")) -> dict:
-    """Fitted coefficients by device: avt_mv_um and abeta_pct_um."""
+    """Fitted coefficients by device: avt_mv_um, abeta_pct_um and dl_nm."""
     file = Path(file)
     if not file.is_file():
         raise MismatchError(f"{file} is missing; run make mismatch")
@@ -217,14 +252,15 @@ def read(file: Path = Path("build/tables/mismatch.csv")) -> dict:
         if tuple(row) != COEFFICIENT_COLUMNS:
             raise MismatchError(f"{file}: columns are {list(row)}")
         try:
-            avt, abeta = float(row["avt_mv_um"]), float(row["abeta_pct_um"])
+            avt, abeta, dl = float(row["avt_mv_um"]), float(row["abeta_pct_um"]), float(row["dl_nm"])
         except (TypeError, ValueError):
             raise MismatchError(f"{file}: line {number} is garbled") from None
-        if not (avt > 0 and abeta > 0 and math.isfinite(avt) and math.isfinite(abeta)):
-            raise MismatchError(f"{file}: line {number} holds a coefficient that is not positive")
+        if not (avt > 0 and abeta > 0 and dl >= 0 and all(map(math.isfinite, (avt, abeta, dl)))):
+            raise MismatchError(f"{file}: line {number} holds a coefficient that is not positive, "
+                                "or a negative length sigma")
         if row["device"] in found:
             raise MismatchError(f"{file}: {row['device']} appears twice")
-        found[row["device"]] = {"avt_mv_um": avt, "abeta_pct_um": abeta}
+        found[row["device"]] = {"avt_mv_um": avt, "abeta_pct_um": abeta, "dl_nm": dl}
     for device in ("nmos", "pmos"):
         if device not in found:
             raise MismatchError(f"{file} has no {device} row")
@@ -247,7 +283,8 @@ def main(argv=None) -> int:
     write(args.target, COEFFICIENT_COLUMNS, coefficients)
     for row in coefficients:
         print(f"mismatch: {row['device']} Avt {row['avt_mv_um']:.3f} mV um (card {row['card_avt_mv_um']:.3f}), "
-              f"Abeta {row['abeta_pct_um']:.3f} % um (card factuo {row['card_abeta_pct_um']:.3f})")
+              f"Abeta {row['abeta_pct_um']:.3f} % um (card factuo {row['card_abeta_pct_um']:.3f}), "
+              f"length {row['dl_nm']:.3f} nm (card dl {row['card_dl_nm']:.3f})")
     return 0
 
 

@@ -399,12 +399,12 @@ def own_sigma(folder, seed):
 
 def test_own_sigma_agrees_with_the_engine(tmp_path):
     # the sample standard deviation of eight units reads about 0.965 of the unit's own sigma,
-    # which the engine gives by Pelgrom's law at the unit's operating point in the lookup
+    # which the engine gives from the sensitivities of the unit's own devices at its operating point
     samples = [own_sigma(tmp_path / f"seed{seed}", seed) for seed in SEEDS]
 
     design = sizes_file.read(SIZES)
     point = distribution.chain_at(design, Case("tt", 27, 1.08, 0.6))
-    engine = matching.own_sigma(design.ms, point.unit["ms"].gm_id)
+    engine = float(matching.chain_spread(design, [point]).sigma_pct("own")[0])
     mean = sum(samples) / len(samples)
     print(f"own sigma {mean:.4g} % from {len(samples)} samples, engine {engine:.4g} % x 0.965")
     assert mean == pytest.approx(0.965 * engine, rel=0.2)

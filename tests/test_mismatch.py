@@ -6,7 +6,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from gotbias import kit, mismatch, spice
+from gotbias import kit, lookup, mismatch, spice
 from gotbias.mismatch import MismatchError
 from raw_files import join_raw, split_raw
 
@@ -61,14 +61,60 @@ def test_fitted_avt_matches_the_card(device):
 def test_every_geometry_matches_the_card():
     rows = pd.read_csv(TABLES / "mismatch_geometries.csv")
     assert set(rows["device"]) == {"nmos", "pmos"}
+    assert {(row.w, row.l) for row in rows.itertuples()} == set(mismatch.GEOMETRIES + mismatch.SHORT)
 
     for row in rows.itertuples():
         label = f"{row.device} {row.w:g}/{row.l:g}"
         vt, beta = mismatch.card_sigma(row.device, row.w, row.l)
         assert row.card_sigma_vt_mv == pytest.approx(vt, rel=1e-5), label
         assert row.card_sigma_beta_pct == pytest.approx(beta, rel=1e-5), label
+        assert row.roll_off_mv_nm == pytest.approx(mismatch.roll_off(row.device, row.l, TABLES), rel=1e-5), label
+        if (row.w, row.l) in mismatch.SHORT:
+            continue
         assert row.sigma_vt_mv == pytest.approx(row.card_sigma_vt_mv, rel=0.15), label
         assert row.sigma_beta_pct == pytest.approx(row.card_sigma_beta_pct, rel=0.15), label
+
+
+def test_short_nmos_threshold_adds_the_roll_off_to_the_area_law():
+    rows = pd.read_csv(TABLES / "mismatch_geometries.csv")
+    short = [row for row in rows.itertuples() if row.device == "nmos" and (row.w, row.l) in mismatch.SHORT]
+    assert len(short) == len(mismatch.SHORT)
+
+    dl = 1e9 * mismatch.card("nmos")["dl"]
+    for row in short:
+        expected = math.sqrt(row.card_sigma_vt_mv**2 + (row.roll_off_mv_nm * dl) ** 2)
+        print(f"nmos {row.w:g}/{row.l:g}: sigma vt {row.sigma_vt_mv:.4g} mV, area law {row.card_sigma_vt_mv:.4g} mV, "
+              f"with the roll-off {expected:.4g} mV")
+        assert row.sigma_vt_mv > row.card_sigma_vt_mv * 1.05
+        assert row.sigma_vt_mv == pytest.approx(expected, rel=0.10)
+
+
+def test_fitted_nmos_length_sigma_matches_the_card():
+    fitted = mismatch.read(TABLES / "mismatch.csv")["nmos"]["dl_nm"]
+    card = 1e9 * mismatch.card("nmos")["dl"]
+
+    print(f"nmos sigma of drawn length: fitted {fitted:.4g} nm, card {card:.4g} nm")
+    assert fitted == pytest.approx(card, rel=0.25)
+
+    written = pd.read_csv(TABLES / "mismatch.csv").set_index("device")
+    assert written.loc["nmos", "card_dl_nm"] == pytest.approx(card, rel=1e-5), "mismatch.csv predates the card"
+
+
+def test_roll_off_is_the_slope_of_the_table_threshold():
+    found = lookup.table("nmos", "tt", 27, TABLES)
+    axes = found.axes
+    vsb, vgs, vds = (int(np.flatnonzero(np.isclose(axes[name], value))[0])
+                     for name, value in (("vsb", 0.0), ("vgs", 0.6), ("vds", 0.6)))
+    short, long = (int(np.flatnonzero(np.isclose(axes["l"], value))[0]) for value in (0.13, 0.15))
+    vth = found.values["vth"]
+    slope = (vth[long, vsb, vgs, vds] - vth[short, vsb, vgs, vds]) / (0.15 - 0.13)
+
+    for index, length in ((short, 0.13), (long, 0.15)):
+        between = lookup.interpolate(found, length, 0.0, 0.6, 0.6, ("vth",))["vth"]
+        assert between == pytest.approx(vth[index, vsb, vgs, vds], rel=1e-12)
+    assert mismatch.roll_off("nmos", 0.13, TABLES) == pytest.approx(slope, rel=1e-9)
+    assert mismatch.roll_off("nmos", 0.14, TABLES) == pytest.approx(slope, rel=1e-9)
+    assert slope < 0
 
 
 def test_card_of_an_unknown_kit_fails():
@@ -222,18 +268,43 @@ def test_pelgrom_rejects_a_sigma_that_is_not_positive(bad):
         mismatch.pelgrom([3.9, bad], [(1.0, 1.0), (2.0, 2.0)])
 
 
+# length fit
+
+def test_length_fit_gives_back_the_sigma():
+    slopes = [-1.18065, -0.37965, 0.5]
+    excess = [2.0 * abs(slope) for slope in slopes]
+
+    assert mismatch.length_fit(excess, slopes) == pytest.approx(2.0, rel=1e-12)
+    assert mismatch.length_fit(excess[:1], slopes[:1]) == pytest.approx(2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("excess, slopes", [([], []), ([2.4, 0.8], [-1.18]), ([2.4], [-1.18, -0.38])])
+def test_length_fit_needs_one_slope_for_each_sigma(excess, slopes):
+    with pytest.raises(MismatchError, match="one short geometry or more"):
+        mismatch.length_fit(excess, slopes)
+
+
+@pytest.mark.parametrize("excess, slopes", [([2.4, 0.8], [-1.18, 0.0]), ([2.4, 0.8], [-1.18, float("nan")]),
+                                            ([2.4, float("nan")], [-1.18, -0.38])])
+def test_length_fit_rejects_a_zero_or_missing_slope(excess, slopes):
+    with pytest.raises(MismatchError, match="slope of the length fit is zero|slope or sigma of the length fit"):
+        mismatch.length_fit(excess, slopes)
+
+
 # coefficients file
 
 def test_coefficients_read():
     found = mismatch.read(TABLES / "mismatch.csv")
     assert set(found) == {"nmos", "pmos"}
-    assert all(value["avt_mv_um"] > 0 and value["abeta_pct_um"] > 0 for value in found.values())
+    assert all(value["avt_mv_um"] > 0 and value["abeta_pct_um"] > 0 and value["dl_nm"] >= 0
+               for value in found.values())
 
 
 @pytest.mark.parametrize("case, message", [
     ("mismatch_garbled.csv", "line 2 is garbled"),
     ("mismatch_no_pmos.csv", "has no pmos row"),
     ("mismatch_nmos_twice.csv", "nmos appears twice"),
+    ("mismatch_negative_length.csv", "line 2 holds a coefficient that is not positive"),
 ])
 def test_bad_coefficients_file_fails(case, message):
     with pytest.raises(MismatchError, match=message):

@@ -217,10 +217,20 @@ def test_master_to_unit_ratio_by_hand(design):
 def test_unit_sigma_by_pelgrom_at_one_point(monkeypatch):
     # 30 x 7.2 um at gm/ID 11.35 with Avt 3.83 mV um and Abeta 0.671 % um:
     # sqrt((11.35 * 0.383) ** 2 + 0.671 ** 2) / sqrt(216) = 4.3991 / 14.697 = 0.2993 %
-    monkeypatch.setattr(matching, "coefficients", lambda kind: {"avt_mv_um": 3.83, "abeta_pct_um": 0.671})
-    assert matching.own_sigma(Device("nmos", 30.0, 7.2, 6), 11.35) == pytest.approx(0.2993, rel=0.002)
+    monkeypatch.setattr(matching, "coefficients", lambda kind: {"avt_mv_um": 3.83, "abeta_pct_um": 0.671,
+                                                                "dl_nm": 0.0})
+    assert matching.source_sigma(Device("nmos", 30.0, 7.2, 6), 11.35) == pytest.approx(0.2993, rel=0.002)
     quarter = Device("nmos", 15.0, 3.6, 6)
-    assert matching.own_sigma(quarter, 11.35) == pytest.approx(2 * 0.2993, rel=0.002)
+    assert matching.source_sigma(quarter, 11.35) == pytest.approx(2 * 0.2993, rel=0.002)
+
+
+def test_budget_total_is_the_root_sum_of_its_parts(design):
+    found = {row["temp"]: row for row in predictions.budget(design)}
+    cold = found[-40]
+    parts = cold["own"] ** 2 * 7 / 8 + cold["residual"] ** 2 + cold["quantisation"] ** 2
+    assert cold["total"] == pytest.approx(math.sqrt(parts), rel=1e-12)
+    assert cold["residual"] > 0
+    assert found[27]["residual"] == 0.0
 
 
 def test_trim_quantisation_by_hand():

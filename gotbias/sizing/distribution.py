@@ -30,15 +30,21 @@ def item(value, index: int):
     if isinstance(value, dict):
         return {key: item(entry, index) for key, entry in value.items()}
     if isinstance(value, Mirror):
-        return Mirror(vbp=float(value.vbp[index]), vbpc=float(value.vbpc[index]), sink=value.sink.item(index))
+        return Mirror(vbp=float(value.vbp[index]), vbpc=float(value.vbpc[index]), sink=value.sink.item(index),
+                      diode=value.diode.item(index), source=value.source.item(index),
+                      cascode=value.cascode.item(index))
     return float(value[index])
 
 
 @dataclass(frozen=True)
 class Mirror:
+    """Gate lines of the pmos mirror, and the points of the devices that set them."""
     vbp: np.ndarray
     vbpc: np.ndarray
     sink: Op
+    diode: Op
+    source: Op
+    cascode: Op
 
 
 @dataclass(frozen=True)
@@ -52,6 +58,7 @@ class Chain:
     master_ms: Op
     master_mc: Op
     pmos: dict
+    vbc_branch: dict
     loop: dict
     unit: dict
 
@@ -130,7 +137,9 @@ def mirror_bias(design: Design, batch: Batch, vbn, last: dict = None) -> Mirror:
         p = start = settle(residual, start, floor, vdd, bracketed)
     if last is not None:
         last.update({"bias diode": drop, "reference gate": gate_drop, "reference node": p})
-    return Mirror(vbp=vbp, vbpc=vbpc, sink=sink)
+    return Mirror(vbp=vbp, vbpc=vbpc, sink=sink, diode=op(design.mirror_bias, batch, drop, drop, 0.0),
+                  source=op(source, batch, gate_drop, vdd - p, 0.0),
+                  cascode=op(cascode, batch, p - vbpc, p - vbp, vdd - p))
 
 
 def vbc_line(design: Design, batch: Batch, amps, last: dict = None) -> tuple:
@@ -232,6 +241,10 @@ def loop(design: Design, batch: Batch, vbn, lines: Mirror) -> dict:
         "output pmos": op(design.load, batch, vdd - load_gate, vdd - vbn, 0.0),
         "output nmos": op(design.loop_mirror, batch, lower_gate, vbn, 0.0),
         "current": 2 * tail.id + diode_current,
+        "tail diode": op(design.tail_diode, batch, vbt, vbt, 0.0),
+        "load": op(design.load, batch, load_drop, load_drop, 0.0),
+        "mirror pmos": op(design.load, batch, load_drop, vdd - lower_gate, 0.0),
+        "mirror diode": op(design.loop_mirror, batch, lower_gate, lower_gate, 0.0),
     }
 
 
@@ -250,10 +263,12 @@ def chain(design: Design, batch: Batch) -> Chain:
                                                                passes, "master")
         vbc_amps, vbc_pmos, vbc_cascode = pmos_branch(design, batch, bias, design.vbc_fingers, vbc, passes, "vbc")
     vbn, vbc, ms, mc = bias_lines(design, batch, vbc_amps, master_amps, passes)
+    node, held = passes["vbc node"], passes["vbc diode"]
     pmos = {"master pmos": master_pmos, "master cascode": master_cascode,
             "vbc pmos": vbc_pmos, "vbc cascode": vbc_cascode, "bias": bias}
+    branch = {"diode": op(design.vbc, batch, held, held, node), "source": op(design.vbc_source, batch, vbc, node, 0.0)}
     return Chain(case=None, vbn=vbn, vbc=vbc, master_current=master_amps, vbc_current=vbc_amps,
-                 master_ms=ms, master_mc=mc, pmos=pmos, loop=loop(design, batch, vbn, bias),
+                 master_ms=ms, master_mc=mc, pmos=pmos, vbc_branch=branch, loop=loop(design, batch, vbn, bias),
                  unit=unit.operate(design, batch, vbn, vbc))
 
 
@@ -263,7 +278,8 @@ def chains(design: Design, batch: Batch) -> list:
     return [Chain(case=case, vbn=item(found.vbn, index), vbc=item(found.vbc, index),
                   master_current=item(found.master_current, index), vbc_current=item(found.vbc_current, index),
                   master_ms=item(found.master_ms, index), master_mc=item(found.master_mc, index),
-                  pmos=item(found.pmos, index), loop=item(found.loop, index), unit=item(found.unit, index))
+                  pmos=item(found.pmos, index), vbc_branch=item(found.vbc_branch, index), loop=item(found.loop, index),
+                  unit=item(found.unit, index))
             for index, case in enumerate(batch.cases)]
 
 

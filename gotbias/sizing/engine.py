@@ -59,6 +59,7 @@ def main(argv=None) -> int:
         current = predictions.supply(design)
         nominal = distribution.chain_at(design, Case("tt", 27, VDD_NOMINAL, VMID))
         headroom = predictions.hot_headroom(design)
+        shares = [entry for entry in predictions.shares(design) if entry[2] > report.SHARE_SHOWN_PCT]
     except (SizingError, lookup.QueryError, lookup.TableError, mismatch.MismatchError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
@@ -72,6 +73,6 @@ def main(argv=None) -> int:
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(sizes_file.text(design))
     args.report.parent.mkdir(parents=True, exist_ok=True)
-    args.report.write_text(report.report(design, checked, sigma, predicted, current, nominal, headroom))
+    args.report.write_text(report.report(design, checked, sigma, predicted, current, nominal, headroom, shares))
     print(f"size: wrote {args.out} and {args.report}")
     return 0

@@ -22,29 +22,34 @@ def flagged(value: float, limit: float) -> bool:
 def budget(design: Design, vout: float = VMID, vdd: float = min(VDD)) -> list:
     """Sigma over mean of a unit after trim, by part, at each temperature of the sigma rows (typical)."""
     listed = [Case("tt", temp, vdd, vout) for temp in tables.TEMPS]
-    points = dict(zip(tables.TEMPS, distribution.chains_of(design, listed)))
-    reference = points[27]
-    fingers = distribution.MIRROR_FINGERS
-    found = []
-    for temp, point in points.items():
-        own = matching.own_sigma(design.ms, point.unit["ms"].gm_id)
+    found = matching.chain_spread(design, distribution.chains_of(design, listed))
+    own, shared = found.sigma_pct("own"), found.sigma_pct("shared")
 
-        # untrimmed shared parts: master source, and the ratio of the pmos master and reference outputs
-        master_vt, master_beta = matching.sigma_parts(design.master_ms, point.master_ms.gm_id)
-        pmos_gm_id = point.pmos["master pmos"].gm_id
-        spread = math.sqrt(1 / fingers["master"] + 1 / fingers["reference"])
-        pmos_vt, pmos_beta = (part * spread for part in matching.sigma_parts(design.mirror, pmos_gm_id))
-        shared = math.sqrt(master_vt ** 2 + master_beta ** 2 + pmos_vt ** 2 + pmos_beta ** 2)
+    # the trim at 27 C cancels the shared error there; what it leaves elsewhere is the change of each sensitivity
+    residual = found.trimmed_pct("shared", tables.TEMPS.index(27))
+    quantisation = matching.TRIM_STEP_PCT / math.sqrt(12)
+    table = []
+    for index, temp in enumerate(tables.TEMPS):
+        total = math.sqrt(own[index] ** 2 * 7 / 8 + residual[index] ** 2 + quantisation ** 2)
+        table.append({"temp": temp, "own": float(own[index]), "shared": float(shared[index]),
+                     "residual": float(residual[index]), "quantisation": quantisation, "total": total})
+    return table
 
-        # the trim at 27 C cancels the shared error; the threshold part returns as gm/ID moves
-        master_back = master_vt * abs(1 - reference.master_ms.gm_id / point.master_ms.gm_id)
-        pmos_back = pmos_vt * abs(1 - reference.pmos["master pmos"].gm_id / pmos_gm_id)
-        residual = math.hypot(master_back, pmos_back)
-        quantisation = matching.TRIM_STEP_PCT / math.sqrt(12)
-        total = math.sqrt(own ** 2 * 7 / 8 + residual ** 2 + quantisation ** 2)
-        found.append({"temp": temp, "own": own, "shared": shared, "residual": residual,
-                      "quantisation": quantisation, "total": total})
-    return found
+
+def shares(design: Design, vout: float = VMID, vdd: float = min(VDD), temp: float = 27) -> list:
+    """(device, part, sigma over mean in %) of every device at tt, largest first, the segments of a source together."""
+    found = matching.chain_spread(design, distribution.chains_of(design, [Case("tt", temp, vdd, vout)]))
+    variance, parts, counts = {}, {}, {}
+    for column, element in enumerate(found.elements):
+        vt, beta = matching.deviations(element.device)
+        name = element.name.split(" segment ")[0]
+        variance[name] = variance.get(name, 0.0) + float(found.threshold[0, column] * vt) ** 2 \
+            + float(found.factor[0, column] * beta) ** 2
+        parts[name] = element.part
+        counts[name] = counts.get(name, 0) + 1
+    listed = [(name if counts[name] == 1 else f"{name} ({counts[name]} segments)", parts[name],
+               100 * math.sqrt(value)) for name, value in variance.items()]
+    return sorted(listed, key=lambda entry: -entry[2])
 
 
 def quartered(design: Design) -> Design:
@@ -94,13 +99,21 @@ def hot_headroom(design: Design) -> list:
 
 
 def predict(design: Design, corner: str, temp: float, vout: float, vdd: float = VDD_NOMINAL) -> dict:
-    """Unit current (uA), rout (Mohm), the unit's own sigma over mean (%), VBC (V) and the
-    distribution's supply current (uA) at one point."""
-    point = distribution.chain_at(design, Case(corner, temp, vdd, vout))
+    """Unit current (uA), rout (Mohm), the unit's own and shared sigma over mean (%), VBC, VBP and VBPC (V),
+    the distribution's supply current (uA) and the unit current's change over the supply range (%/V) at one point,
+    with the reference ideal and untrimmed."""
+    point, low, high = distribution.chains_of(design, [Case(corner, temp, vdd, vout), Case(corner, temp, min(VDD), vout),
+                                                       Case(corner, temp, max(VDD), vout)])
+    found = matching.chain_spread(design, [point])
+    amps = point.unit["current"]
     return {
-        "current_ua": point.unit["current"] * 1e6,
+        "current_ua": amps * 1e6,
         "rout_mohm": point.unit["rout"] / 1e6,
-        "sigma_pct": matching.own_sigma(design.ms, point.unit["ms"].gm_id),
+        "own_sigma_pct": float(found.sigma_pct("own")[0]),
+        "shared_sigma_pct": float(found.sigma_pct("shared")[0]),
         "vbc_v": point.vbc,
+        "vbp_v": point.pmos["bias"].vbp,
+        "vbpc_v": point.pmos["bias"].vbpc,
         "supply_ua": distribution.supply_current(point) * 1e6,
+        "line_pct_v": 100 * (high.unit["current"] - low.unit["current"]) / (amps * (max(VDD) - min(VDD))),
     }

@@ -84,7 +84,7 @@ def size_source() -> tuple:
 
         def excess(l):
             device = Device("nmos", width, l, segments)
-            return matching.own_sigma(device, source_gm_id(device, "tt", cold)) - matching.OWN_SIGMA_PCT
+            return matching.source_sigma(device, source_gm_id(device, "tt", cold)) - matching.OWN_SIGMA_PCT
         if excess(L_MAX) > 0 or excess(1.0) < 0:
             continue
         length = grid(brentq(excess, 1.0, L_MAX, xtol=1e-4), 0.05)

@@ -40,12 +40,13 @@ CI calls `bash .ci/run`, which first installs what these commands use.
 | target | result |
 |---|---|
 | tables | gm/ID tables build/tables/{nmos,pmos}_{tt,ss,ff,sf,fs}.csv, one ngspice process a file and a core, a binary copy of each (.npz) that the lookup reads, then doc/gmid.png (doc/tables.rst) |
-| mismatch | Avt and Abeta fitted from the kit's Monte Carlo, build/tables/mismatch.csv with its geometries beside it |
+| mismatch | Avt, Abeta and the sigma of drawn length fitted from the kit's Monte Carlo, build/tables/mismatch.csv with its geometries beside it |
 | netlist | build/netlist/*.spice from the xschem schematics |
 | gds | build/gds/*.gds from the layout scripts |
 | size | `python -m gotbias size`: the sizing engine writes design/fbdac.sizes.toml and doc/engine_report.rst (doc/sizing.rst) |
 | check-size | the same run into build/size, which signoff compares with the committed files |
-| compare | `python -m gotbias compare`: engine against ngspice on unit current, output resistance and sigma, report in build/compare/report.md |
+| compare | `python -m gotbias compare`: engine against ngspice on unit current, output resistance, own and shared sigma, the bias lines and the line figure, for the design and for it with the cascode at minimum length, report in build/compare/report.md |
+| compare-mutations | the comparison on patched copies of the tree, one for each deliberate test bug in tests/cases/compare_*.patch, summary in build/mutations/summary.md (not part of test) |
 | bench-size | times the table load, the interpolation and a whole sizing run against the engine of d710a54, which it takes from git (not part of test, because the old engine alone runs for minutes) |
 | symmetry | the common-centroid check of the bank layout (gotbias.layout.symmetry) |
 | signoff | `signoff run signoff/fbdac.toml` on what netlist and gds built |
