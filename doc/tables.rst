@@ -1,7 +1,7 @@
 gm/ID tables and mismatch coefficients
 ======================================
 
-Every sizing of gotbias stands on two sets of data built from the kit's own models: gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, and the Pelgrom coefficients of both devices fitted from the kit's Monte Carlo. ``make tables mismatch`` builds both in build/tables, and gotbias.lookup reads the tables.
+Every sizing of gotbias stands on two sets of data built from the kit's own models: gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, and the Pelgrom coefficients of both devices with a sigma of drawn length, fitted from the kit's Monte Carlo. ``make tables mismatch`` builds both in build/tables, and gotbias.lookup reads the tables.
 
 Tables
 ------
@@ -129,7 +129,7 @@ Mismatch
 
 The coefficients follow the convention of the kit's model card and of the budgets in the architecture. One device has sigma(VT) = Avt / sqrt(W L) and sigma(beta)/beta = Abeta / sqrt(W L), with W and L in um. The card draws delvto and factuo with exactly these sigmas, so its Avt and Abeta are the parameters sg13g2_lv_nmos_delvto_mm and factuo_mm, read from the kit at run time.
 
-``make mismatch`` runs six geometries of each device at tt with the mismatch models. Each run holds 1000 instances with their own draws and a fixed seed. The gates share one node, swept from 0 to 1.2 V in 5 mV steps, with VDS at 0.6 V. The drain currents of every instance are written to one binary raw file, read and checked as the table sweeps are, with MismatchError for a faulty file. For each instance two values are read:
+``make mismatch`` runs six geometries of each device at tt with the mismatch models, and two short ones for the length term below. Each run holds 1000 instances with their own draws and a fixed seed. The gates share one node, swept from 0 to 1.2 V in 5 mV steps, with VDS at 0.6 V. The drain currents of every instance are written to one binary raw file, read and checked as the table sweeps are, with MismatchError for a faulty file. For each instance two values are read:
 
 * VGS at fixed current, where the current is the mean current at the peak of gm/ID in weak inversion (gm/ID = a, about 31 /V)
 * ID at fixed VGS = 1.2 V, where gm/ID = b is about 1.2 to 1.9 /V
@@ -242,3 +242,46 @@ The fitted Abeta exceeds factuo because the card also draws W and L with absolut
 These figures come from the CI run of ac823ab, and the run of b6f5912 gave the same. The mismatch stage took 75 s on 8 cores, of which the pmos at 28/5.75 um alone took 67 s, because its sweep converges slowly. The other runs took 6 to 8 s each.
 
 Because dW and dL do not scale with sqrt(W L), a single Abeta overstates the current-factor mismatch of large, square devices and understates it for narrow ones. The engine should take the card's W and L terms as they stand wherever a device is narrower than about 2 um.
+
+Length term
+~~~~~~~~~~~
+
+Near the minimum length the threshold also moves with the drawn length, because it rolls off with L. ``make mismatch`` therefore runs two short geometries of each device, 5/0.13 and 20/0.13 um, beside the six above. Their threshold sigma beyond the area law is fitted through the origin against the slope of the threshold with length, read from the tt table at 27 C between the table lengths around 0.13 um (the roll_off_mv_nm column of the geometries file). The fit gives a sigma of the drawn length, which the engine multiplies by the slope at each device's length and adds to the area term in quadrature. Avt and Abeta are fitted on the six long geometries alone, as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W/L (um)
+     - sigma VT (mV)
+     - area law (mV)
+     - slope (mV/nm)
+     - sigma beta (%)
+   * - nmos
+     - 5/0.13
+     - 5.332
+     - 4.751
+     - -1.181
+     - 0.894
+   * - nmos
+     - 20/0.13
+     - 3.338
+     - 2.375
+     - -1.181
+     - 0.782
+   * - pmos
+     - 5/0.13
+     - 2.787
+     - 2.689
+     - -0.380
+     - 2.226
+   * - pmos
+     - 20/0.13
+     - 1.372
+     - 1.344
+     - -0.380
+     - 2.308
+
+The fitted sigma of length is 2.019 nm for the nmos, against the card's dl of 2 nm, and 1.332 nm for the pmos, whose slope is a third of the nmos one and whose excess over the area law is small and not the same at both widths, so its fit is weakly set. The figures come from ``make mismatch`` on the code of 6d2382e. With the term, a 20/0.13 um nmos reads 3.37 mV where the area law gives 2.38 mV, which is what the comparison of the cascode_l_min design needed (doc/sizing.rst).
+
+The current factor has no length term. At 0.13 um its sigma lies far above the area law (0.78 to 0.89 % for the nmos, 2.2 to 2.3 % for the pmos, against 0.33 to 0.83 % by area), and it does not follow the card's dL/L either. Only the swappers are that short in the design, and their weight in the unit's sigma is below 0.001 %, so the budget does not move, but a short current mirror would be predicted too well matched.

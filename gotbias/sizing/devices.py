@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 import numpy as np
 from scipy.optimize import brentq
@@ -80,6 +80,11 @@ class Design:
     loop_mirror: Device
     tail: Device
     tail_diode: Device
+
+
+def widened(device: Device, fingers: int) -> Device:
+    """The device drawn with fingers of its own finger."""
+    return replace(device, w=device.w * fingers, fingers=fingers)
 
 
 # tables

@@ -8,7 +8,7 @@ from gotbias import tables
 from gotbias.sizing import reference, unit
 from gotbias.sizing.conditions import SCALES, VDD, VMID, VOUT, Batch, Case, SizingError, mos_corners
 from gotbias.sizing.devices import (FINGER_W, L_MAX, L_MIN, Design, Device, Op, columns, current, diode, gate, grid,
-                                    kept, op, settle, solve)
+                                    kept, op, settle, solve, widened)
 from gotbias.sizing.workers import each
 
 FINGER_UA = 2.5
@@ -61,10 +61,6 @@ class Chain:
     vbc_branch: dict
     loop: dict
     unit: dict
-
-
-def widened(device: Device, fingers: int) -> Device:
-    return replace(device, w=device.w * fingers, fingers=fingers)
 
 
 def pmos_branch(design: Design, batch: Batch, lines: Mirror, fingers: int, node, last: dict = None, key: str = None):

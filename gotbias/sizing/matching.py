@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from gotbias import lookup, mismatch
-from gotbias.sizing.devices import TABLE, Design, Device, Op
+from gotbias.sizing.devices import TABLE, Design, Device, Op, widened
 
 # the unit's own share of the matching budget, and the specification's limit
 OWN_SIGMA_PCT = 0.35
@@ -131,10 +131,14 @@ class Spread:
         sigmas = np.array([deviations(self.elements[column].device) for column in chosen]).reshape(-1, 2)
         return chosen, sigmas
 
+    def element_pct(self) -> np.ndarray:
+        """Sigma over mean in % that each element adds, one row a case."""
+        sigmas = np.array([deviations(element.device) for element in self.elements]).reshape(-1, 2)
+        return 100 * np.hypot(self.threshold * sigmas[:, 0], self.factor * sigmas[:, 1])
+
     def sigma_pct(self, part: str) -> np.ndarray:
-        chosen, sigmas = self.weights(part)
-        variance = (self.threshold[:, chosen] * sigmas[:, 0]) ** 2 + (self.factor[:, chosen] * sigmas[:, 1]) ** 2
-        return 100 * np.sqrt(variance.sum(axis=1))
+        chosen, _ = self.weights(part)
+        return np.sqrt((self.element_pct()[:, chosen] ** 2).sum(axis=1))
 
     def trimmed_pct(self, part: str, at: int) -> np.ndarray:
         """Sigma of the part that a trim at case at leaves at every case."""
@@ -152,10 +156,6 @@ def spread(elements: list, output: str = OUTPUT) -> Spread:
     currents = np.stack([np.broadcast_to(np.atleast_1d(np.asarray(element.point.id)), (len(found),))
                          for element in elements], axis=1)
     return Spread(elements, found * gm / amps[:, None], found * currents / amps[:, None])
-
-
-def widened(device: Device, fingers: int) -> Device:
-    return replace(device, w=device.w * fingers, fingers=fingers)
 
 
 def segments(name: str, device: Device, count: int, point: Op, drain: str, gate: str, part: str) -> list:

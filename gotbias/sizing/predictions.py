@@ -40,15 +40,13 @@ def shares(design: Design, vout: float = VMID, vdd: float = min(VDD), temp: floa
     """(device, part, sigma over mean in %) of every device at tt, largest first, the segments of a source together."""
     found = matching.chain_spread(design, distribution.chains_of(design, [Case("tt", temp, vdd, vout)]))
     variance, parts, counts = {}, {}, {}
-    for column, element in enumerate(found.elements):
-        vt, beta = matching.deviations(element.device)
+    for element, value in zip(found.elements, found.element_pct()[0]):
         name = element.name.split(" segment ")[0]
-        variance[name] = variance.get(name, 0.0) + float(found.threshold[0, column] * vt) ** 2 \
-            + float(found.factor[0, column] * beta) ** 2
+        variance[name] = variance.get(name, 0.0) + float(value) ** 2
         parts[name] = element.part
         counts[name] = counts.get(name, 0) + 1
-    listed = [(name if counts[name] == 1 else f"{name} ({counts[name]} segments)", parts[name],
-               100 * math.sqrt(value)) for name, value in variance.items()]
+    listed = [(name if counts[name] == 1 else f"{name} ({counts[name]} segments)", parts[name], math.sqrt(value))
+              for name, value in variance.items()]
     return sorted(listed, key=lambda entry: -entry[2])
 
 
