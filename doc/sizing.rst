@@ -71,7 +71,7 @@ Speed
      - 15.5
      - 58.4
 
-Both engines wrote the same sizes file and report, apart from the line that names the generator. Three runs of ``gotbias size --workers 1`` on the code of 944f046, which holds the same engine, took 13.7 to 14.0 core-seconds (user and system time of /usr/bin/time) on one core of the same machine. Repeated runs of the engine of 47ad1b8, before the searches started each step from the last, took 14.8 to 21.1 core-seconds on this machine at different times of the day, so a single figure moves by about a third with the load of the machine, and the limit of 20 core-seconds leaves little margin for a loaded machine. On the fresh clone of the two-core CI run of 944f046, with the machine otherwise idle, two runs took 13.1 and 14.4 core-seconds on one worker (11.5 and 12.6 s wall) and 16.2 and 14.2 core-seconds on eight (11.7 and 10.2 s wall), and all four wrote identical files. Eight workers gain little, because only the batches of 80 cases or more are split, which are the checks over every case. The engine check of CI (``make check-size``) took 13 s in the two-core CI run of 944f046 and 15 s in the eight-core CI run of 47ad1b8, against 411 s and 177 s before.
+Both engines wrote the same sizes file and report, apart from the line that names the generator. Three runs of ``gotbias size --workers 1`` on the code of 944f046, which holds the same engine, took 13.7 to 14.0 core-seconds (user and system time of /usr/bin/time) on one core of the same machine. Repeated runs of the engine of 47ad1b8, before the searches started each step from the last, took 14.8 to 21.1 core-seconds on this machine at different times of the day, so a single figure moves by about a third with the load of the machine, and the limit of 20 core-seconds leaves little margin for a loaded machine. On the fresh clone of the two-core CI run of 944f046, with the machine otherwise idle, two runs took 13.1 and 14.4 core-seconds on one worker (11.5 and 12.6 s wall) and 16.2 and 14.2 core-seconds on eight (11.7 and 10.2 s wall), and all four wrote identical files. Eight workers gain little, because only the batches of 80 cases or more are split, which are the checks over every case. The engine check of CI (``make check-size``) took 13 s in the two-core CI run of 944f046 and 15 s in the eight-core CI run of 47ad1b8, against 411 s and 177 s before. The mismatch network, which the budget, the fault prediction and the report evaluate, left one run of ``gotbias size --workers 1`` on the code of 6d2382e at 16.4 core-seconds, taken while two CI runs held the other seven cores, and the engine check at 17 s and 15 s in its CI runs on two and six cores.
 
 Circuit
 -------
@@ -177,7 +177,47 @@ At 27 C the mismatch decks hold 100 copies of the distribution at each corner, i
 
 VBC, VBP, VBPC and the current from VDD do not depend on the unit, so they are compared for the nominal design only. Every other figure is compared for both.
 
-The command prints both values and their ratio for every point, writes build/compare/report.md, and ends with "engine and ngspice disagree" and a non-zero status when a figure is out of tolerance or the engine gives none. The fault nmos_table_swap points the engine's nmos table at the pmos one, and signoff checks that the comparison then fails.
+In the CI runs of 6d2382e, on two and on six cores, which wrote identical reports, all 204 figures agreed:
+
+.. list-table:: Engine over ngspice, least and greatest ratio over the compared points
+   :header-rows: 1
+
+   * - Figure
+     - nominal
+     - cascode_l_min
+     - at tt, 27 C, vout 0.45 V (nominal, engine and ngspice)
+   * - unit current
+     - 1.000
+     - 1.000
+     - 19.96 and 19.96 uA
+   * - output resistance
+     - 0.995 to 1.018
+     - 0.992 to 1.004
+     - 3.391 and 3.379 Mohm
+   * - own sigma over mean
+     - 1.060 to 1.061
+     - 1.019 to 1.067
+     - 0.278 and 0.262 %
+   * - shared sigma over mean
+     - 0.945 to 0.948
+     - 0.815 to 0.882
+     - 0.543 and 0.574 %
+   * - line figure
+     - 0.980 to 1.046
+     - 0.986 to 1.050
+     - 0.225 and 0.223 %/V
+   * - VBC, VBP, VBPC
+     - 1.000
+     -
+     - 0.5357, 0.7061, 0.5208 V and the same
+   * - current from VDD
+     - 0.999 to 1.000
+     -
+     - 51.08 and 51.11 uA
+
+With the cascode at 0.13 um the own sigma reads 0.80 % at tt, 1.10 % at ss and 0.59 % at ff (vout 0.45 V, ngspice), and the engine follows it within 7 %. The engine's shared sigma of the cascode_l_min units lies 12 to 19 % below ngspice. A set of 300 copies (seeds 41 to 52 at ss, run outside the make targets and not kept) read 0.704 % against the engine's 0.624 %, and 0.544 % against 0.543 % for the nominal units, so the nominal gap of the CI figure is the error of its 100 copies. In that set the sigma of VBC across copies was 1.211 mV against the engine's 1.109 mV, with VBP, VBN and VBPC within 4 %. The sensitivities of the unit currents to a 1 mV threshold step in the VBC diode, the VBC source finger, the reference, VBC and master pmos and a master source segment agree with ngspice operating points within 0.5 %, the VBC branch alone (1000 copies fed by ideal currents) gives 0.650 mV in ngspice against 0.648 mV, and each device of the VBC line matches the mismatch model within 2 % in threshold sigma (1000-instance runs at tt, also not kept). The current factor of the four-finger pmos of the mirror read 0.111 % against the model's 0.083 %, which would raise the engine's figure to about 1.13 mV, and the rest of the gap is not explained yet.
+
+The command prints both values and their ratio for every point, writes build/compare/report.md, and ends with "engine and ngspice disagree" and a non-zero status when a figure is out of tolerance or the engine gives none. The decks start from the engine's node voltages, so the engine is asked for every point of both designs first, and where it gives no figure the command reports those points and fails without running ngspice. The fault nmos_table_swap points the engine's nmos table at the pmos one, and signoff checks that the comparison then fails.
 
 ``make compare-mutations`` runs the comparison on patched copies of the tree, one for each deliberate test bug in tests/cases/compare_*.patch (pmos Abeta halved, pmos Avt tripled, pmos gm doubled in the operating point, pmos gm doubled at the table read), and writes build/mutations/summary.md. It is not part of ``make test``, because each comparison takes about a minute. A mutation that the comparison does not catch is listed in signoff/pending as a gotbias:miss row.
 
@@ -186,5 +226,6 @@ Not covered
 
 * The reference and its trim, the 0.6 V input of the drain loop, and the start-up of the distribution from rest. The comparison uses ideal sources for both inputs and an operating point started near the solution.
 * The stability of the drain loop. VBN carries the gate capacitance of nine sources, and the master drain is a second high-impedance node, so the loop needs compensation once fbdac_dist is drawn.
-* Mismatch of MC, of the swappers and of the VBC branch in the engine's sigma, and the spread of the master drain from the loop's offset. The comparison includes them in ngspice.
+* The reference's mismatch and the trim in the copies of the distribution, which join once the reference is sized.
+* The length term of the current factor (doc/tables.rst, section Length term).
 * Temperatures other than -40, 27 and 85 C, which the tables do not hold.

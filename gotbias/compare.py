@@ -258,6 +258,20 @@ def measured(logs: dict, folders: dict) -> dict:
     return found
 
 
+def gaps(design: Design) -> list:
+    """The points of either design where the engine gives no figure."""
+    missing = []
+    for name, unit in designs(design).items():
+        for corner in CORNERS:
+            for temp in TEMPS:
+                for vout in conditions.VOUT:
+                    try:
+                        predictions.predict(unit, corner, temp, vout, VDD)
+                    except (conditions.SizingError, lookup.QueryError) as error:
+                        missing.append(f"{name} {corner} {temp} C vout {vout} V: {error}")
+    return missing
+
+
 def rows(design: Design, found: dict) -> tuple:
     """Comparison rows, and the points where the engine gave no figure."""
     table, missing = [], []
@@ -281,7 +295,10 @@ def report(table: list, missing: list) -> str:
                      f"| {'ok' if row.ok else 'out of tolerance'} |")
     lines += [f"engine gives no figure at {text}" for text in missing]
     bad = sum(not row.ok for row in table) + len(missing)
-    if bad:
+    if missing and not table:
+        lines.append(f"compare: {FAILED}, because the engine gives no figure at {len(missing)} points, "
+                     "so ngspice was not run")
+    elif bad:
         lines.append(f"compare: {FAILED} on {bad} of {len(table) + len(missing)} figures")
     else:
         lines.append(f"compare: all {len(table)} figures within tolerance")
@@ -290,6 +307,11 @@ def report(table: list, missing: list) -> str:
 
 def run(sizes: Path, folder: Path, workers: int) -> tuple:
     design = sizes_file.read(sizes)
+
+    # the decks start from the engine's solution, and a design that the engine cannot solve fails here
+    missing = gaps(design)
+    if missing:
+        return [], missing
     jobs, keys, folders = [], [], {}
     for corner in CORNERS:
         for temp in TEMPS:

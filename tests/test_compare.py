@@ -289,6 +289,25 @@ def test_engine_that_cannot_predict_is_listed(monkeypatch, design):
     assert table == [] and missing == ["cascode_l_min tt 85 C vout 0.45 V: no solution"]
 
 
+def test_design_the_engine_cannot_solve_fails_without_ngspice(monkeypatch, tmp_path):
+    real = predictions.predict
+
+    def refuse_one(unit, corner, temp, vout, vdd):
+        if unit.mc.l == 0.13 and (corner, temp, vout) == ("ff", 85, 0.75):
+            raise conditions.SizingError("no solution")
+        return real(unit, corner, temp, vout, vdd)
+
+    def no_ngspice(*args, **kwargs):
+        raise AssertionError("ngspice ran on a design that the engine cannot solve")
+    monkeypatch.setattr(predictions, "predict", refuse_one)
+    monkeypatch.setattr(spice, "batch", no_ngspice)
+    table, missing = compare.run(SIZES, tmp_path, 1)
+    assert table == [] and missing == ["cascode_l_min ff 85 C vout 0.75 V: no solution"]
+
+    text = compare.report(table, missing)
+    assert compare.FAILED in text and "ngspice was not run" in text
+
+
 def test_rows_ask_the_engine_about_their_own_design(monkeypatch, design):
     asked = []
 
