@@ -66,10 +66,10 @@ class Element:
     def bulk(self) -> str:
         return "vdd" if self.device.kind == "pmos" else "0"
 
-    def terms(self, point: Op = None) -> tuple:
+    def terms(self) -> tuple:
         # drain current = gm (vg - vs) + gds (vd - vs) + gmb (vb - vs) for either kind, on magnitudes
-        point = point or self.point
-        gm, gds, gmb = (np.atleast_1d(np.asarray(value, dtype=float)) for value in (point.gm, point.gds, point.gmb))
+        gm, gds, gmb = (np.atleast_1d(np.asarray(value, dtype=float))
+                        for value in (self.point.gm, self.point.gds, self.point.gmb))
         return ((self.gate, gm), (self.drain, gds), (self.bulk, gmb), (self.source, -(gm + gds + gmb)))
 
 
@@ -126,31 +126,27 @@ class Spread:
     threshold: np.ndarray
     factor: np.ndarray
 
-    def weights(self, part: str) -> tuple:
-        chosen = [column for column, element in enumerate(self.elements) if element.part == part]
-        sigmas = np.array([deviations(self.elements[column].device) for column in chosen]).reshape(-1, 2)
-        return chosen, sigmas
-
-    def element_pct(self) -> np.ndarray:
-        """Sigma over mean in % that each element adds, one row a case."""
+    def element_pct(self, at: int = None) -> np.ndarray:
+        """Sigma over mean in % that each element adds, one row a case; with at, what a trim at case at leaves."""
+        threshold, factor = self.threshold, self.factor
+        if at is not None:
+            threshold, factor = threshold - threshold[at], factor - factor[at]
         sigmas = np.array([deviations(element.device) for element in self.elements]).reshape(-1, 2)
-        return 100 * np.hypot(self.threshold * sigmas[:, 0], self.factor * sigmas[:, 1])
+        return 100 * np.hypot(threshold * sigmas[:, 0], factor * sigmas[:, 1])
 
-    def sigma_pct(self, part: str) -> np.ndarray:
-        chosen, _ = self.weights(part)
-        return np.sqrt((self.element_pct()[:, chosen] ** 2).sum(axis=1))
+    def sigma_pct(self, part: str, at: int = None) -> np.ndarray:
+        chosen = [column for column, element in enumerate(self.elements) if element.part == part]
+        return np.sqrt((self.element_pct(at)[:, chosen] ** 2).sum(axis=1))
 
     def trimmed_pct(self, part: str, at: int) -> np.ndarray:
         """Sigma of the part that a trim at case at leaves at every case."""
-        chosen, sigmas = self.weights(part)
-        threshold = self.threshold[:, chosen] - self.threshold[at, chosen]
-        factor = self.factor[:, chosen] - self.factor[at, chosen]
-        return 100 * np.sqrt(((threshold * sigmas[:, 0]) ** 2 + (factor * sigmas[:, 1]) ** 2).sum(axis=1))
+        return self.sigma_pct(part, at)
 
 
 def spread(elements: list, output: str = OUTPUT) -> Spread:
     found = sensitivities(elements, output)
-    amps = np.atleast_1d(np.asarray(elements[[element.name for element in elements].index(output)].point.id))
+    probe = next(element for element in elements if element.name == output)
+    amps = np.atleast_1d(np.asarray(probe.point.id))
     gm = np.stack([np.broadcast_to(np.atleast_1d(np.asarray(element.point.gm)), (len(found),))
                    for element in elements], axis=1)
     currents = np.stack([np.broadcast_to(np.atleast_1d(np.asarray(element.point.id)), (len(found),))
