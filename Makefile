@@ -16,6 +16,32 @@ BINARIES = $(TABLE_CASES:%=build/tables/%.npz)
 # the engine as it stood before the binary tables and the array evaluation, which bench-size times
 BENCH_BEFORE = d710a54
 
+# what the comparison reads besides the tables and the sizes: the package, ngspice and the kit's models
+GOTBIAS = $(wildcard gotbias/*.py gotbias/sizing/*.py)
+NGSPICE = $(or $(shell command -v ngspice),ngspice)
+KIT_SPICE = $(PDK_ROOT)/$(PDK)/libs.tech/ngspice
+COMPARED = $(GOTBIAS) design/fbdac.sizes.toml signoff/fbdac.limits.toml $(BINARIES) build/tables/mismatch.csv \
+  $(NGSPICE) $(KIT_SPICE)/.spiceinit $(KIT_SPICE)/models/cornerMOSlv.lib \
+  $(wildcard $(KIT_SPICE)/models/sg13g2_moslv_*.lib $(KIT_SPICE)/osdi/*.osdi)
+
+# everything that signoff run reads, and the two checks that its faults run again on copies of the tree and
+# its build
+SIGNED = netlist gds symmetry tables mismatch check-size compare
+
+# every stage prints its wall time, its core-seconds (user and system time of the recipe's shell and of each
+# child it waited for, from /proc) and a projection for two cores, max(wall, core-seconds / 2). The projection
+# holds for a stage that ran here on two cores or more and would keep both busy. A recipe sets start before
+# its command and status after it.
+START = start=$$(date +%s%N)
+define took
+read -r stat < /proc/$$$$/stat; set -- $${stat##*) }; \
+wall=$$(( ($$(date +%s%N) - start) / 1000000 )); \
+core=$$(( ($${12} + $${13} + $${14} + $${15}) * 1000 / $$(getconf CLK_TCK) )); \
+two=$$(( wall > core / 2 ? wall : core / 2 )); \
+echo "=== $(1) took $$(( (wall + 500) / 1000 )) s, $$(( (core + 500) / 1000 )) core-seconds," \
+  "$$(( (two + 500) / 1000 )) s on two cores"; exit $$status
+endef
+
 .PHONY: all netlist gds tables mismatch size check-size compare compare-mutations bench-size signoff symmetry \
   test clean
 
@@ -35,9 +61,8 @@ build/gds/fbdac_bank.gds: design/fbdac.sizes.toml $(wildcard gotbias/layout/*.py
 
 # one ngspice process a device and corner, one process a core
 tables:
-	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(CORES) $(TABLES) $(BINARIES) && \
-	$(MAKE) --no-print-directory doc/gmid.png; status=$$?; \
-	echo "=== tables took $$(( $$(date +%s) - start )) s"; exit $$status
+	@$(START); $(MAKE) --no-print-directory -j$(CORES) $(TABLES) $(BINARIES) && \
+	$(MAKE) --no-print-directory doc/gmid.png; status=$$?; $(call took,tables)
 
 build/tables/%.csv: gotbias/tables.py gotbias/spice.py gotbias/kit.py
 	@mkdir -p build/tables
@@ -55,31 +80,34 @@ mismatch: build/tables/mismatch.csv
 build/tables/mismatch.csv: gotbias/mismatch.py gotbias/tables.py gotbias/spice.py gotbias/kit.py gotbias/lookup.py \
   build/tables/nmos_tt.npz build/tables/pmos_tt.npz
 	@mkdir -p build/tables
-	@start=$$(date +%s); $(PYTHON) -m gotbias.mismatch --workers $(CORES) $@; status=$$?; \
-	echo "=== mismatch took $$(( $$(date +%s) - start )) s"; exit $$status
+	@$(START); $(PYTHON) -m gotbias.mismatch --workers $(CORES) $@; status=$$?; $(call took,mismatch)
 
 # the engine rewrites the committed sizes file and its report; check-size writes a copy to build/
 # that signoff compares with the committed one
 size: tables mismatch
-	@start=$$(date +%s); $(PYTHON) -m gotbias size --workers $(CORES); status=$$?; \
-	echo "=== size took $$(( $$(date +%s) - start )) s"; exit $$status
+	@$(START); $(PYTHON) -m gotbias size --workers $(CORES); status=$$?; $(call took,size)
 
 check-size: tables mismatch
 	@mkdir -p build/size
-	@start=$$(date +%s); $(PYTHON) -m gotbias size --workers $(CORES) \
+	@$(START); $(PYTHON) -m gotbias size --workers $(CORES) \
 	  --out build/size/fbdac.sizes.toml --report build/size/engine_report.rst; \
-	status=$$?; echo "=== size check took $$(( $$(date +%s) - start )) s"; exit $$status
+	status=$$?; $(call took,size check)
 
-compare: tables mismatch
-	@start=$$(date +%s); $(PYTHON) -m gotbias compare --workers $(CORES); status=$$?; \
-	echo "=== compare took $$(( $$(date +%s) - start )) s"; exit $$status
+compare: tables mismatch build/compare/passed
+	@tail -n 1 build/compare/report.md
+
+# written only when the comparison passes, so that a copy of the tree with its build finds it up to date
+# and a copy with a patched input compares again
+build/compare/passed: $(COMPARED)
+	@rm -f $@
+	@$(START); $(PYTHON) -m gotbias compare --workers $(CORES) && touch $@; status=$$?; $(call took,compare)
 
 # not part of test: the comparison on a patched copy of the working files for each deliberate test bug;
 # a mutation that passes is reported, a patch that does not apply or a crashed run fails the target
 MUTATIONS = $(sort $(wildcard tests/cases/compare_*.patch))
 
 compare-mutations: tables mismatch
-	@start=$$(date +%s); rm -rf build/mutations; mkdir -p build/mutations/tree; status=0; \
+	@$(START); rm -rf build/mutations; mkdir -p build/mutations/tree; status=0; \
 	python="$(if $(findstring /,$(PYTHON)),$(abspath $(PYTHON)),$(PYTHON))"; \
 	git ls-files -z --cached --others --exclude-standard | \
 	  rsync -a --from0 --files-from=- --ignore-missing-args . build/mutations/tree/ || exit 1; \
@@ -100,7 +128,7 @@ compare-mutations: tables mismatch
 	  case "$$result" in "run failed"*) status=1;; esac; \
 	  echo "- $$name: $$result" | tee -a build/mutations/summary.md; \
 	done; \
-	echo "=== compare mutations took $$(( $$(date +%s) - start )) s"; exit $$status
+	$(call took,compare mutations)
 
 # not part of test: the old engine alone takes several minutes
 bench-size: tables mismatch
@@ -112,15 +140,12 @@ bench-size: tables mismatch
 symmetry: build/gds/fbdac_bank.gds
 	$(PYTHON) -m gotbias.layout.symmetry $<
 
-signoff: netlist gds
-	signoff run signoff/fbdac.toml
+signoff: $(SIGNED)
+	@$(START); signoff run signoff/fbdac.toml; status=$$?; $(call took,signoff run)
 
-# each stage prints its wall time, because ci reads them off the log
-test: netlist gds symmetry tables mismatch check-size compare
-	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
-	echo "=== pytest took $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); signoff run signoff/fbdac.toml; status=$$?; \
-	echo "=== signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
+test: $(SIGNED)
+	@$(START); $(PYTHON) -m pytest -q; status=$$?; $(call took,pytest)
+	@$(START); signoff run signoff/fbdac.toml; status=$$?; $(call took,signoff run)
 
 clean:
 	rm -rf build

@@ -86,7 +86,7 @@ A second reading of the architecture and the specification raised three more cas
      - The complex DAC of the modulator exchanges unit k of the I bank with unit k of the Q bank whenever their data agree, so a unit must be able to feed the other path's integrator. A unit with only MP and MN reaches OUTP and OUTN of its own bank alone, every row passes, and the behavioural model would report an SNR that the drawn bank cannot give.
      - serious
      - Every unit has a second swapper pair MQP and MQN to OUTQP and OUTQN, gated by DQk and DQBk, in the schematic and the layout. OUTP and OUTN stay the outputs of the locked rows.
-     - The bank bench runs both pairs (parameter path 0 and 1 of the rows bank_unit_current, bank_rout, bank_swapper_drop, bank_spread and bank_own_sigma), LVS matches the six devices of every unit, and tests/test_bank_bench.py checks that no current reaches the pair that is off.
+     - Each run of the bank benches puts every unit on each of OUTP, OUTN, OUTQP and OUTQN twice, with every unit on at every step, and the rows bank_unit_current, bank_rout, bank_swapper_drop, bank_spread and bank_own_sigma judge every unit on every output (doc/fbdac_bank.rst). LVS matches the six devices of every unit, and tests/test_bank_bench.py checks that a swapper wired to the wrong gate or output fails the rows.
    * - 12. Sigma measured only at the trim temperature
      - The sigma rows run at 27 C, where the trim also runs, so the shared mismatch of the mirrors and the reference cancels there. At -40 C the gm/ID of the unit source rises by about a fifth and part of that shared error returns, which can take a design at 0.36 % at 27 C to near 0.57 % with no row showing it.
      - serious

@@ -91,7 +91,64 @@ Checks
 
 signoff runs the kit's KLayout DRC deck, LVS with Magic and Netgen, and extraction with wire resistance (parasitics "rc") on the layout built by ``make gds``. The project's own check is ``make symmetry``. It extracts the layout with KLayout, finds each unit from its data input (the swapper gated by Dk, the cascode on that swapper, the source segments on that cascode) and fails when a unit's centroid lies more than 5 nm from the array centre, when a place of the array is empty, or when an edge of the array holds anything but dummies. The fault unit_off_centroid of signoff/fbdac.toml swaps one segment each of units 0 and 1 and must make this check fail.
 
-The bank bench (benches/bank.sp) biases the bank from an ideal replica of one unit, a source and cascode whose gate is searched for 20 uA with the drain held at 0.6 V, and sets VBC an ideal 0.2 V above VBN. Its rows therefore judge the bank alone and say nothing of the reference or the distribution. The bench runs once for each swapper pair (parameter path 0 for OUTP and OUTN, 1 for OUTQP and OUTQN). In each run two units are measured a step, one alone on each output of the pair, while the other six are parked on the other pair. The rows below are the project's own limits for the bank and gate CI.
+The bank benches (benches/bank.sp and benches/bank_mc.sp) bias the bank from an ideal replica of one unit, a source and cascode whose gate is searched for 20 uA with the drain held at 0.6 V, and set VBC an ideal 0.2 V above VBN. Their rows therefore judge the bank alone and say nothing of the reference or the distribution. The rows below are the project's own limits for the bank and gate CI.
+
+Every unit is on at every step of a run, two on each output, as in a running modulator. The four outputs are held at one voltage through their own ammeters, so each step gives four sums of two unit currents. Over eight steps each unit visits each output twice, and on each output the eight pairs close a triangle and a pentagon. Both cycles are odd, so the eight sums of an output fix its eight units, and gotbias/bank_figures.py solves them. The steps are listed in both decks, with the units that each output carries.
+
+.. list-table:: Units on each output
+   :header-rows: 1
+
+   * - Step
+     - OUTP
+     - OUTN
+     - OUTQP
+     - OUTQN
+   * - 0
+     - 0, 2
+     - 1, 6
+     - 4, 7
+     - 3, 5
+   * - 1
+     - 1, 5
+     - 0, 3
+     - 6, 7
+     - 2, 4
+   * - 2
+     - 4, 7
+     - 2, 5
+     - 1, 3
+     - 0, 6
+   * - 3
+     - 1, 6
+     - 4, 5
+     - 0, 2
+     - 3, 7
+   * - 4
+     - 0, 3
+     - 1, 7
+     - 4, 6
+     - 2, 5
+   * - 5
+     - 2, 3
+     - 0, 6
+     - 1, 5
+     - 4, 7
+   * - 6
+     - 5, 7
+     - 2, 4
+     - 0, 3
+     - 1, 6
+   * - 7
+     - 4, 6
+     - 3, 7
+     - 2, 5
+     - 0, 1
+
+A unit that is left off pulls its cascode drain to ground, and the leakage of its four swappers then flows into the outputs. With four units off and the other four measured alone, the rc-extracted bank at ff, 85 C, 1.32 V and 0.75 V read 1.1 % more current and half the output resistance of a unit (2.61 against 5.25 Mohm), so no step leaves a unit off.
+
+benches/bank.sp runs an ac analysis at each step with the operating point kept (option keepopinfo). It gives the four currents and the four small-signal conductances in one analysis, at 0.45 and 0.75 V, so a run takes 16 analyses and the replica search. A transfer-function analysis gives one output's conductance an analysis and would take four. benches/bank_mc.sp, the deck of bank_own_sigma, runs an operating point at each step and skips the conductances. Both decks write one line a step to bank_steps.txt, and signoff runs ``python3 -m gotbias.bank_figures`` after each run to print the figures. The gates are plain sources set at each step. Gates that followed a swept node started a cold operating point at step 0 and took twice the iterations at every other step, and a dc sweep from one step to the next took five times those of a cold operating point at 0.75 V and 1.08 V.
+
+The replica search sweeps the gate from 0.26 to 0.5 V in 40 mV steps and then over 8 mV around the first estimate in 2 mV steps, each time interpolating the logarithm of the current. It takes 12 points, where the linear search before it took 25.
 
 .. list-table::
    :header-rows: 1
@@ -103,13 +160,13 @@ The bank bench (benches/bank.sp) biases the bank from an ideal replica of one un
    * - bank_unit_current
      - current of each unit on each output
      - 17 to 23 uA
-     - every corner, -40, 27 and 85 C, 1.08 and 1.32 V, vout 0.45 and 0.75 V, both paths
+     - every corner, -40, 27 and 85 C, 1.08 and 1.32 V, vout 0.45 and 0.75 V
    * - bank_rout
      - output resistance of each unit, from the small-signal conductance of its output
      - at least 2 Mohm
      - as bank_unit_current
    * - bank_swapper_drop
-     - drop across the swapper that is on
+     - drop across the swapper that is on, at each step
      - at most 10 mV
      - as bank_unit_current, vout 0.45 V only
    * - bank_spread
@@ -119,9 +176,11 @@ The bank bench (benches/bank.sp) biases the bank from an ideal replica of one un
    * - bank_own_sigma
      - sample standard deviation of the eight units over their mean, mean of 40 samples
      - at most 0.45 %
-     - tt with mismatch, -40, 27 and 85 C, 1.08 V, both paths
+     - tt with mismatch, -40, 27 and 85 C, 1.08 V
 
-bank_own_sigma judges the mismatch of the units among themselves. Each unit's current is divided by the mean of the eight in the same sample, which takes out the replica's own mismatch and whatever else is common to the bank, as the trim will. signoff's statistics need one value a sample, so the bench itself pools the sample: it prints own_sigma_pct, the square root of the sum of the squared deviations of the eight units from their mean over both outputs of the path and both output voltages, divided by 4 x 7 degrees of freedom. The row then takes the mean of this figure over the 40 samples (statistic "mean"). A sample standard deviation of eight values reads about 0.965 of the unit's own sigma on average, and 1.032 of the sigma of a unit's deviation from the bank mean, so the row is a little stricter than the pooled deviation. tests/test_bank_bench.py checks the bench's arithmetic against the printed unit currents and against the spreads of a bank with one unit 2 % wide and one 2 % narrow, and compares the mean of 16 samples on the schematic netlist at tt, 27 C, 1.08 V with 0.965 times the unit's own sigma that the engine predicts at the same point, within 20 %.
+bank_own_sigma judges the mismatch of the units among themselves. Each unit's current is divided by the mean of the eight in the same sample, which takes out the replica's own mismatch and whatever else is common to the bank, as the trim will. signoff's statistics need one value a sample, so the figure pools the sample: own_sigma_pct is the square root of the sum of the squared deviations of the eight units from their mean over the four outputs and both output voltages, divided by 8 x 7 degrees of freedom. The row then takes the mean of this figure over the 40 samples (statistic "mean"). A sample standard deviation of eight values reads about 0.965 of the unit's own sigma on average, and 1.032 of the sigma of a unit's deviation from the bank mean, so the row is a little stricter than the pooled deviation. The eight groups hold the same units, so pooling them barely narrows the spread of the figure between samples.
+
+tests/test_bank_bench.py checks the solution against a steps file written by hand, against one operating point with all eight units on OUTP (the sum of the eight solved currents within 1e-4), and the output resistance of unit 0 against a transfer-function analysis with unit 0 alone on OUTP (within 1 %), on the schematic netlist at tt, 27 C, 1.08 V. It also checks the spread and drop against a bank with one unit 2 % wide and one 2 % narrow, that a swapper wired to the wrong gate or output fails the rows, and the mean of 16 samples against 0.965 times the unit's own sigma that the engine predicts at the same point, within 20 %.
 
 The bench sets KLU's pivot threshold (pivrel) to 0.1. In a ``signoff run --only spec`` in the work tree during the change to 5 um fingers (its log was not kept), the operating point at 0.75 V on path 0 of the rc-extracted bank failed gmin and source stepping at the default of 0.001 and ran in the transient operating point past signoff's 30-minute limit. On that deck the default solver converged in about a second, and so did KLU with pivrel 0.1, and a whole run agreed with the default solver to 1e-6. tests/test_bank_bench.py keeps comparing KLU with the default solver on the schematic netlist.
 

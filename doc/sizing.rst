@@ -217,9 +217,31 @@ In the CI runs of 6d2382e, on two and on six cores, which wrote identical report
 
 With the cascode at 0.13 um the own sigma reads 0.80 % at tt, 1.10 % at ss and 0.59 % at ff (vout 0.45 V, ngspice), and the engine follows it within 7 %. The engine's shared sigma of the cascode_l_min units lies 12 to 19 % below ngspice. A set of 300 copies (seeds 41 to 52 at ss, run outside the make targets and not kept) read 0.704 % against the engine's 0.624 %, and 0.544 % against 0.543 % for the nominal units, so the nominal gap of the CI figure is the error of its 100 copies. In that set the sigma of VBC across copies was 1.211 mV against the engine's 1.109 mV, with VBP, VBN and VBPC within 4 %. The sensitivities of the unit currents to a 1 mV threshold step in the VBC diode, the VBC source finger, the reference, VBC and master pmos and a master source segment agree with ngspice operating points within 0.5 %, the VBC branch alone (1000 copies fed by ideal currents) gives 0.650 mV in ngspice against 0.648 mV, and each device of the VBC line matches the mismatch model within 2 % in threshold sigma (1000-instance runs at tt, also not kept). The current factor of the four-finger pmos of the mirror read 0.111 % against the model's 0.083 %, which would raise the engine's figure to about 1.13 mV, and the rest of the gap is not explained yet.
 
-The command prints both values and their ratio for every point, writes build/compare/report.md, and ends with "engine and ngspice disagree" and a non-zero status when a figure is out of tolerance or the engine gives none. The decks start from the engine's node voltages, so the engine is asked for every point of both designs first, and where it gives no figure the command reports those points and fails without running ngspice. The fault nmos_table_swap points the engine's nmos table at the pmos one, and signoff checks that the comparison then fails.
+The command prints both values and their ratio for every point, writes build/compare/report.md, and ends with "engine and ngspice disagree" and a non-zero status when a figure is out of tolerance or the engine gives none. The work is done in stages, cheapest first, and the command stops after the first stage that fails. The report then lists the stages that were not run.
 
-``make compare-mutations`` runs the comparison on patched copies of the tree, one for each deliberate test bug in tests/cases/compare_*.patch (pmos Abeta halved, pmos Avt tripled, pmos gm doubled in the operating point, pmos gm doubled at the table read), and writes build/mutations/summary.md. It is not part of ``make test``, because each comparison takes about a minute. A mutation that the comparison does not catch is listed in signoff/pending as a gotbias:miss row.
+.. list-table:: Stages of the comparison, in the order they run
+   :header-rows: 1
+
+   * - Stage
+     - ngspice runs
+     - Figures
+   * - tt 27 C
+     - the nominal deck at tt and 27 C
+     - every figure but the sigmas, at both output voltages
+   * - the other corners and temperatures
+     - the other eight nominal decks
+     - the same at every other corner and temperature
+   * - copies at tt, ss and ff
+     - the four mismatch decks of one corner, a stage for each corner
+     - own and shared sigma at that corner
+
+The decks start from the engine's node voltages, so the engine is asked at every point of a stage before its decks run. Where it gives no figure, the command reports those points and fails without running the stage. The engine is asked only at tt and 27 C before the first deck, and at every other point before the second stage. The decks of a stage run side by side on the workers. Each copies stage holds four decks, which keep one, two or four workers busy but leave some of three, or of more than four, idle. A design that passes runs every stage, so ``make test`` still compares all 204 figures.
+
+``make compare`` writes the file build/compare/passed only when the comparison passes. Every input of the comparison is a prerequisite of that file: the sources under gotbias/ and gotbias/sizing/, design/fbdac.sizes.toml, signoff/fbdac.limits.toml, the binary tables, build/tables/mismatch.csv, the ngspice executable and the kit's .spiceinit, MOS models and OSDI files. The comparison is therefore run again only when one of them is newer than the last pass.
+
+The fault nmos_table_swap points the engine's nmos table at the pmos one, and signoff checks that ``make compare`` then fails. signoff copies the tree with its build and keeps the file times, so the clean copy finds build/compare/passed up to date. In the patched copy gotbias/sizing/devices.py is newer, and the comparison runs again. The engine then meets a drain-source voltage outside the tables at the four points of tt and 27 C, so the command fails before any deck runs.
+
+``make compare-mutations`` runs the comparison on patched copies of the tree, one for each deliberate test bug in tests/cases/compare_*.patch (pmos Abeta halved, pmos Avt tripled, pmos gm doubled in the operating point, pmos gm doubled at the table read), and writes build/mutations/summary.md. It is not part of ``make test``, because each comparison that passes takes about a minute. In a run with CORES=3 on the code of d22148f with the staged comparison, the three mutations that are caught failed in the copies at tt, and the target took 182 s. A mutation that the comparison does not catch is listed in signoff/pending as a gotbias:miss row.
 
 Not covered
 -----------

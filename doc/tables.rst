@@ -10,6 +10,10 @@ One ngspice process builds each file, one device at one corner. It loads the cor
 
 Each sweep is saved by ngspice's ``write`` command as a binary raw file and read with spicelib's RawRead. Vector names are matched without regard to case, and the i() or v() that ngspice puts around some probe names is accepted. A raw file that is missing or cannot be parsed, lacks a vector, holds another number of points or holds a value that is not finite raises TableError, with the file named. The raw file carries full doubles, and every value read is rounded to the eight significant digits that the text output of ``wrdata`` carried at numdgt = 7, from which the tables were first built. A build of the ten files with the raw reader of 47ad1b8 and the rounding left out, set against the files of d710a54 while the reader was written, had 434,026 of its 73.4 million values one unit off in the sixth printed digit, and no other difference. With the rounding, the ten files and both mismatch files of the eight-core CI run of 8f1b2ce are byte-identical to those of d710a54 (compared with cmp).
 
+tables.write_csv writes each file in exactly the text of pandas ``to_csv(index=False, float_format="%.6g")``, with floats at six significant digits, an empty field for a missing value and a line feed at the end of every line. Each block of 10,000 rows is formatted by one ``%`` operation on a format string made for the columns, and an axis column is formatted once for each distinct value. A frame that pandas would write in another form (a comma, quote or line break in a name or text, a single column, a column of another type) raises TableError. tests/test_tables.py holds the writer against pandas on a small frame.
+
+Built on a shared 8-core machine from the working tree on d22148f, two builds at a time, one nmos_tt file took 67 s with the writer of pandas and 39 s with tables.write_csv. ngspice took 24 s of that and reading the raw sweeps 5.7 s, and writing the CSV took 31 s before and 7.5 s after. ``make tables CORES=2`` took 351 s on two cores before and 232 s after. All ten files were byte-identical (cmp), and their binary copies differed only in the recorded modification time of their CSV.
+
 .. list-table::
    :header-rows: 1
 
@@ -68,9 +72,11 @@ In the CI run of commit ac823ab (fresh clone, empty HOME, 8 cores) the ten files
 Lookup
 ------
 
-gotbias.lookup reads one file, checks it and serves one temperature at a time. A file that is missing, carries a garbled line, names another device or corner, has currents of the wrong sign for its device or leaves a gap in its grid raises TableError. The sign check is what keeps a pmos table from being read as an nmos one.
+gotbias.lookup reads one file, checks it and serves one temperature at a time. A file that is missing, carries a garbled line, ends inside a line, names another device or corner, has currents of the wrong sign for its device, leaves a gap in its grid or holds another grid at one temperature than at the first raises TableError. A file cut exactly between two temperatures still reads as a sound table of fewer temperatures, and a query at a lost temperature raises QueryError only when it is made (gotbias:miss:table_cut_between_temperatures). The sign check is what keeps a pmos table from being read as an nmos one.
 
 Reading a CSV file of 564,480 rows and checking it takes a few seconds, so ``make tables`` also writes a binary copy of each file (build/tables/nmos_tt.npz and so on, ``python -m gotbias.lookup``). The copy holds the arrays that the checks above produce, with the size and modification time of its CSV. The lookup reads the copy when both still match the CSV, and otherwise reads the CSV again with a note on stderr that the copy is stale, so a garbled CSV fails as before. A copy that cannot be read, was written in another layout, names another device or corner, lacks an array or holds a value that is not finite raises TableError and asks for ``make tables``. tests/test_lookup_cache.py covers each case and checks that the copy of a built table holds exactly what its CSV holds.
+
+``python -m gotbias.lookup`` takes about 4 s a file, of which about 1.5 s is the import of pandas and scipy and about 0.5 s the parsing of the CSV.
 
 ``lookup.point`` takes the device, corner, temperature, L, VSB, VDS and either VGS or gm/ID, with every voltage a magnitude (VSG, VSD and VBS for pmos). It returns ID/W, gm/ID, gds/ID, gmb/ID, vth, vdsat, the four capacitances per um, ft and both noise densities, all as magnitudes. The temperature must be one of the three in the table. A point outside the grid raises QueryError, never an extrapolation.
 
@@ -129,12 +135,32 @@ Mismatch
 
 The coefficients follow the convention of the kit's model card and of the budgets in the architecture. One device has sigma(VT) = Avt / sqrt(W L) and sigma(beta)/beta = Abeta / sqrt(W L), with W and L in um. The card draws delvto and factuo with exactly these sigmas, so its Avt and Abeta are the parameters sg13g2_lv_nmos_delvto_mm and factuo_mm, read from the kit at run time.
 
-``make mismatch`` runs six geometries of each device at tt with the mismatch models, and two short ones for the length term below. Each run holds 1000 instances with their own draws and a fixed seed. The gates share one node, swept from 0 to 1.2 V in 5 mV steps, with VDS at 0.6 V. The drain currents of every instance are written to one binary raw file, read and checked as the table sweeps are, with MismatchError for a faulty file. For each instance two values are read:
+``make mismatch`` runs six geometries of each device at tt with the mismatch models, and two short ones for the length term below. Each run holds 1000 instances with their own draws and a fixed seed, with VDS at 0.6 V. The gate voltage is set on one node, and the gate of every instance is driven from it by a voltage-controlled source of its own. With all gates on one source, the gate currents of the 28/5.75 um pmos sum to zero near 0.24 V. The convergence test of that source's current then falls to abstol, and the sweep spent most of its time in gmin and source stepping. The drain currents of every instance are written to one binary raw file, read and checked as the table sweeps are, with MismatchError for a faulty file. For each instance two values are read:
 
 * VGS at fixed current, where the current is the mean current at the peak of gm/ID in weak inversion (gm/ID = a, about 31 /V)
 * ID at fixed VGS = 1.2 V, where gm/ID = b is about 1.2 to 1.9 /V
 
 The deviations dV and dI (in log) give dV = dVT - dbeta/a and dI = -b dVT + dbeta for each instance, so each instance yields its own dVT and dbeta. Their standard deviations over the instances are the sigmas of the geometry. Avt and Abeta are fitted through the origin against 1/sqrt(W L).
+
+Only the region of the gm/ID peak, the gate voltages at which the instances reach its current and the top of the sweep enter these values, so the sweep takes 5 mV steps only there. The dc command of ngspice takes even steps, so it sweeps a point number from 0 to 75, and a pwl source maps each number to a gate voltage of the table below. The gate voltages are read back from the raw file and must match the list within 1 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate voltage
+     - step
+   * - 0 V
+     - first point
+   * - 75 to 400 mV
+     - 5 mV
+   * - 0.5 to 1.1 V
+     - 100 mV
+   * - 1.195 and 1.2 V
+     - 5 mV
+
+The peaks lie between 0.1 V (the long nmos, where the search starts) and 0.31 V (the 20/0.13 um pmos), and the instances reach the peak current between 0.088 and 0.315 V. spread() raises MismatchError when the peak or one of these crossings lies outside the 5 mV span, when the sweep does not end in a 5 mV step at 1.2 V, or when gm/ID rises anywhere above the 5 mV span. The last check relies on gm/ID falling steadily above its peak, as it does for every geometry here. Without it, a higher peak between two coarse points would be averaged away in the gradient and pass unseen.
+
+The fitted coefficients are given below beside those of the card.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +265,9 @@ The fitted Abeta exceeds factuo because the card also draws W and L with absolut
      - 0.0421
      - 0.0457
 
-These figures come from the CI run of ac823ab, and the run of b6f5912 gave the same. The mismatch stage took 75 s on 8 cores, of which the pmos at 28/5.75 um alone took 67 s, because its sweep converges slowly. The other runs took 6 to 8 s each.
+These figures come from the CI run of ac823ab, and the run of b6f5912 gave the same. ``build/venv/bin/python -m gotbias.mismatch --workers 8 build/tables/mismatch.csv``, run on 20 December 2026 on the working tree of d22148f with the 76-point sweep, wrote both files byte for byte as before.
+
+That run took 28.5 s wall and 119 core-seconds (user and system) on 8 cores that other jobs shared, at a load average of 5.0 at the start and 6.9 at the end. Each ngspice run spends about 3.7 s expanding its 1000 instances of the kit's subcircuit, which includes the parameter library once per instance, and about 3.3 s in the sweep of about 227 Newton iterations. Run three at a time on the same machine, every geometry took 6.1 to 7.2 s of one core. The sweep of 241 points on one shared gate source took 9.2 to 12.2 s a geometry and 101 s for the 28/5.75 um pmos, 255 core-seconds of user time in all. These per-geometry times are the user times of the ngspice processes, taken by a script outside the repository that ran the decks of gotbias.mismatch. ``option klu`` changed a run by less than the scatter between runs, because factoring takes about 0.1 s of it, and on the shared gate source it made the 28/5.75 um pmos take 198 s, so the default solver is kept.
 
 Because dW and dL do not scale with sqrt(W L), a single Abeta overstates the current-factor mismatch of large, square devices and understates it for narrow ones. The engine should take the card's W and L terms as they stand wherever a device is narrower than about 2 um.
 
@@ -282,6 +310,6 @@ Near the minimum length the threshold also moves with the drawn length, because 
      - -0.380
      - 2.308
 
-The fitted sigma of length is 2.019 nm for the nmos, against the card's dl of 2 nm, and 1.332 nm for the pmos, whose slope is a third of the nmos one and whose excess over the area law is small and not the same at both widths, so its fit is weakly set. The figures come from ``make mismatch`` on the code of 6d2382e. With the term, a 20/0.13 um nmos reads 3.37 mV where the area law gives 2.38 mV, which is what the comparison of the cascode_l_min design needed (doc/sizing.rst).
+The fitted sigma of length is 2.019 nm for the nmos, against the card's dl of 2 nm, and 1.332 nm for the pmos, whose slope is a third of the nmos one and whose excess over the area law is small and not the same at both widths, so its fit is weakly set. The figures come from ``make mismatch`` on the code of 6d2382e, and the run of 20 December 2026 above gave the same. With the term, a 20/0.13 um nmos reads 3.37 mV where the area law gives 2.38 mV, which is what the comparison of the cascode_l_min design needed (doc/sizing.rst).
 
 The current factor has no length term. At 0.13 um its sigma lies far above the area law (0.78 to 0.89 % for the nmos, 2.2 to 2.3 % for the pmos, against 0.33 to 0.83 % by area), and it does not follow the card's dL/L either. Only the swappers are that short in the design, and their weight in the unit's sigma is below 0.001 %, so the budget does not move, but a short current mirror would be predicted too well matched.

@@ -225,68 +225,85 @@ class Row:
 
 
 def measured(logs: dict, folders: dict) -> dict:
-    """ngspice figures by (design, corner, temperature, vout); sigma at 27 C only."""
+    """ngspice figures by (design, corner, temperature, vout) from the nominal logs by (corner, temperature)
+    and the copies' folders by corner, either of which may hold only some corners; sigma at 27 C only."""
     found = {}
-    for corner in CORNERS:
-        spread = {}
+    for corner, places in folders.items():
         for vout in conditions.VOUT:
             tag = round(vout * 100)
-            parts = [copy_currents(folder, tag) for folder in folders[corner]]
+            parts = [copy_currents(folder, tag) for folder in places]
             for name in DESIGNS:
-                spread[(name, vout)] = split(np.vstack([part[name] for part in parts]))
-        for temp in TEMPS:
-            nominal = spice.figures(logs[(corner, temp)])
-            for vout in conditions.VOUT:
-                tag = round(vout * 100)
-                for k, name in enumerate(DESIGNS):
-                    conductance = spice.figure(nominal, f"conductance_{k}_{tag}")
-                    if not conductance > 0:
-                        raise CompareError(f"{name} {corner} {temp} C: output conductance {conductance} at {vout} V "
-                                           "is not positive")
-                    amps = spice.figure(nominal, f"current_{k}_{tag}")
-                    low, high = (spice.figure(nominal, f"current_{end}_{k}_{tag}") for end in ("low", "high"))
-                    if not min(amps, low, high) > 0:
-                        raise CompareError(f"{name} {corner} {temp} C: a unit carries no current at {vout} V")
-                    point = {"current_ua": amps * 1e6, "rout_mohm": 1 / conductance / 1e6,
-                             "line_pct_v": 100 * (high - low) / (amps * (max(conditions.VDD) - min(conditions.VDD)))}
-                    if name == DESIGNS[0]:
-                        point |= {figure: spice.figure(nominal, f"{figure.rsplit('_', 1)[0]}_{tag}") * SCALE[figure]
-                                  for figure in DISTRIBUTION}
-                    if temp == TEMP:
-                        point["own_sigma_pct"], point["shared_sigma_pct"] = spread[(name, vout)]
-                    found[(name, corner, temp, vout)] = point
+                own, shared = split(np.vstack([part[name] for part in parts]))
+                found[(name, corner, TEMP, vout)] = {"own_sigma_pct": own, "shared_sigma_pct": shared}
+    for (corner, temp), text in logs.items():
+        nominal = spice.figures(text)
+        for vout in conditions.VOUT:
+            tag = round(vout * 100)
+            for k, name in enumerate(DESIGNS):
+                conductance = spice.figure(nominal, f"conductance_{k}_{tag}")
+                if not conductance > 0:
+                    raise CompareError(f"{name} {corner} {temp} C: output conductance {conductance} at {vout} V "
+                                       "is not positive")
+                amps = spice.figure(nominal, f"current_{k}_{tag}")
+                low, high = (spice.figure(nominal, f"current_{end}_{k}_{tag}") for end in ("low", "high"))
+                if not min(amps, low, high) > 0:
+                    raise CompareError(f"{name} {corner} {temp} C: a unit carries no current at {vout} V")
+                point = {"current_ua": amps * 1e6, "rout_mohm": 1 / conductance / 1e6,
+                         "line_pct_v": 100 * (high - low) / (amps * (max(conditions.VDD) - min(conditions.VDD)))}
+                if name == DESIGNS[0]:
+                    point |= {figure: spice.figure(nominal, f"{figure.rsplit('_', 1)[0]}_{tag}") * SCALE[figure]
+                              for figure in DISTRIBUTION}
+                found.setdefault((name, corner, temp, vout), {}).update(point)
     return found
 
 
-def gaps(design: Design) -> list:
-    """The points of either design where the engine gives no figure."""
+def ask(design: Design, points: list, predicted: dict) -> list:
+    """The engine's figures at each point (design, corner, temperature, vout) that predicted lacks, added to it,
+    and the points where the engine gives no figure."""
     missing = []
-    for name, unit in designs(design).items():
-        for corner in CORNERS:
-            for temp in TEMPS:
-                for vout in conditions.VOUT:
-                    try:
-                        predictions.predict(unit, corner, temp, vout, VDD)
-                    except (conditions.SizingError, lookup.QueryError) as error:
-                        missing.append(f"{name} {corner} {temp} C vout {vout} V: {error}")
+    listed = designs(design)
+    for point in points:
+        if point in predicted:
+            continue
+        name, corner, temp, vout = point
+        try:
+            predicted[point] = predictions.predict(listed[name], corner, temp, vout, VDD)
+        except (conditions.SizingError, lookup.QueryError) as error:
+            missing.append(f"{name} {corner} {temp} C vout {vout} V: {error}")
     return missing
 
 
-def rows(design: Design, found: dict) -> tuple:
+def rows(design: Design, found: dict, predicted: dict = None) -> tuple:
     """Comparison rows, and the points where the engine gave no figure."""
-    table, missing = [], []
-    listed = designs(design)
-    for (name, corner, temp, vout), figures in found.items():
-        try:
-            predicted = predictions.predict(listed[name], corner, temp, vout, VDD)
-        except (conditions.SizingError, lookup.QueryError) as error:
-            missing.append(f"{name} {corner} {temp} C vout {vout} V: {error}")
-            continue
-        table += [Row(name, corner, temp, vout, figure, predicted[figure], value) for figure, value in figures.items()]
+    predicted = {} if predicted is None else predicted
+    missing = ask(design, list(found), predicted)
+    table = [Row(*point, figure, predicted[point][figure], value)
+             for point, figures in found.items() if point in predicted for figure, value in figures.items()]
     return table, missing
 
 
-def report(table: list, missing: list) -> str:
+@dataclass(frozen=True)
+class Stage:
+    name: str
+    decks: tuple
+    copies: tuple = ()
+
+    @property
+    def points(self) -> list:
+        return [(name, corner, temp, vout) for corner, temp in self.decks for name in DESIGNS
+                for vout in conditions.VOUT]
+
+
+def stages() -> list:
+    """The comparison's stages in the order they run: the nominal deck at tt and 27 C alone, the other nominal
+    decks, then the copies of one corner at a time."""
+    first = (CORNERS[0], TEMP)
+    rest = tuple((corner, temp) for corner in CORNERS for temp in TEMPS if (corner, temp) != first)
+    return [Stage(f"{first[0]} {first[1]} C", (first,)), Stage("the other corners and temperatures", rest),
+            *(Stage(f"copies at {corner}", (), (corner,)) for corner in CORNERS)]
+
+
+def report(table: list, missing: list, left: list = ()) -> str:
     lines = ["| design | corner | temperature (C) | vout (V) | figure | engine | ngspice | engine/ngspice | tolerance "
              "| result |", "|---|---|---|---|---|---|---|---|---|---|"]
     for row in table:
@@ -294,6 +311,8 @@ def report(table: list, missing: list) -> str:
                      f"| {row.ngspice:.4g} | {row.ratio:.3f} | ±{TOLERANCE[row.figure] * 100:g} % "
                      f"| {'ok' if row.ok else 'out of tolerance'} |")
     lines += [f"engine gives no figure at {text}" for text in missing]
+    if left:
+        lines.append(f"not run after the first failure: {', '.join(stage.name for stage in left)}")
     bad = sum(not row.ok for row in table) + len(missing)
     if missing and not table:
         lines.append(f"compare: {FAILED}, because the engine gives no figure at {len(missing)} points, "
@@ -306,23 +325,31 @@ def report(table: list, missing: list) -> str:
 
 
 def run(sizes: Path, folder: Path, workers: int) -> tuple:
-    design = sizes_file.read(sizes)
+    """Rows, the points where the engine gives no figure, and the stages left out after the first that failed.
 
-    # the decks start from the engine's solution, and a design that the engine cannot solve fails here
-    missing = gaps(design)
-    if missing:
-        return [], missing
-    jobs, keys, folders = [], [], {}
-    for corner in CORNERS:
-        for temp in TEMPS:
-            jobs.append((deck(design, corner, temp), folder / f"{corner}_{temp}_nominal", "compare"))
-            keys.append((corner, temp))
-        folders[corner] = [folder / f"{corner}_copies_{index}" for index in range(DECKS)]
-        for index, place in enumerate(folders[corner]):
-            jobs.append((copies_deck(design, corner, SEED + index), place, "copies"))
-            keys.append(None)
-    logs = dict(zip(keys, spice.batch(jobs, workers)))
-    return rows(design, measured(logs, folders))
+    The stages run cheapest first and the comparison stops after the first that fails, so a broken engine
+    costs seconds. The decks start from the engine's solution, so the engine is asked at a stage's points
+    before its decks run, and a design that the engine cannot solve fails there without more ngspice runs.
+    """
+    design = sizes_file.read(sizes)
+    table, predicted = [], {}
+    order = stages()
+    for step, stage in enumerate(order):
+        missing = ask(design, stage.points, predicted)
+        if missing:
+            return table, missing, order[step:]
+
+        jobs = [(deck(design, corner, temp), folder / f"{corner}_{temp}_nominal", "compare")
+                for corner, temp in stage.decks]
+        folders = {corner: [folder / f"{corner}_copies_{index}" for index in range(DECKS)] for corner in stage.copies}
+        jobs += [(copies_deck(design, corner, SEED + index), place, "copies")
+                 for corner in stage.copies for index, place in enumerate(folders[corner])]
+        logs = spice.batch(jobs, workers)[:len(stage.decks)]
+        found, missing = rows(design, measured(dict(zip(stage.decks, logs)), folders), predicted)
+        table += found
+        if missing or not all(row.ok for row in found):
+            return table, missing, order[step + 1:]
+    return table, [], []
 
 
 def main(argv=None) -> int:
@@ -332,15 +359,15 @@ def main(argv=None) -> int:
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     try:
-        table, missing = run(args.sizes, args.folder, args.workers)
+        table, missing, left = run(args.sizes, args.folder, args.workers)
     except (CompareError, SizesError, spice.SpiceError, kit.KitError, lookup.TableError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
-    text = report(table, missing)
+    text = report(table, missing, left)
     args.folder.mkdir(parents=True, exist_ok=True)
     (args.folder / "report.md").write_text(text)
     print(text, end="")
-    return 0 if all(row.ok for row in table) and not missing else 1
+    return 0 if all(row.ok for row in table) and not missing and not left else 1
 
 
 if __name__ == "__main__":

@@ -103,10 +103,18 @@ def read(file: Path, device: str, corner: str) -> dict:
         raise TableError(f"{file}: columns are {list(frame.columns)}")
     if frame.isna().any().any():
         raise TableError(f"{file}: {bad_line(file)}")
+
+    # a file cut inside its last value still parses, so its end is checked as well
+    with open(file, "rb") as handle:
+        handle.seek(-1, 2)
+        if handle.read(1) != b"\n":
+            raise TableError(f"{file} ends inside a line, so it was cut short")
+
     if not np.all(np.isfinite(frame[numeric].to_numpy())):
         raise TableError(f"{file}: a value is not finite")
-    if set(frame["device"]) != {device} or set(frame["corner"]) != {corner}:
-        raise TableError(f"{file} holds {sorted(set(frame['device']))} at {sorted(set(frame['corner']))}, "
+    held = {name: set(frame[name].unique().tolist()) for name in ("device", "corner")}
+    if held["device"] != {device} or held["corner"] != {corner}:
+        raise TableError(f"{file} holds {sorted(held['device'])} at {sorted(held['corner'])}, "
                          f"not {device} at {corner}")
 
     # the sign of the drain current tells the device, so a table under the wrong name fails here
@@ -127,6 +135,12 @@ def read(file: Path, device: str, corner: str) -> dict:
         shape = tuple(len(axes[name]) for name in AXES)
         if len(part) != math.prod(shape) or part.duplicated(list(AXES)).any():
             raise TableError(f"{file}: the grid at {temp} C is not complete")
+
+        # a file cut between two blocks of rows leaves a smaller grid that is complete in itself
+        first = next(iter(found.values()), None)
+        if first is not None and not all(np.array_equal(axes[name], first.axes[name]) for name in AXES):
+            raise TableError(f"{file}: the grid at {temp} C is not the grid at {first.temp:g} C")
+
         part = part.sort_values(list(AXES))
         values = {name: part[name].to_numpy().reshape(shape) for name in LOG + LINEAR}
         found[float(temp)] = Table(device, corner, float(temp), axes, values, file)

@@ -21,6 +21,11 @@ VGMAX = 1.2
 VDS = 0.6
 CURRENTS = "currents.raw"
 
+# gate span in V that is swept in steps of STEP. It holds the gm/ID peak and the crossings of every
+# instance for both devices, and above it the sweep steps by COARSE up to VGMAX - STEP
+FINE = (0.075, 0.4)
+COARSE = 0.1
+
 COEFFICIENT_COLUMNS = ("device", "avt_mv_um", "abeta_pct_um", "dl_nm", "geometries", "instances",
                        "card_avt_mv_um", "card_abeta_pct_um", "card_dl_nm")
 GEOMETRY_COLUMNS = ("device", "w", "l", "instances", "seed", "gm_id_low", "gm_id_high", "current_low",
@@ -62,6 +67,13 @@ def card_sigma(device: str, w: float, l: float, kit_name: str = kit.DEFAULT_KIT)
     return vt, beta
 
 
+def gates() -> np.ndarray:
+    """Gate voltages (magnitudes) of the sweep, from 0 V to VGMAX."""
+    fine = np.arange(round(FINE[0] / STEP), round(FINE[1] / STEP) + 1) * STEP
+    coarse = np.arange(FINE[1] + COARSE, VGMAX - STEP, COARSE)
+    return np.round(np.concatenate([[0.0], fine, coarse, [VGMAX - STEP, VGMAX]]), 6)
+
+
 def deck(device: str, w: float, l: float, instances: int, seed: int, kit_name: str = kit.DEFAULT_KIT) -> str:
     if device not in ("nmos", "pmos"):
         raise MismatchError(f"unknown device {device!r}")
@@ -73,15 +85,26 @@ def deck(device: str, w: float, l: float, instances: int, seed: int, kit_name: s
         f".lib {loaded.model_lib(device)} mos_tt_mismatch",
         f".option seed={seed}",
     ]
-    lines += [f"xm{index} d g 0 0 {name} w={w}u l={l}u ng=1" for index in range(instances)]
-    lines += ["vg g 0 0", f"vd d 0 {sign * VDS}"]
+
+    # node g holds the magnitude of the gate voltage, and every gate is driven from it by a source of
+    # its own. On one shared source the sum of the gate currents crosses zero near 0.24 V for the
+    # 28/5.75 pmos, where the test of that branch current is held to abstol and the sweep falls into
+    # gmin and source stepping, ten times slower
+    lines += [f"xm{index} d g{index} 0 0 {name} w={w}u l={l}u ng=1" for index in range(instances)]
+    lines += [f"eg{index} g{index} 0 g 0 {sign}" for index in range(instances)]
+
+    # dc takes even steps only, so it steps a point number and node g follows it through the list
+    points = ", ".join(f"{number}, {value:g}" for number, value in enumerate(gates()))
+    lines += ["vpoint point 0 0", f"bg g 0 v=pwl(v(point), {points})", f"vd d 0 {sign * VDS}"]
     probes = " ".join(tables.probe(device, index, "ids") for index in range(instances))
 
-    # write takes at most 999 vectors, so it is given none and writes every vector that save kept
+    # save takes at most 1000 words and write at most 999 vectors, so the gate is saved on a line of
+    # its own and write is given none, to write every vector that save kept
     lines += [
         *spice.CONTROL,
+        "save v(g)",
         f"save {probes}",
-        f"dc vg 0 {sign * VGMAX} {sign * STEP}",
+        f"dc vpoint 0 {len(gates()) - 1} 1",
         f"write {CURRENTS}",
         ".endc",
         ".end",
@@ -92,11 +115,16 @@ def deck(device: str, w: float, l: float, instances: int, seed: int, kit_name: s
 
 def read_currents(file: Path, device: str, instances: int) -> tuple:
     """Gate voltages (magnitudes) and the drain current of every instance, [gate, instance]."""
-    names = ["v-sweep"] + [tables.probe(device, index, "ids") for index in range(instances)]
-    data = spice.raw(file, names, round(VGMAX / STEP) + 1, MismatchError)
+    planned = gates()
+    names = ["g"] + [tables.probe(device, index, "ids") for index in range(instances)]
+    data = spice.raw(file, names, len(planned), MismatchError)
+
+    gate = np.abs(data[:, 0])
+    if not np.allclose(gate, planned, rtol=0, atol=1e-6):
+        worst = int(np.argmax(np.abs(gate - planned)))
+        raise MismatchError(f"{file}: gate point {worst} is at {gate[worst]:.6g} V, planned {planned[worst]:.6g} V")
 
     # psp reports ids as a magnitude for both devices, so a current at or below zero is a fault
-    gate = np.abs(data[:, 0])
     currents = data[:, 1:]
     if np.any(currents <= 0):
         raise MismatchError(f"{file}: a drain current is not positive")
@@ -109,9 +137,15 @@ def spread(gate: np.ndarray, currents: np.ndarray) -> dict:
     Per instance, the VGS shift at the current of the gm/ID peak and the log ID shift
     at the highest gate voltage give two equations in dVT and dbeta/beta:
     dV = dVT - dbeta / a and dI = -b dVT + dbeta, with a and b the gm/ID there.
+
+    The sweep may be coarse elsewhere, but it must take steps of STEP around the peak,
+    across the crossings of every instance and into its last point at VGMAX.
     """
     if np.any(currents <= 0):
         raise MismatchError("an instance carries no current")
+    fine = np.isclose(np.diff(gate), STEP, rtol=0, atol=1e-6)
+    if not (len(gate) > 2 and math.isclose(gate[-1], VGMAX, abs_tol=1e-6) and fine[-1]):
+        raise MismatchError(f"the sweep does not end in a step of {1e3 * STEP:g} mV at {VGMAX} V")
     logs = np.log(currents)
     mean = logs.mean(axis=1)
     ratio = np.gradient(mean, gate)
@@ -120,6 +154,21 @@ def spread(gate: np.ndarray, currents: np.ndarray) -> dict:
     usable = gate >= 0.1
     low = int(np.argmax(np.where(usable, ratio, -np.inf)))
     high = len(gate) - 1
+    if not (0 < low < high and fine[low - 1] and fine[low]):
+        raise MismatchError(f"the gm/ID peak at {gate[low]:.3f} V lies outside the fine part of the sweep")
+
+    # fine run of the sweep around the low point
+    first, last = low, low
+    while first > 0 and fine[first - 1]:
+        first -= 1
+    while last < high and fine[last]:
+        last += 1
+
+    # gm/ID must fall from the top of the fine run to VGMAX. A higher peak between two coarse points
+    # is averaged away in the gradient, so it would pass unseen if the fall were not checked
+    rising = np.flatnonzero(np.diff(ratio[last - 1:]) > 0)
+    if rising.size:
+        raise MismatchError(f"gm/ID rises again at {gate[last + rising[0]]:.3f} V, above the fine part of the sweep")
     a, b = ratio[low], ratio[high]
     if not a > 2 * b > 0:
         raise MismatchError(f"gm/ID of {a:.3g} and {b:.3g} /V do not separate threshold and current factor")
@@ -134,6 +183,10 @@ def spread(gate: np.ndarray, currents: np.ndarray) -> dict:
         if not curve[0] < target < curve[-1]:
             raise MismatchError(f"instance {index}: the low current is outside its sweep")
         vgs[index] = np.interp(target, curve, gate)
+
+    if not gate[first] <= vgs.min() <= vgs.max() <= gate[last]:
+        raise MismatchError(f"the instances cross the low current from {vgs.min():.3f} to {vgs.max():.3f} V, "
+                            f"outside the fine part of the sweep ({gate[first]:.3f} to {gate[last]:.3f} V)")
 
     shift = vgs - vgs.mean()
     gain = logs[high] - logs[high].mean()

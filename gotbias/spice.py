@@ -169,7 +169,8 @@ def run(deck: str, folder: Path, name: str = "deck") -> str:
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
+    # ngspice drops a save line of over 1000 words with only a note, and then keeps every vector
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b|too many args", line, re.I)]
     if result.returncode != 0 or errors:
         raise SpiceError(f"ngspice failed on {folder / name}.sp: " + "; ".join(errors[:3]))
     return log

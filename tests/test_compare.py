@@ -289,23 +289,104 @@ def test_engine_that_cannot_predict_is_listed(monkeypatch, design):
     assert table == [] and missing == ["cascode_l_min tt 85 C vout 0.45 V: no solution"]
 
 
-def test_design_the_engine_cannot_solve_fails_without_ngspice(monkeypatch, tmp_path):
-    real = predictions.predict
+# stages of a run and the stop at the first failure
 
-    def refuse_one(unit, corner, temp, vout, vdd):
-        if unit.mc.l == 0.13 and (corner, temp, vout) == ("ff", 85, 0.75):
+@pytest.fixture
+def staged(monkeypatch, design):
+    """compare.run with ngspice, the decks and the engine replaced. Every nominal deck prints nominal_lines() and
+    every copies run reads the case file. The engine gives the same figures, times the factor in off at a point
+    and figure, and no solution at the points in refused. The state lists the folders of each batch and every
+    point that the engine was asked about."""
+    folders = {corner: [Path(f"{corner}_copies_{index}") for index in range(compare.DECKS)]
+               for corner in compare.CORNERS}
+    monkeypatch.setattr(compare, "copy_currents", lambda folder, tag: {name: copy_currents_case()
+                                                                         for name in compare.DESIGNS})
+    text = "\n".join(nominal_lines()) + "\n"
+    truth = compare.measured({(corner, temp): text for corner in compare.CORNERS for temp in compare.TEMPS}, folders)
+    short = predictions.cascode_at_minimum(design).mc.l
+    state = {"off": {}, "refused": set(), "batches": [], "asked": []}
+
+    def predict(unit, corner, temp, vout, vdd):
+        point = ("cascode_l_min" if unit.mc.l == short else "nominal", corner, temp, vout)
+        state["asked"].append(point)
+        if point in state["refused"]:
             raise conditions.SizingError("no solution")
-        return real(unit, corner, temp, vout, vdd)
+        return {figure: value * state["off"].get((*point, figure), 1.0) for figure, value in truth[point].items()}
 
-    def no_ngspice(*args, **kwargs):
-        raise AssertionError("ngspice ran on a design that the engine cannot solve")
-    monkeypatch.setattr(predictions, "predict", refuse_one)
-    monkeypatch.setattr(spice, "batch", no_ngspice)
-    table, missing = compare.run(SIZES, tmp_path, 1)
-    assert table == [] and missing == ["cascode_l_min ff 85 C vout 0.75 V: no solution"]
+    def batch(jobs, workers):
+        state["batches"].append([folder.name for _, folder, _ in jobs])
+        return [text if name == "compare" else "" for _, _, name in jobs]
+    monkeypatch.setattr(predictions, "predict", predict)
+    monkeypatch.setattr(spice, "batch", batch)
+    monkeypatch.setattr(compare, "deck", lambda design, corner, temp: "")
+    monkeypatch.setattr(compare, "copies_deck", lambda design, corner, seed: "")
+    return state
 
-    text = compare.report(table, missing)
+
+def batches(count):
+    """Folder names of the first count batches of a whole run."""
+    nominal = [f"{corner}_{temp}_nominal" for corner in compare.CORNERS for temp in compare.TEMPS]
+    first = "tt_27_nominal"
+    whole = [[first], [name for name in nominal if name != first]]
+    whole += [[f"{corner}_copies_{index}" for index in range(compare.DECKS)] for corner in compare.CORNERS]
+    return whole[:count]
+
+
+def test_comparison_that_agrees_runs_every_stage(staged, tmp_path):
+    table, missing, left = compare.run(SIZES, tmp_path, 2)
+    assert staged["batches"] == batches(5)
+    assert missing == [] and left == []
+    assert len(table) == 204 and all(row.ok for row in table)
+    assert "all 204 figures within tolerance" in compare.report(table, missing, left)
+
+
+def test_disagreement_at_the_first_point_stops_the_comparison(staged, tmp_path):
+    staged["off"][("nominal", "tt", 27, 0.45, "rout_mohm")] = 1.5
+    table, missing, left = compare.run(SIZES, tmp_path, 2)
+    assert staged["batches"] == batches(1)
+    assert {point[1:3] for point in staged["asked"]} == {("tt", 27)}
+    assert left == compare.stages()[1:]
+    assert [row.figure for row in table if not row.ok] == ["rout_mohm"]
+
+    text = compare.report(table, missing, left)
+    assert f"{compare.FAILED} on 1 of {len(table)} figures" in text
+    assert "not run after the first failure: the other corners and temperatures, copies at tt" in text
+
+
+@pytest.mark.parametrize("point, count", [(("nominal", "ff", 85, 0.75, "line_pct_v"), 2),
+                                          (("cascode_l_min", "tt", 27, 0.45, "shared_sigma_pct"), 3),
+                                          (("cascode_l_min", "ss", 27, 0.75, "own_sigma_pct"), 4),
+                                          (("nominal", "ff", 27, 0.45, "shared_sigma_pct"), 5)])
+def test_disagreement_after_the_first_point_is_caught_where_it_is(staged, tmp_path, point, count):
+    staged["off"][point] = 0.7
+    table, missing, left = compare.run(SIZES, tmp_path, 2)
+    assert staged["batches"] == batches(count)
+    assert left == compare.stages()[count:]
+    assert [(row.design, row.corner, row.temp, row.vout, row.figure) for row in table if not row.ok] == [point]
+    assert compare.FAILED in compare.report(table, missing, left)
+
+
+def test_design_the_engine_cannot_solve_at_the_first_point_fails_without_ngspice(staged, tmp_path):
+    staged["refused"].add(("nominal", "tt", 27, 0.75))
+    table, missing, left = compare.run(SIZES, tmp_path, 2)
+    assert staged["batches"] == []
+    assert table == [] and missing == ["nominal tt 27 C vout 0.75 V: no solution"]
+    assert left == compare.stages()
+
+    text = compare.report(table, missing, left)
     assert compare.FAILED in text and "ngspice was not run" in text
+
+
+def test_engine_is_asked_everywhere_before_ngspice_leaves_the_first_point(staged, tmp_path):
+    staged["refused"].add(("cascode_l_min", "ff", 85, 0.75))
+    table, missing, left = compare.run(SIZES, tmp_path, 2)
+    assert staged["batches"] == batches(1)
+    assert missing == ["cascode_l_min ff 85 C vout 0.75 V: no solution"]
+    assert left == compare.stages()[1:]
+    assert len(set(staged["asked"])) == len(compare.DESIGNS) * len(compare.CORNERS) * len(compare.TEMPS) * 2
+
+    text = compare.report(table, missing, left)
+    assert f"{compare.FAILED} on 1 of {len(table) + 1} figures" in text
 
 
 def test_rows_ask_the_engine_about_their_own_design(monkeypatch, design):

@@ -1,5 +1,7 @@
+import itertools
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -14,16 +16,14 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
 
 
-def write_small_table(folder, scale=1.0):
+def write_small_table(folder, scale=1.0, temps=(27.0,)):
     rows = []
-    for length in (0.5, 1.0, 2.0, 4.0):
-        for vsb in (0.0, 0.2, 0.4, 0.6):
-            for vgs in (0.0, 0.4, 0.8, 1.2):
-                for vds in (0.0, 0.3, 0.6, 0.9):
-                    current = scale * 1e-6 * (vgs + 0.1) * vds / length if vds > 0 else 0.0
-                    rows.append(dict.fromkeys(tables.COLUMNS, 1e-15) | {
-                        "device": "nmos", "corner": "tt", "temp": 27.0, "l": length, "vsb": vsb,
-                        "vgs": vgs, "vds": vds, "id": current, "gm": 1e-6, "vth": 0.4, "vdsat": 0.1})
+    for temp, length, vsb, vgs, vds in itertools.product(
+            temps, (0.5, 1.0, 2.0, 4.0), (0.0, 0.2, 0.4, 0.6), (0.0, 0.4, 0.8, 1.2), (0.0, 0.3, 0.6, 0.9)):
+        current = scale * 1e-6 * (vgs + 0.1) * vds / length if vds > 0 else 0.0
+        rows.append(dict.fromkeys(tables.COLUMNS, 1e-15) | {
+            "device": "nmos", "corner": "tt", "temp": temp, "l": length, "vsb": vsb,
+            "vgs": vgs, "vds": vds, "id": current, "gm": 1e-6, "vth": 0.4, "vdsat": 0.1})
     file = tables.path(folder, "nmos", "tt")
     pd.DataFrame(rows, columns=list(tables.COLUMNS)).to_csv(file, index=False)
     return file
@@ -171,6 +171,52 @@ def test_binary_copy_replaced_while_in_use_fails(tmp_path):
 def test_binary_copy_of_a_missing_csv_fails(tmp_path):
     with pytest.raises(TableError, match="missing"):
         lookup.write_binary(tmp_path / "nmos_tt.csv", "nmos", "tt")
+
+
+# damaged csv
+
+def spoil(file, damage):
+    # 64 rows a length and 256 a temperature
+    lines = file.read_text().splitlines(keepends=True)
+    if damage == "garbled":
+        lines[4] = lines[4].replace("1e-06", "1x-06", 1)
+    elif damage == "cut inside a row":
+        lines = lines[:100] + [lines[100][:30]]
+    elif damage == "cut inside the last value":
+        lines[-1] = lines[-1].rstrip("\n")[:-1]
+    elif damage == "cut between rows":
+        lines = lines[:-10]
+    elif damage == "cut between lengths":
+        lines = lines[:-64]
+    else:
+        lines = lines[:-256]
+    file.write_text("".join(lines))
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("garbled", r"line 5: gm is '1x-06'"),
+    ("cut inside a row", r"line 101 has \d+ fields, not 20"),
+    ("cut inside the last value", r"ends inside a line, so it was cut short"),
+    ("cut between rows", r"the grid at 85\.0 C is not complete"),
+    ("cut between lengths", r"the grid at 85\.0 C is not the grid at 27 C"),
+])
+def test_damaged_csv_gets_no_binary_copy(tmp_path, capsys, damage, message):
+    file = write_small_table(tmp_path, temps=(27.0, 85.0))
+    spoil(file, damage)
+    with pytest.raises(TableError, match=message):
+        lookup.write_binary(file, "nmos", "tt")
+    assert lookup.main(["nmos_tt", str(file)]) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not lookup.binary_path(file).exists()
+
+
+@pytest.mark.xfail(strict=True, reason="gotbias:miss:table_cut_between_temperatures")
+def test_csv_cut_between_temperatures_fails(tmp_path):
+    # what is left is a sound table of fewer temperatures, and a query of the lost one fails only when it is made
+    file = write_small_table(tmp_path, temps=(27.0, 85.0))
+    spoil(file, "cut between temperatures")
+    with pytest.raises(TableError):
+        lookup.write_binary(file, "nmos", "tt")
 
 
 # interpolation on arrays

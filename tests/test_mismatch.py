@@ -15,6 +15,7 @@ TABLES = ROOT / "build" / "tables"
 CASES = ROOT / "tests" / "cases"
 
 GATE = np.round(np.arange(round(mismatch.VGMAX / mismatch.STEP) + 1) * mismatch.STEP, 6)
+SWEEP = mismatch.gates()
 SLOPE = 1.3 * 0.025852
 BETA = 1e-4
 SIGMA_VT = 3e-3
@@ -36,11 +37,11 @@ def bumped(first, second):
     return shape
 
 
-def draw(shape, seed):
+def draw(shape, seed, gate=GATE):
     chosen = np.random.default_rng(seed)
     dvt = chosen.normal(0, SIGMA_VT, INSTANCES)
     dbeta = chosen.normal(0, SIGMA_BETA, INSTANCES)
-    currents = (1 + dbeta) * shape(GATE[:, None] - dvt)
+    currents = (1 + dbeta) * shape(gate[:, None] - dvt)
     return dvt, dbeta, currents
 
 
@@ -150,6 +151,56 @@ def test_low_point_follows_the_gm_id_peak(first, second, peak):
     assert found["sigma_beta_pct"] == pytest.approx(100 * dbeta.std(ddof=1), rel=0.02)
 
 
+# spread on the points of the sweep
+
+def test_sweep_is_fine_across_its_span_and_into_the_top():
+    steps = np.diff(SWEEP)
+    fine = (SWEEP >= mismatch.FINE[0] - 1e-9) & (SWEEP <= mismatch.FINE[1] + 1e-9)
+
+    assert SWEEP[0] == 0 and SWEEP[-1] == mismatch.VGMAX
+    assert np.all(steps > 0)
+    assert np.allclose(np.diff(SWEEP[fine]), mismatch.STEP, rtol=0, atol=1e-9)
+    assert np.count_nonzero(fine) == round((mismatch.FINE[1] - mismatch.FINE[0]) / mismatch.STEP) + 1
+    assert steps[-1] == pytest.approx(mismatch.STEP, abs=1e-9)
+
+
+@pytest.mark.parametrize("shape", [lambda gate: ekv(gate, 0.45), bumped(20, 0)], ids=["falling", "bumped"])
+def test_spread_on_the_sweep_matches_every_step(shape):
+    every = mismatch.spread(GATE, draw(shape, seed=5)[2])
+    swept = mismatch.spread(SWEEP, draw(shape, seed=5, gate=SWEEP)[2])
+
+    for name, value in every.items():
+        assert swept[name] == pytest.approx(value, rel=1e-9), name
+
+
+@pytest.mark.parametrize("first, second, peak", [(15, 20, 0.45), (20, 15, 0.3)])
+def test_hump_above_the_fine_part_fails(first, second, peak):
+    shape = bumped(first, second)
+    found = mismatch.spread(GATE, draw(shape, seed=6)[2])
+    assert found["current_low"] == pytest.approx(shape(np.array(peak)), rel=0.05)
+
+    # the coarse points cannot tell which hump is higher, so both shapes must fail
+    with pytest.raises(MismatchError, match=r"gm/ID rises again at 0\.\d+ V, above the fine part"):
+        mismatch.spread(SWEEP, draw(shape, seed=6, gate=SWEEP)[2])
+
+
+def test_crossings_beyond_the_fine_part_fail():
+    dvt = np.random.default_rng(7).normal(0, 0.03, INSTANCES)
+    currents = ekv(SWEEP[:, None] - dvt, 0.45)
+
+    span = re.escape(f"({mismatch.FINE[0]:.3f} to {mismatch.FINE[1]:.3f} V)")
+    with pytest.raises(MismatchError, match=rf"cross the low current from 0\.0\d\d to .* {span}"):
+        mismatch.spread(SWEEP, currents)
+
+
+@pytest.mark.parametrize("keep", [np.s_[:-1], np.r_[:len(SWEEP) - 2, len(SWEEP) - 1]], ids=["short", "coarse"])
+def test_sweep_without_its_top_step_fails(keep):
+    _, _, currents = draw(lambda gate: ekv(gate, 0.45), seed=8, gate=SWEEP)
+
+    with pytest.raises(MismatchError, match="does not end in a step of 5 mV at 1.2 V"):
+        mismatch.spread(SWEEP[keep], currents[keep])
+
+
 def test_current_that_does_not_rise_fails():
     _, _, currents = draw(lambda gate: ekv(gate, 0.45), seed=3)
     currents[150, 7] = currents[149, 7]
@@ -180,8 +231,8 @@ def run_currents(folder, device):
 def test_currents_file_reads_as_magnitudes(tmp_path, device):
     gate, currents = mismatch.read_currents(run_currents(tmp_path, device), device, RUN_INSTANCES)
 
-    assert np.allclose(gate, GATE, rtol=0, atol=1e-9)
-    assert currents.shape == (len(GATE), RUN_INSTANCES)
+    assert np.allclose(gate, SWEEP, rtol=0, atol=1e-9)
+    assert currents.shape == (len(SWEEP), RUN_INSTANCES)
     assert np.all(currents > 0)
     assert np.all(currents[-1] > 1e3 * currents[0])
 
@@ -189,7 +240,7 @@ def test_currents_file_reads_as_magnitudes(tmp_path, device):
 def test_negative_current_fails(tmp_path):
     file = run_currents(tmp_path, "nmos")
     header, values = split_raw(file)
-    values[100, 2] = -values[100, 2]
+    values[50, 2] = -values[50, 2]
     join_raw(file, header, values)
 
     with pytest.raises(MismatchError, match="not positive"):
@@ -209,7 +260,7 @@ def test_short_currents_file_fails(tmp_path):
     header, values = split_raw(file)
     join_raw(file, header, values[:-1])
 
-    with pytest.raises(MismatchError, match="has 240 points, expected 241"):
+    with pytest.raises(MismatchError, match=f"has {len(SWEEP) - 1} points, expected {len(SWEEP)}"):
         mismatch.read_currents(file, "nmos", RUN_INSTANCES)
 
 
@@ -220,6 +271,17 @@ def test_currents_file_without_an_instance_fails(tmp_path):
         mismatch.read_currents(file, "nmos", RUN_INSTANCES + 1)
     with pytest.raises(MismatchError, match="is missing"):
         mismatch.read_currents(file, "pmos", RUN_INSTANCES)
+
+
+def test_gate_off_its_planned_point_fails(tmp_path):
+    file = run_currents(tmp_path, "nmos")
+    header, values = split_raw(file)
+    names = re.findall(rb"^\t\d+\t(\S+)\t", header, re.M)
+    values[30, names.index(b"v(g)")] += 0.001
+    join_raw(file, header, values)
+
+    with pytest.raises(MismatchError, match=f"gate point 30 is at {SWEEP[30] + 0.001:.6g} V, planned {SWEEP[30]:.6g} V"):
+        mismatch.read_currents(file, "nmos", RUN_INSTANCES)
 
 
 def test_current_that_is_not_finite_fails(tmp_path):
@@ -238,12 +300,15 @@ def test_missing_currents_file_fails(tmp_path):
 
 
 def test_deck_of_a_thousand_instances_writes_its_currents(tmp_path):
-    # write refuses a list of 1000 vectors, so the deck must leave the list to save
+    # write refuses a list of 1000 vectors and save a line of 1001 words, so the deck must split them.
+    # The large pmos is the geometry that fell into gmin and source stepping on a shared gate source
     instances = mismatch.INSTANCES
-    spice.run(mismatch.deck("nmos", 1.0, 1.0, instances, mismatch.SEED), tmp_path, "mismatch")
-    _, currents = mismatch.read_currents(tmp_path / mismatch.CURRENTS, "nmos", instances)
+    log = spice.run(mismatch.deck("pmos", 28.0, 5.75, instances, mismatch.SEED + 5), tmp_path, "mismatch")
+    _, currents = mismatch.read_currents(tmp_path / mismatch.CURRENTS, "pmos", instances)
 
-    assert currents.shape == (len(GATE), instances)
+    assert currents.shape == (len(SWEEP), instances)
+    assert "too many" not in log
+    assert "stepping" not in log
 
 
 # pelgrom fit

@@ -386,6 +386,52 @@ def test_small_table_builds(tmp_path, small_grid):
     assert not list((tmp_path / "work").glob("sweep_*"))
 
 
+# table text
+
+def test_writer_gives_the_text_of_pandas(tmp_path, monkeypatch):
+    # blocks of seven rows leave a short block at the end
+    monkeypatch.setattr(tables, "BLOCK_ROWS", 7)
+    count = 40
+    chosen = np.random.default_rng(5)
+    tiny = chosen.standard_normal(count) * 10.0 ** chosen.uniform(-35, -10, count)
+    tiny[3] = np.nan
+    edges = [5e-324, -1e-300, np.inf, -np.inf, 1e16, 999999.5, 999999.4, 1e-4, 9.999995e-5, 123456.0, -0.5, 0.0]
+    frame = pd.DataFrame({
+        "device": ["nmos", "pmos"] * (count // 2),
+        "corner": ["tt"] * (count - 1) + [None],
+        "temp": np.repeat([-40, 27, 85, 125], count // 4),
+        "vsb": np.tile([0.0, -0.0, -0.2, 0.4], count // 4),
+        "whole": np.arange(count) * 1e5 - 3e5,
+        "spread": chosen.standard_normal(count) * 10.0 ** chosen.uniform(-35, 35, count),
+        "tiny": tiny,
+        "edges": edges + list(chosen.uniform(-2, 2, count - len(edges))),
+    })
+    assert tables.column_text(frame["vsb"])[0] == "%s"
+    assert tables.column_text(frame["spread"])[0] == tables.FLOAT_FORMAT
+
+    ours, theirs = tmp_path / "ours.csv", tmp_path / "theirs.csv"
+    tables.write_csv(frame, ours)
+    frame.to_csv(theirs, index=False, float_format="%.6g")
+    assert ours.read_bytes() == theirs.read_bytes()
+
+    # a negative zero, a missing value and a missing name reach the text
+    lines = ours.read_text().splitlines()
+    assert lines[2].split(",")[3] == "-0"
+    assert lines[4].split(",")[6] == ""
+    assert lines[-1].startswith("pmos,,125,")
+
+
+@pytest.mark.parametrize("frame", [
+    pd.DataFrame({"device": ["nmos", "a,b"], "l": [1.0, 2.0]}),
+    pd.DataFrame({"device": ["nmos", 'say "b"'], "l": [1.0, 2.0]}),
+    pd.DataFrame({"l": [1.0, np.nan]}),
+    pd.DataFrame({"device": ["nmos", "pmos"], "on": [True, False]}),
+])
+def test_writer_refuses_a_frame_it_does_not_take(tmp_path, frame):
+    with pytest.raises(TableError, match="table writer"):
+        tables.write_csv(frame, tmp_path / "table.csv")
+
+
 def test_raw_sweep_matches_wrdata_text(tmp_path, small_grid):
     # the table deck with a wrdata beside each write, as the tables were read before
     deck = tables.deck("nmos", "tt").replace(

@@ -32,10 +32,12 @@ A design is signed off only when the last line of `signoff run` is SIGNOFF PASS.
 
 Two commands do everything on a fresh machine:
 
-    make        # netlists, layout and the signoff run
-    make test   # tables, netlists, layout, symmetry check, engine check and comparison, pytest and the whole signoff run
+    make        # tables, netlists, layout, symmetry check, engine check and comparison, and the whole signoff run
+    make test   # the same with pytest before the signoff run
 
-CI calls `bash .ci/run`, which first installs what these commands use.
+Both build everything that `signoff run` reads, so they end with the same verdict. CI calls `bash .ci/run`, which first installs what these commands use.
+
+Each stage of CI and of these targets prints its wall time, its core-seconds (user and system time of the stage and of its children) and a projection for two cores. The projection is the greater of the wall time and half the core-seconds. It holds for a stage that ran on two cores or more and keeps two of them busy. At the end .ci/run prints the sum of the core-seconds and of the projections.
 
 | target | result |
 |---|---|
@@ -45,11 +47,11 @@ CI calls `bash .ci/run`, which first installs what these commands use.
 | gds | build/gds/*.gds from the layout scripts |
 | size | `python -m gotbias size`: the sizing engine writes design/fbdac.sizes.toml and doc/engine_report.rst (doc/sizing.rst) |
 | check-size | the same run into build/size, which signoff compares with the committed files |
-| compare | `python -m gotbias compare`: engine against ngspice on unit current, output resistance, own and shared sigma, the bias lines and the line figure, for the design and for it with the cascode at minimum length, report in build/compare/report.md |
+| compare | `python -m gotbias compare`: engine against ngspice on unit current, output resistance, own and shared sigma, the bias lines and the line figure, for the design and for it with the cascode at minimum length, cheapest stage first and stopping at the first that fails, report in build/compare/report.md and, when it passes, the stamp build/compare/passed, which is remade only when an input changes (doc/sizing.rst) |
 | compare-mutations | the comparison on patched copies of the tree, one for each deliberate test bug in tests/cases/compare_*.patch, summary in build/mutations/summary.md (not part of test) |
 | bench-size | times the table load, the interpolation and a whole sizing run against the engine of d710a54, which it takes from git (not part of test, because the old engine alone runs for minutes) |
 | symmetry | the common-centroid check of the bank layout (gotbias.layout.symmetry) |
-| signoff | `signoff run signoff/fbdac.toml` on what netlist and gds built |
+| signoff | `signoff run signoff/fbdac.toml` after every target that test runs except pytest (the default target) |
 | test | tables, mismatch, netlist, gds, symmetry, check-size, compare, pytest and the whole signoff run |
 | clean | removes build/ |
 
