@@ -46,7 +46,7 @@ Findings
      - The first version of the architecture allowed 25 minutes for 810 runs on 8 cores, which is 14.8 core-seconds a run. The three simulated faults add 305 runs, so 1115 runs take 138 minutes on 2 cores against 60, and the 500-sample yield row alone takes 62. Tables at 10 mV steps, 20 lengths and 7 VSB values came to 74 M points, about 62 CPU-minutes and 15 GB of CSV.
      - serious
      - A bench run costs at most 4 core-seconds, with one model load and every condition stepped inside it. The yield deck covers its four supply and output points in one load, transients are bounded, the tables use 20 to 25 mV steps and about ten lengths, and CI prints the time of each stage.
-     - The stage times printed by ``bash .ci/run``, and the bank bench benches/bank.sp, which is written for at most 4 core-seconds a run. The tables (24 mV steps, twelve lengths, five VSB values) built in 59 s and the mismatch fit in 75 s on 8 cores in the CI run of ac823ab (doc/tables.rst). The 500-sample yield run is not built yet. Open item: gotbias:stretch:yield.
+     - ``bash .ci/run`` prints the wall time, the core-seconds and a two-core projection of every stage. On a fresh clone of 2ced8c0 held to two cores it ended in 1655 s, with tables 208 s, mismatch fit 53 s, comparison 79 s, pytest 88 s and signoff 1166 s (spec 515 s and faults 649 s, which overlap). A run of the bank benches covers all four outputs at 0.45 and 0.75 V and cost 6.2 (benches/bank.sp) and 5.3 core-seconds (benches/bank_mc.sp) in ``signoff sim`` at tt with 8 samples, against 8.1 for a run of one swapper pair before, so the budget of 3 core-seconds a run is not met (doc/fbdac_bank.rst). The 500-sample yield run is not built yet. Open item: gotbias:stretch:yield.
    * - 7. Master cascode in triode at ff and 85 C
      - A diode-connected master (MS 40/8 um at 20 uA) leaves its drain at VBN, which measured 0.331, 0.283 and 0.237 V at ss and -40 C, tt and 27 C, and ff and 85 C. At ff, 85 C and VBC 0.45 V the master's cascode had 45 mV across it. Over the whole VBC sweep the unit ran 2.0 to 4.6 % above the master, because MS shows a gds/ID near 0.23 /V even at L = 8 um.
      - moderate

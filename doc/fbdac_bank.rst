@@ -150,6 +150,8 @@ benches/bank.sp runs an ac analysis at each step with the operating point kept (
 
 The replica search sweeps the gate from 0.26 to 0.5 V in 40 mV steps and then over 8 mV around the first estimate in 2 mV steps, each time interpolating the logarithm of the current. It takes 12 points, where the linear search before it took 25.
 
+``/usr/bin/time signoff sim signoff/fbdac.toml BENCH --corner tt --samples 8``, run twice on a fresh clone of 2ced8c0 on an idle machine, gave 6.2 core-seconds a run for benches/bank.sp (14 runs) and 5.3 for benches/bank_mc.sp (27 runs) at the second attempt, and 7.4 and 5.9 at the first, which also extracted the bank. The bench of d22148f, which measured one swapper pair a run, gave 8.1 (60 runs). With eight runs at once each run is slower than alone. Alone, a run of benches/bank_mc.sp spends about 2.7 s in reading the models and expanding the 304 extracted fingers, 0.6 s in the replica search and 2.8 s in its 16 operating points of about 8 iterations each, and a run of benches/bank.sp about 0.04 s more an analysis. These runs stay above the budget of 3 core-seconds a run. A run that took one output voltage would take 8 analyses, but twice the runs and the model reads, and the fault unit_area_quarter_bank, which signoff runs one sample at a time, would take longer.
+
 .. list-table::
    :header-rows: 1
 
@@ -189,7 +191,7 @@ The fault unit_area_quarter_bank applies tests/faults/unit_area_quarter.patch, w
 Results
 -------
 
-The figures below were printed by ``signoff run signoff/fbdac.toml`` in ``bash .ci/run`` on a fresh clone of commit 4d6a8c1, run with an empty HOME on eight cores, with the sizes of the engine. Mismatch is simulated in bank_own_sigma alone, at the typical corner with the kit's mismatch models and signoff's fixed seeds. An earlier pair of runs of one layout differed by 0.02 % in the least unit current, and two extractions of the same layout were found to differ in how some wire resistors connect. Whether that accounts for the whole difference was not traced.
+The figures below were printed by ``signoff run signoff/fbdac.toml`` in ``bash .ci/run`` on a fresh clone of commit 2ced8c0, run with an empty HOME on two cores (``taskset -c 0,1``), with the sizes of the engine. Mismatch is simulated in bank_own_sigma alone, at the typical corner with the kit's mismatch models and signoff's fixed seeds. The layout, the extraction and the sizes are those of d710a54, and the column "before" gives the CI run of d22148f, the last with the bench that measured one swapper pair a run.
 
 .. list-table::
    :header-rows: 1
@@ -197,48 +199,61 @@ The figures below were printed by ``signoff run signoff/fbdac.toml`` in ``bash .
    * - Row
      - Limit
      - Worst figure
+     - Before
      - Where
    * - bank_area (stretch)
      - at most 20000 um2
      - 12580.8 um2
+     - 12580.8 um2
      - bounding box of the whole cell, ring included
    * - bank_unit_current
      - 17 to 23 uA
-     - 19.924 to 20.011 uA
-     - low end at ss, 85 C, 1.08 V, path 0
+     - 19.9245 to 20.0106 uA
+     - 19.9244 to 20.0105 uA
+     - ss, 85 C, 1.08 and 1.32 V
    * - bank_rout
      - at least 2 Mohm
+     - 2.7844 Mohm
      - 2.785 Mohm
-     - ss, 85 C, 1.32 V, path 1
+     - ss, 85 C, 1.32 V
    * - bank_swapper_drop
      - at most 10 mV
-     - 7.01 mV
-     - ss_rwcs, -40 C, 1.08 V, path 1
+     - 7.089 mV
+     - 7.011 mV
+     - ss, -40 C, 1.08 V
    * - bank_spread
      - at most 1 %
-     - 0.0075 %
-     - ss_rwcs, -40 C, 1.08 V, path 1
+     - 0.00764 %
+     - 0.00754 %
+     - ss, -40 C, 1.32 V
    * - bank_own_sigma
      - at most 0.45 %
-     - 0.3498 %
-     - tt, -40 C, 1.08 V, path 0
+     - 0.34973 %
+     - 0.34975 %
+     - tt, -40 C, 1.08 V
 
-.. list-table:: bank_own_sigma at tt and 1.08 V, mean of 40 samples (same run)
+.. list-table:: bank_own_sigma at tt and 1.08 V, mean of 40 samples (same runs)
    :header-rows: 1
 
    * - Temperature
-     - Path 0
-     - Path 1
+     - Pooled over the four outputs
+     - Before, OUTP and OUTN
+     - Before, OUTQP and OUTQN
    * - -40 C
-     - 0.3498 %
-     - 0.3497 %
+     - 0.34973 %
+     - 0.34975 %
+     - 0.34972 %
    * - 27 C
-     - 0.2823 %
-     - 0.2823 %
+     - 0.28231 %
+     - 0.28233 %
+     - 0.28230 %
    * - 85 C
-     - 0.2371 %
-     - 0.2371 %
+     - 0.23707 %
+     - 0.23709 %
+     - 0.23706 %
 
-signoff reported the fault unit_area_quarter_bank as caught in the same run. The row reads about 0.965 of the unit's own sigma, so at -40 C the unit carries about 0.362 % of its own, against 0.347 % that the engine predicts for the same point (doc/engine_report.rst), and 0.422 % of the row with the first sizes. The engine sizes MS for its own 0.35 % at -40 C, which settles case 14 of doc/design_review.rst for the bank. The drop of 7.01 mV is the engine's 6.5 mV with the wiring of the layout added.
+At each corner, temperature and supply, the least and greatest unit currents moved by at most 0.008 %, the least output resistance by at most 0.033 % and the least drop by at most 0.008 %. The greatest output resistance of a condition, about 50 Mohm at 1.08 V, moved by up to 0.95 %, and the greatest drop by up to 7.5 %. Both follow from the second unit on each output. Its current flows through the output's wiring with the first, so the drop from the port to a cascode drain grows where the two units share a wire, and the operating point of the cascode moves by the same fraction of a millivolt. Unit 0 on OUTQN at ss, -40 C and 1.08 V drops 7.004 mV beside unit 4 (7.004 mV before, alone) and 7.089 mV beside unit 1. In the modulator an output carries up to eight units, so the paired figure is the nearer one. The spread changed by at most 2 % of its value of about 0.007 %.
+
+signoff reported the fault unit_area_quarter_bank as caught in the same run. The row reads about 0.965 of the unit's own sigma, so at -40 C the unit carries about 0.362 % of its own, against 0.343 % that the engine predicts for the same point (doc/engine_report.rst), and 0.422 % of the row with the first sizes. The engine sizes MS for its own 0.35 % at -40 C, which settles case 14 of doc/design_review.rst for the bank. The drop of 7.09 mV is the engine's 6.5 mV with the wiring of the layout added.
 
 The 48 source segments carry 1728 um2 of gate. The column of cascodes and swappers leaves the right part of its band empty, which a later floorplan can use for the distribution.
