@@ -182,7 +182,7 @@ The replica search sweeps the gate from 0.26 to 0.5 V in 40 mV steps and then ov
 
 bank_own_sigma judges the mismatch of the units among themselves. Each unit's current is divided by the mean of the eight in the same sample, which takes out the replica's own mismatch and whatever else is common to the bank, as the trim will. signoff's statistics need one value a sample, so the figure pools the sample: own_sigma_pct is the square root of the sum of the squared deviations of the eight units from their mean over the four outputs and both output voltages, divided by 8 x 7 degrees of freedom. The row then takes the mean of this figure over the 40 samples (statistic "mean"). A sample standard deviation of eight values reads about 0.965 of the unit's own sigma on average, and 1.032 of the sigma of a unit's deviation from the bank mean, so the row is a little stricter than the pooled deviation. The eight groups hold the same units, so pooling them barely narrows the spread of the figure between samples.
 
-tests/test_bank_bench.py checks the solution against a steps file written by hand, against one operating point with all eight units on OUTP (the sum of the eight solved currents within 1e-4), and the output resistance of unit 0 against a transfer-function analysis with unit 0 alone on OUTP (within 1 %), on the schematic netlist at tt, 27 C, 1.08 V. It also checks the spread and drop against a bank with one unit 2 % wide and one 2 % narrow, that a swapper wired to the wrong gate or output fails the rows, and the mean of 16 samples against 0.965 times the unit's own sigma that the engine predicts at the same point, within 20 %.
+tests/test_bank_bench.py checks the solution against a steps file that the test builds from known unit currents, against one operating point with all eight units on OUTP (the sum of the eight solved currents within 1e-4), and the output resistance of unit 0 against a transfer-function analysis with unit 0 alone on OUTP (within 1 %), on the schematic netlist at tt, 27 C, 1.08 V. It also checks the spread and drop against a bank with one unit 2 % wide and one 2 % narrow, that a swapper wired to the wrong gate or output fails the rows, and the mean of 16 samples against 0.965 times the unit's own sigma that the engine predicts at the same point, within 20 %.
 
 The bench sets KLU's pivot threshold (pivrel) to 0.1. In a ``signoff run --only spec`` in the work tree during the change to 5 um fingers (its log was not kept), the operating point at 0.75 V on path 0 of the rc-extracted bank failed gmin and source stepping at the default of 0.001 and ran in the transient operating point past signoff's 30-minute limit. On that deck the default solver converged in about a second, and so did KLU with pivrel 0.1, and a whole run agreed with the default solver to 1e-6. tests/test_bank_bench.py keeps comparing KLU with the default solver on the schematic netlist.
 

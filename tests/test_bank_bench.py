@@ -145,14 +145,14 @@ def test_even_cycle_does_not_give_the_units():
         bank_figures.solve(place, np.ones(UNITS), 0)
 
 
-# figures from a steps file written by hand
+# figures from a steps file built from known currents
 
 PLACE = schedule(DECKS["bank"].read_text())
 VOUTS = (0.45, 0.75)
 
 
 def hand_steps(currents, conductances=None, drains=None, supply=1.08):
-    """Columns of a steps file for given unit currents [vout, output, unit] in A."""
+    """Columns of a steps file built from given unit currents [vout, output, unit] in A."""
     rows = {name: [] for name in bank_figures.columns()}
     if conductances is not None:
         rows.update({name: [] for name in bank_figures.conductance_columns()})
