@@ -150,7 +150,7 @@ benches/bank.sp runs an ac analysis at each step with the operating point kept (
 
 The replica search sweeps the gate from 0.26 to 0.5 V in 40 mV steps and then over 8 mV around the first estimate in 2 mV steps, each time interpolating the logarithm of the current. It takes 12 points, where the linear search before it took 25.
 
-``/usr/bin/time signoff sim signoff/fbdac.toml BENCH --corner tt --samples 8``, run twice on a fresh clone of 2ced8c0 on an idle machine, gave 6.2 core-seconds a run for benches/bank.sp (14 runs) and 5.3 for benches/bank_mc.sp (27 runs) at the second attempt, and 7.4 and 5.9 at the first, which also extracted the bank. The bench of d22148f, which measured one swapper pair a run, gave 8.1 (60 runs). With eight runs at once each run is slower than alone. Alone, a run of benches/bank_mc.sp spends about 2.7 s in reading the models and expanding the 304 extracted fingers, 0.6 s in the replica search and 2.8 s in its 16 operating points of about 8 iterations each, and a run of benches/bank.sp about 0.04 s more an analysis. These runs stay above the budget of 3 core-seconds a run. A run that took one output voltage would take 8 analyses, but twice the runs and the model reads, and the fault unit_area_quarter_bank, which signoff runs one sample at a time, would take longer.
+``/usr/bin/time signoff sim signoff/fbdac.toml BENCH --corner tt --samples 8``, run twice on a fresh clone of 2ced8c0 on an idle machine, gave 6.2 core-seconds a run for benches/bank.sp (14 runs) and 5.3 for benches/bank_mc.sp (27 runs) at the second attempt, and 7.4 and 5.9 at the first, which also extracted the bank. The bench of d22148f, which measured one swapper pair a run, gave 8.1 (60 runs). With eight runs at once each run is slower than alone. One run of benches/bank_mc.sp on one core, while a CI run used two others, spent about 2.7 s in reading the models and expanding the 304 extracted fingers, 0.6 s in the replica search and 2.8 s in its 16 operating points of about 8 iterations each (ngspice's rusage), and a run of benches/bank.sp spends about 0.04 s more an analysis. These runs stay above the budget of 3 core-seconds a run. A run that took one output voltage would take 8 analyses, but twice the runs and the model reads, and the fault unit_area_quarter_bank, which signoff runs one sample at a time, would take longer.
 
 .. list-table::
    :header-rows: 1
