@@ -24,6 +24,12 @@ COMPARED = $(GOTBIAS) design/fbdac.sizes.toml signoff/fbdac.limits.toml $(BINARI
   $(NGSPICE) $(KIT_SPICE)/.spiceinit $(KIT_SPICE)/models/cornerMOSlv.lib \
   $(wildcard $(KIT_SPICE)/models/sg13g2_moslv_*.lib $(KIT_SPICE)/osdi/*.osdi)
 
+# signoff gives each of its faults an equal share of the cores it is given, and keeps it when the others are
+# done. On two cores unit_area_quarter_bank then ran its 123 samples one at a time, with the other core idle
+# for nine minutes, so signoff is given the cores times the number of faults, and the fault can take all
+FAULTS = $(shell grep -c '^\[\[fault\]\]' signoff/fbdac.toml)
+SIGNOFF_CORES = $(shell echo $$(( $(CORES) * ($(FAULTS) > 1 ? $(FAULTS) : 1) )))
+
 # everything that signoff run reads, and the two checks that its faults run again on copies of the tree and
 # its build
 SIGNED = netlist gds symmetry tables mismatch check-size compare
@@ -141,11 +147,11 @@ symmetry: build/gds/fbdac_bank.gds
 	$(PYTHON) -m gotbias.layout.symmetry $<
 
 signoff: $(SIGNED)
-	@$(START); signoff run signoff/fbdac.toml; status=$$?; $(call took,signoff run)
+	@$(START); signoff run -j $(SIGNOFF_CORES) signoff/fbdac.toml; status=$$?; $(call took,signoff run)
 
 test: $(SIGNED)
 	@$(START); $(PYTHON) -m pytest -q; status=$$?; $(call took,pytest)
-	@$(START); signoff run signoff/fbdac.toml; status=$$?; $(call took,signoff run)
+	@$(START); signoff run -j $(SIGNOFF_CORES) signoff/fbdac.toml; status=$$?; $(call took,signoff run)
 
 clean:
 	rm -rf build

@@ -51,7 +51,7 @@ Each stage of CI and of these targets prints its wall time, its core-seconds (us
 | compare-mutations | the comparison on patched copies of the tree, one for each deliberate test bug in tests/cases/compare_*.patch, summary in build/mutations/summary.md (not part of test) |
 | bench-size | times the table load, the interpolation and a whole sizing run against the engine of d710a54, which it takes from git (not part of test, because the old engine alone runs for minutes) |
 | symmetry | the common-centroid check of the bank layout (gotbias.layout.symmetry) |
-| signoff | `signoff run signoff/fbdac.toml` after every target that test runs except pytest (the default target) |
+| signoff | `signoff run -j N signoff/fbdac.toml` after every target that test runs except pytest (the default target); N is the cores times the number of faults, because signoff gives each fault an equal share of N and a fault keeps its share when the others end |
 | test | tables, mismatch, netlist, gds, symmetry, check-size, compare, pytest and the whole signoff run |
 | clean | removes build/ |
 
