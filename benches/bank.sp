@@ -83,7 +83,7 @@ set num_threads=1
 option klu
 
 * klu takes pivots down to a tenth of the column's largest. At the default of a thousandth the
-* operating point at 0.75 V on path 0 of the rc-extracted bank failed gmin and source stepping and
+* operating point at 0.75 V of the rc-extracted bank, units on OUTP and OUTN, failed gmin and source stepping and
 * hung in the transient op past signoff's 30 minutes, where the default solver converged at once
 option pivrel=0.1
 

@@ -184,7 +184,7 @@ bank_own_sigma judges the mismatch of the units among themselves. Each unit's cu
 
 tests/test_bank_bench.py checks the solution against a steps file that the test builds from known unit currents, against one operating point with all eight units on OUTP (the sum of the eight solved currents within 1e-4), and the output resistance of unit 0 against a transfer-function analysis with unit 0 alone on OUTP (within 1 %), on the schematic netlist at tt, 27 C, 1.08 V. It also checks the spread and drop against a bank with one unit 2 % wide and one 2 % narrow, that a swapper wired to the wrong gate or output fails the rows, and the mean of 16 samples against 0.965 times the unit's own sigma that the engine predicts at the same point, within 20 %.
 
-The bench sets KLU's pivot threshold (pivrel) to 0.1. In a ``signoff run --only spec`` in the work tree during the change to 5 um fingers (its log was not kept), the operating point at 0.75 V on path 0 of the rc-extracted bank failed gmin and source stepping at the default of 0.001 and ran in the transient operating point past signoff's 30-minute limit. On that deck the default solver converged in about a second, and so did KLU with pivrel 0.1, and a whole run agreed with the default solver to 1e-6. tests/test_bank_bench.py keeps comparing KLU with the default solver on the schematic netlist.
+The benches set KLU's pivot threshold (pivrel) to 0.1. In a ``signoff run --only spec`` in the work tree during the change to 5 um fingers (its log was not kept), the operating point at 0.75 V of the rc-extracted bank, with the units on OUTP and OUTN in the bench of that time, failed gmin and source stepping at the default of 0.001 and ran in the transient operating point past signoff's 30-minute limit. On that deck the default solver converged in about a second, and so did KLU with pivrel 0.1, and a whole run agreed with the default solver to 1e-6. tests/test_bank_bench.py keeps comparing KLU with the default solver on the schematic netlist.
 
 The fault unit_area_quarter_bank applies tests/faults/unit_area_quarter.patch, which halves the width and the length of MS in design/fbdac.sizes.toml, rebuilds netlist and layout and must make bank_own_sigma fail. The same patch will serve the fault unit_area_quarter of the top cell's sigma rows, which stays open until the top cell exists.
 
