@@ -1,7 +1,19 @@
-PYTHON ?= python3
 XSCHEM ?= xschem
 CORES ?= $(shell nproc)
 export PDK = ihp-sg13g2
+
+# the project's packages go into build/venv, made from the machine's python when it is missing or older than
+# pyproject.toml. PYTHON given on the command line or in the environment is used as it is. PYTHON is exported
+# and the venv's bin goes first on PATH, so that the makes that signoff runs in its copies of the tree and
+# the post scripts of its benches (python3) use the same interpreter
+VENV = build/venv
+VENV_BASE ?= $(or $(PYTHON_EXE),python3)
+ifeq ($(origin PYTHON),undefined)
+PYTHON = $(CURDIR)/$(VENV)/bin/python
+SETUP = $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+endif
+export PYTHON
 
 CELLS_SCH = fbdac_unit fbdac_bank
 CELLS_GDS = fbdac_bank
@@ -48,43 +60,50 @@ echo "=== $(1) took $$(( (wall + 500) / 1000 )) s, $$(( (core + 500) / 1000 )) c
   "$$(( (two + 500) / 1000 )) s on two cores"; exit $$status
 endef
 
-.PHONY: all netlist gds tables mismatch size check-size compare compare-mutations bench-size signoff symmetry \
-  test clean
+.PHONY: all setup netlist gds tables mismatch size check-size compare compare-mutations bench-size signoff \
+  symmetry test clean
 
 all: signoff
+
+setup: $(SETUP)
+
+$(VENV)/installed: pyproject.toml
+	@$(START); $(VENV_BASE) -m venv $(VENV) && $(VENV)/bin/python -m pip install -q --upgrade pip && \
+	$(VENV)/bin/python -m pip install -q -e '.[test]' && touch $@; status=$$?; $(call took,python packages)
 
 netlist: $(NETLISTS)
 
 gds: $(LAYOUTS)
 
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc design/fbdac.sizes.toml
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc design/fbdac.sizes.toml \
+  | $(SETUP)
 	@mkdir -p build/netlist
 	$(PYTHON) -m gotbias.schematic netlist $* $@
 
-build/gds/fbdac_bank.gds: design/fbdac.sizes.toml $(wildcard gotbias/layout/*.py)
+build/gds/fbdac_bank.gds: design/fbdac.sizes.toml $(wildcard gotbias/layout/*.py) | $(SETUP)
 	@mkdir -p build/gds
 	$(PYTHON) -m gotbias.layout.bank design/fbdac.sizes.toml $@
 
 # one ngspice process a device and corner, one process a core
-tables:
+tables: | $(SETUP)
 	@$(START); $(MAKE) --no-print-directory -j$(CORES) $(TABLES) $(BINARIES) && \
 	$(MAKE) --no-print-directory doc/gmid.png; status=$$?; $(call took,tables)
 
-build/tables/%.csv: gotbias/tables.py gotbias/spice.py gotbias/kit.py
+build/tables/%.csv: gotbias/tables.py gotbias/spice.py gotbias/kit.py | $(SETUP)
 	@mkdir -p build/tables
 	$(PYTHON) -m gotbias.tables $* $@
 
 # the binary copy that the lookup reads, stamped with the size and time of its csv
-build/tables/%.npz: build/tables/%.csv gotbias/lookup.py
+build/tables/%.npz: build/tables/%.csv gotbias/lookup.py | $(SETUP)
 	$(PYTHON) -m gotbias.lookup $* $<
 
-doc/gmid.png: build/tables/nmos_tt.csv build/tables/pmos_tt.csv gotbias/plots.py gotbias/lookup.py
+doc/gmid.png: build/tables/nmos_tt.csv build/tables/pmos_tt.csv gotbias/plots.py gotbias/lookup.py | $(SETUP)
 	$(PYTHON) -m gotbias.plots $@
 
 mismatch: build/tables/mismatch.csv
 
 build/tables/mismatch.csv: gotbias/mismatch.py gotbias/tables.py gotbias/spice.py gotbias/kit.py gotbias/lookup.py \
-  build/tables/nmos_tt.npz build/tables/pmos_tt.npz
+  build/tables/nmos_tt.npz build/tables/pmos_tt.npz | $(SETUP)
 	@mkdir -p build/tables
 	@$(START); $(PYTHON) -m gotbias.mismatch --workers $(CORES) $@; status=$$?; $(call took,mismatch)
 
@@ -104,7 +123,7 @@ compare: tables mismatch build/compare/passed
 
 # written only when the comparison passes, so that a copy of the tree with its build finds it up to date
 # and a copy with a patched input compares again
-build/compare/passed: $(COMPARED)
+build/compare/passed: $(COMPARED) $(SETUP)
 	@rm -f $@
 	@$(START); $(PYTHON) -m gotbias compare --workers $(CORES) && touch $@; status=$$?; $(call took,compare)
 
@@ -143,13 +162,13 @@ bench-size: tables mismatch
 	git archive $(BENCH_BEFORE) signoff/fbdac.limits.toml | tar -x -C build/bench/before
 	$(PYTHON) -m gotbias.benchmark build/bench/before
 
-symmetry: build/gds/fbdac_bank.gds
+symmetry: build/gds/fbdac_bank.gds | $(SETUP)
 	$(PYTHON) -m gotbias.layout.symmetry $<
 
-signoff: $(SIGNED)
+signoff: $(SIGNED) | $(SETUP)
 	@$(START); signoff run -j $(SIGNOFF_CORES) signoff/fbdac.toml; status=$$?; $(call took,signoff run)
 
-test: $(SIGNED)
+test: $(SIGNED) | $(SETUP)
 	@$(START); $(PYTHON) -m pytest -q; status=$$?; $(call took,pytest)
 	@$(START); signoff run -j $(SIGNOFF_CORES) signoff/fbdac.toml; status=$$?; $(call took,signoff run)
 

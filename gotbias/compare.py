@@ -9,7 +9,7 @@ import numpy as np
 
 from gotbias import kit, lookup, spice
 from gotbias.sizing import conditions, distribution, predictions, reference, sizes_file
-from gotbias.sizing.devices import FINGER_W, Design, Device
+from gotbias.sizing.devices import FINGER_W, MIRROR_FINGERS, Design, Device
 from gotbias.sizes import SizesError
 
 CORNERS = ("tt", "ss", "ff")
@@ -27,11 +27,14 @@ UNITS = 4
 DESIGNS = ("nominal", "cascode_l_min")
 
 TOLERANCE = {"current_ua": 0.10, "rout_mohm": 0.25, "own_sigma_pct": 0.25, "shared_sigma_pct": 0.25,
-             "vbc_v": 0.05, "vbp_v": 0.05, "vbpc_v": 0.05, "supply_ua": 0.10, "line_pct_v": 0.25}
+             "vbc_v": 0.05, "vbp_v": 0.05, "vbpc_v": 0.05, "master_vsd_v": 0.05, "vbc_vsd_v": 0.05,
+             "tail_vsd_v": 0.05, "supply_ua": 0.10, "line_pct_v": 0.25}
 
-# figures of the distribution alone, the same for both designs, so compared once
-DISTRIBUTION = ("vbc_v", "vbp_v", "vbpc_v", "supply_ua")
-SCALE = {"vbc_v": 1.0, "vbp_v": 1.0, "vbpc_v": 1.0, "supply_ua": 1e6}
+# figures of the distribution alone, the same for both designs, so compared once. The source-drain voltage
+# of each pmos output under its cascode is set by the cascode's body effect, which no other figure shows
+DISTRIBUTION = ("vbc_v", "vbp_v", "vbpc_v", "master_vsd_v", "vbc_vsd_v", "tail_vsd_v", "supply_ua")
+SCALE = {"vbc_v": 1.0, "vbp_v": 1.0, "vbpc_v": 1.0, "master_vsd_v": 1.0, "vbc_vsd_v": 1.0, "tail_vsd_v": 1.0,
+         "supply_ua": 1e6}
 FAILED = "engine and ngspice disagree"
 
 
@@ -60,14 +63,14 @@ def netlist(design: Design, units: list) -> list:
     """The sized distribution fed by an ideal reference current, and one unit of each design in units."""
     finger = Device("nmos", FINGER_W, design.ms.l, 1)
     lines = ["* pmos mirror: reference branch, cascode bias, outputs to the master, vbc and the loop tail"]
-    lines += [mos("pref", "pref", "vbp", "vdd", design.mirror, distribution.MIRROR_FINGERS["reference"]),
-              mos("pcref", "vbp", "vbpc", "pref", design.mirror_cascode, distribution.MIRROR_FINGERS["reference"]),
+    lines += [mos("pref", "pref", "vbp", "vdd", design.mirror, MIRROR_FINGERS["reference"]),
+              mos("pcref", "vbp", "vbpc", "pref", design.mirror_cascode, MIRROR_FINGERS["reference"]),
               f"iref vbp 0 dc {reference.REFERENCE_UA}u",
               mos("pbias", "vbpc", "vbpc", "vdd", design.mirror_bias),
               mos("sink", "vbpc", "vbn", "0", design.mirror_sink)]
-    lines += pmos_output("master", "dm", design, distribution.MIRROR_FINGERS["master"])
+    lines += pmos_output("master", "dm", design, MIRROR_FINGERS["master"])
     lines += pmos_output("vbc", "vbc", design, design.vbc_fingers)
-    lines += pmos_output("tail", "vbt", design, distribution.MIRROR_FINGERS["loop"])
+    lines += pmos_output("tail", "vbt", design, MIRROR_FINGERS["loop"])
 
     lines += ["* master with its drain held at vmid by the loop"]
     lines += [mos(f"msm{j}", "sm", "vbn", "0", finger) for j in range(design.segments)]
@@ -138,6 +141,8 @@ def deck(design: Design, corner: str, temp: float = TEMP) -> str:
                   "let line = v(vbc)", f"echo vbc_{tag} = $&line",
                   "let line = v(vbp)", f"echo vbp_{tag} = $&line",
                   "let line = v(vbpc)", f"echo vbpc_{tag} = $&line"]
+        for output in ("master", "vbc", "tail"):
+            lines += [f"let line = v(vdd) - v(p{output})", f"echo {output}_vsd_{tag} = $&line"]
         for k in range(len(units)):
             lines += [f"let unit = -i(vo{k})", f"echo current_{k}_{tag} = $&unit"]
         lines += ["alter @vheld[acmag] = 1", "ac lin 1 1 1"]

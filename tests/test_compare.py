@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from gotbias import compare, spice
-from gotbias.sizing import conditions, distribution, predictions, reference, sizes_file
+from gotbias.sizing import conditions, devices, distribution, predictions, reference, sizes_file
 from gotbias.compare import Row
 from raw_files import join_raw
 
@@ -151,7 +151,8 @@ def test_copies_deck_saves_what_copy_currents_reads(design):
 def nominal_lines(conductance=(3e-7, 5e-7), current=(2.0e-05, 1.8e-05)):
     lines = []
     for tag in (45, 75):
-        lines += [f"supply_{tag} = 5.1e-05", f"vbc_{tag} = 0.55", f"vbp_{tag} = 0.62", f"vbpc_{tag} = 0.41"]
+        lines += [f"supply_{tag} = 5.1e-05", f"vbc_{tag} = 0.55", f"vbp_{tag} = 0.62", f"vbpc_{tag} = 0.41",
+                  f"master_vsd_{tag} = 0.21", f"vbc_vsd_{tag} = 0.23", f"tail_vsd_{tag} = 0.19"]
         for k, (low, high) in enumerate(((1.99e-05, 2.01e-05), (1.78e-05, 1.83e-05))):
             lines += [f"current_{k}_{tag} = {current[k]}", f"conductance_{k}_{tag} = {conductance[k]}",
                       f"current_low_{k}_{tag} = {low}", f"current_high_{k}_{tag} = {high}"]
@@ -200,6 +201,7 @@ def test_measured_figures_by_hand(copies):
     assert point["vbc_v"] == pytest.approx(0.55)
     assert point["vbp_v"] == pytest.approx(0.62)
     assert point["vbpc_v"] == pytest.approx(0.41)
+    assert (point["master_vsd_v"], point["vbc_vsd_v"], point["tail_vsd_v"]) == pytest.approx((0.21, 0.23, 0.19))
     assert point["supply_ua"] == pytest.approx(51.0)
 
     # 0.2 uA over 20 uA and 0.24 V
@@ -235,7 +237,7 @@ def test_deck_echoes_every_figure_that_measured_reads(design):
     assert set(echoed) == {line.split(" = ")[0] for line in nominal_lines()}
 
 
-@pytest.mark.parametrize("name", ["current_high_1_75", "vbpc_45", "conductance_0_75"])
+@pytest.mark.parametrize("name", ["current_high_1_75", "vbpc_45", "conductance_0_75", "tail_vsd_75"])
 def test_missing_figure_fails(copies, name):
     lines = [line for line in nominal_lines() if not line.startswith(f"{name} = ")]
     with pytest.raises(spice.SpiceError, match=f"{name} was not printed"):
@@ -336,8 +338,8 @@ def test_comparison_that_agrees_runs_every_stage(staged, tmp_path):
     table, missing, left = compare.run(SIZES, tmp_path, 2)
     assert staged["batches"] == batches(5)
     assert missing == [] and left == []
-    assert len(table) == 204 and all(row.ok for row in table)
-    assert "all 204 figures within tolerance" in compare.report(table, missing, left)
+    assert len(table) == 258 and all(row.ok for row in table)
+    assert "all 258 figures within tolerance" in compare.report(table, missing, left)
 
 
 def test_disagreement_at_the_first_point_stops_the_comparison(staged, tmp_path):
@@ -406,6 +408,19 @@ def test_rows_ask_the_engine_about_their_own_design(monkeypatch, design):
                                                                        ("cascode_l_min", 18.0, 18.0)]
 
 
+@pytest.mark.parametrize("output", ["master", "vbc", "tail"])
+def test_source_drain_voltage_is_read_across_the_mirror_device_under_its_cascode(design, output):
+    lines = compare.netlist(design, [design])
+    mirror = next(line.split() for line in lines if line.startswith(f"xp{output} "))
+    cascode = next(line.split() for line in lines if line.startswith(f"xpc{output} "))
+
+    # drain, gate, source: the mirror device from vdd on vbp, the cascode on vbpc with its source there
+    assert mirror[1:4] == [f"p{output}", "vbp", "vdd"]
+    assert cascode[2:4] == ["vbpc", f"p{output}"]
+    text = compare.deck(design, "tt", 27)
+    assert f"let line = v(vdd) - v(p{output})\necho {output}_vsd_45 = $&line" in text
+
+
 def test_netlist_holds_the_sized_devices(design):
     short = predictions.cascode_at_minimum(design)
     lines = compare.netlist(design, [design, short, design])
@@ -418,4 +433,4 @@ def test_netlist_holds_the_sized_devices(design):
     assert f"l={short.mc.l:.4f}u" in cascodes["xmc1"]
     assert f"iref vbp 0 dc {reference.REFERENCE_UA}u" in lines
     master = [line for line in lines if line.startswith("xpmaster ")]
-    assert f"ng={distribution.MIRROR_FINGERS['master']}" in master[0]
+    assert f"ng={devices.MIRROR_FINGERS['master']}" in master[0]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from gotbias import mismatch
-from gotbias.sizing import distribution, matching, sizes_file
+from gotbias.sizing import devices, distribution, matching, sizes_file
 from gotbias.sizing.conditions import Case
 from gotbias.sizing.devices import Device, Op
 from gotbias.sizing.matching import Element
@@ -88,7 +88,7 @@ def test_reference_and_master_pmos_cancel(nominal):
     assert abs(found.threshold[0, reference]) == pytest.approx(abs(found.threshold[0, master]), rel=0.02)
 
     # per unit of error current the reference weighs twice, having half the master's fingers
-    ratio = distribution.MIRROR_FINGERS["master"] / distribution.MIRROR_FINGERS["reference"]
+    ratio = devices.MIRROR_FINGERS["master"] / devices.MIRROR_FINGERS["reference"]
     raw = matching.sensitivities(found.elements)
     assert raw[0, reference] / raw[0, master] == pytest.approx(-ratio, rel=0.02)
 

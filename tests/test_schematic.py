@@ -212,6 +212,24 @@ def test_unknown_cell_fails(tmp_path):
     assert not output.exists()
 
 
+def test_netlist_without_pwd_in_the_environment(tmp_path, monkeypatch):
+    # a shell started with env -i exports no PWD, which the kit's xschemrc reads
+    monkeypatch.delenv("PWD", raising=False)
+    output = schematic.netlist("fbdac_unit", tmp_path / "fbdac_unit.spice")
+    assert ".subckt fbdac_unit " in output.read_text()
+
+
+def test_kit_rc_without_pwd_fails_where_the_project_rc_does_not(tmp_path, monkeypatch):
+    library = tmp_path / "xschem"
+    shutil.copytree(ROOT / "xschem", library)
+    rc = library / "xschemrc"
+    rc.write_text(re.sub(r"if \{!\[info exists env\(PWD\)\]\} \{\n.*?\n\}\n", "", rc.read_text(), flags=re.S))
+    assert "info exists env(PWD)" not in rc.read_text()
+    monkeypatch.delenv("PWD", raising=False)
+    with pytest.raises(schematic.SchematicError, match="PWD"):
+        schematic.netlist("fbdac_unit", tmp_path / "fbdac_unit.spice", library)
+
+
 def test_missing_xschem_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("XSCHEM", "noxschem")
     with pytest.raises(schematic.SchematicError, match="not on PATH"):

@@ -1,3 +1,4 @@
+import ast
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -203,9 +204,9 @@ def test_absent_sizes_file_fails(tmp_path):
 def test_master_to_unit_ratio_by_hand(design):
     # eight pmos fingers of 2.5 uA feed the master; a unit of the master's width copies 20 uA,
     # and a master of twice the width halves the unit current
-    assert distribution.MIRROR_FINGERS["master"] * distribution.FINGER_UA == pytest.approx(20.0)
+    assert devices.MIRROR_FINGERS["master"] * devices.FINGER_UA == pytest.approx(20.0)
     nominal = distribution.chain_at(design, Case("tt", 27, 1.2, 0.6))
-    hand = distribution.MIRROR_FINGERS["master"] * distribution.FINGER_UA * design.ms.w / design.master_ms.w
+    hand = devices.MIRROR_FINGERS["master"] * devices.FINGER_UA * design.ms.w / design.master_ms.w
     assert nominal.unit["current"] * 1e6 == pytest.approx(hand, rel=0.01)
 
     wide = replace(design, master_ms=Device("nmos", design.master_ms.w * 2, design.master_ms.l,
@@ -277,3 +278,54 @@ def test_whole_sizing_is_identical_on_one_and_eight_workers():
             workers.stop()
     assert found[0] == found[1]
     assert sizes_file.text(found[0]) == SIZES.read_text()
+
+
+# module structure
+
+def sizing_imports(folder: Path) -> dict:
+    """The gotbias.sizing modules that each module of folder imports, at any depth of its code."""
+    graph = {}
+    for path in sorted(folder.glob("*.py")):
+        found = set()
+        for node in ast.walk(ast.parse(path.read_text(), str(path))):
+            if isinstance(node, ast.ImportFrom) and node.module == "gotbias.sizing":
+                found |= {alias.name for alias in node.names}
+            elif isinstance(node, ast.ImportFrom) and (node.module or "").startswith("gotbias.sizing."):
+                found.add(node.module.split(".")[2])
+            elif isinstance(node, ast.Import):
+                found |= {alias.name.split(".")[2] for alias in node.names if alias.name.startswith("gotbias.sizing.")}
+        graph[path.stem] = found - {path.stem}
+    return graph
+
+
+def circle(graph: dict) -> list:
+    """One chain of imports that comes back to where it started, or an empty list."""
+    done = set()
+
+    def visit(name, path):
+        if name in path:
+            return path[path.index(name):] + [name]
+        if name in done or name not in graph:
+            return []
+        for other in sorted(graph[name]):
+            found = visit(other, path + [name])
+            if found:
+                return found
+        done.add(name)
+        return []
+    for name in sorted(graph):
+        found = visit(name, [])
+        if found:
+            return found
+    return []
+
+
+def test_sizing_modules_import_no_circle():
+    assert circle(sizing_imports(ROOT / "gotbias" / "sizing")) == []
+
+
+def test_an_import_circle_inside_a_function_is_found(tmp_path):
+    (tmp_path / "first.py").write_text("from gotbias.sizing import second\n")
+    (tmp_path / "second.py").write_text("def late():\n    from gotbias.sizing.first import VALUE\n")
+    (tmp_path / "third.py").write_text("import gotbias.sizing.first\n")
+    assert circle(sizing_imports(tmp_path)) == ["first", "second", "first"]

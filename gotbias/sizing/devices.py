@@ -18,6 +18,11 @@ L_STEP = 0.01
 
 OP_NAMES = ("id", "gm", "gds", "gmb", "vdsat")
 
+# the pmos mirror is drawn in fingers of one current; the distribution, the mismatch network and the sizes
+# file all count them
+FINGER_UA = 2.5
+MIRROR_FINGERS = {"reference": 4, "master": 8, "loop": 1}
+
 # roots are found to 0.1 uV, far inside the printed figures, and within a fixed count of steps
 TOLERANCE = 1e-7
 STEPS = 200

@@ -7,12 +7,10 @@ from scipy.optimize import minimize_scalar
 from gotbias import tables
 from gotbias.sizing import reference, unit
 from gotbias.sizing.conditions import SCALES, VDD, VMID, VOUT, Batch, Case, SizingError, mos_corners
-from gotbias.sizing.devices import (FINGER_W, L_MAX, L_MIN, Design, Device, Op, columns, current, diode, gate, grid,
-                                    kept, op, settle, solve, widened)
+from gotbias.sizing.devices import (FINGER_UA, FINGER_W, L_MAX, L_MIN, MIRROR_FINGERS, Design, Device, Op, columns,
+                                    current, diode, gate, grid, kept, op, settle, solve, widened)
 from gotbias.sizing.workers import each
 
-FINGER_UA = 2.5
-MIRROR_FINGERS = {"reference": 4, "master": 8, "loop": 1}
 VBC_FINGERS = (3, 4)
 
 # operating targets at tt, 27 C

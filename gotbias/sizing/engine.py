@@ -7,7 +7,7 @@ from pathlib import Path
 from gotbias import lookup, mismatch
 from gotbias.sizing import checks, distribution, predictions, report, sizes_file, unit, workers
 from gotbias.sizing.conditions import VDD_NOMINAL, VMID, Case, SizingError
-from gotbias.sizing.devices import FINGER_W, Design, Device, finger_length_at_tt
+from gotbias.sizing.devices import FINGER_UA, FINGER_W, Design, Device, finger_length_at_tt
 
 REPORT = sizes_file.ROOT / "doc" / "engine_report.rst"
 
@@ -15,7 +15,7 @@ REPORT = sizes_file.ROOT / "doc" / "engine_report.rst"
 def size() -> Design:
     ms, segments = unit.size_source()
     swapper = unit.size_swapper()
-    finger = distribution.FINGER_UA * 1e-6
+    finger = FINGER_UA * 1e-6
     half = finger / 2
     mirror = Device("pmos", FINGER_W, finger_length_at_tt("pmos", distribution.MIRROR_GM_ID, finger, 0.2))
     pmos_cascode = Device("pmos", FINGER_W,

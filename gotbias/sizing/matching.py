@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from gotbias import lookup, mismatch
-from gotbias.sizing.devices import TABLE, Design, Device, Op, widened
+from gotbias.sizing.devices import MIRROR_FINGERS, TABLE, Design, Device, Op, widened
 
 # the unit's own share of the matching budget, and the specification's limit
 OWN_SIGMA_PCT = 0.35
@@ -169,9 +169,6 @@ def unit_elements(design: Design, unit: dict) -> list:
 
 def elements(design: Design, point) -> list:
     """The distribution fed by an ideal reference current, its drain loop and one unit, as a chain gives them."""
-    # distribution imports this module through unit
-    from gotbias.sizing.distribution import MIRROR_FINGERS
-
     bias, pmos, loop = point.pmos["bias"], point.pmos, point.loop
     mirror, cascode = design.mirror, design.mirror_cascode
     found = [

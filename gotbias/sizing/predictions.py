@@ -98,6 +98,7 @@ def hot_headroom(design: Design) -> list:
 
 def predict(design: Design, corner: str, temp: float, vout: float, vdd: float = VDD_NOMINAL) -> dict:
     """Unit current (uA), rout (Mohm), the unit's own and shared sigma over mean (%), VBC, VBP and VBPC (V),
+    the source-drain voltage of the pmos outputs to the master, the VBC branch and the loop tail (V),
     the distribution's supply current (uA) and the unit current's change over the supply range (%/V) at one point,
     with the reference ideal and untrimmed."""
     point, low, high = distribution.chains_of(design, [Case(corner, temp, vdd, vout), Case(corner, temp, min(VDD), vout),
@@ -112,6 +113,9 @@ def predict(design: Design, corner: str, temp: float, vout: float, vdd: float = 
         "vbc_v": point.vbc,
         "vbp_v": point.pmos["bias"].vbp,
         "vbpc_v": point.pmos["bias"].vbpc,
+        "master_vsd_v": point.pmos["master pmos"].vds,
+        "vbc_vsd_v": point.pmos["vbc pmos"].vds,
+        "tail_vsd_v": point.loop["tail diode pmos"].vds,
         "supply_ua": distribution.supply_current(point) * 1e6,
         "line_pct_v": 100 * (high.unit["current"] - low.unit["current"]) / (amps * (max(VDD) - min(VDD))),
     }

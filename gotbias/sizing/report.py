@@ -1,7 +1,7 @@
 from gotbias import tables
 from gotbias.sizing.conditions import CURRENT_SPREAD, VDD, VOUT
-from gotbias.sizing.devices import Design
-from gotbias.sizing.distribution import FINGER_UA, MIRROR_FINGERS, Chain
+from gotbias.sizing.devices import FINGER_UA, MIRROR_FINGERS, Design
+from gotbias.sizing.distribution import Chain
 from gotbias.sizing.matching import SIGMA_LIMIT_PCT, TRIM_STEP_PCT
 from gotbias.sizing.predictions import FAULT_FLAG, SUPPLY_LIMIT_UA, flagged
 from gotbias.sizing.reference import REFERENCE_UA

@@ -3,8 +3,7 @@ from pathlib import Path
 
 from gotbias import sizes
 from gotbias.sizing.conditions import ROOT
-from gotbias.sizing.devices import FINGER_W, Design, Device
-from gotbias.sizing.distribution import FINGER_UA, MIRROR_FINGERS
+from gotbias.sizing.devices import FINGER_UA, FINGER_W, MIRROR_FINGERS, Design, Device
 from gotbias.sizing.reference import REFERENCE_UA
 
 SIZES = ROOT / "design" / "fbdac.sizes.toml"

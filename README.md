@@ -30,17 +30,18 @@ A design is signed off only when the last line of `signoff run` is SIGNOFF PASS.
 
 ## Building
 
-Two commands do everything on a fresh machine:
+A fresh machine needs the tools of the Tools table on PATH, with Python 3.11 as `python3`, PDK_ROOT set to the folder that holds ihp-sg13g2, and PyPI within reach for the Python packages. Two commands then do everything else:
 
     make        # tables, netlists, layout, symmetry check, engine check and comparison, and the whole signoff run
     make test   # the same with pytest before the signoff run
 
-Both build everything that `signoff run` reads, so they end with the same verdict. CI calls `bash .ci/run`, which first installs what these commands use.
+Both first make build/venv, a virtual environment with the project and the Python packages of pyproject.toml, when it is missing or older than pyproject.toml, and run every Python step with its interpreter. `make PYTHON=...` uses the given interpreter instead and makes no environment. Both build everything that `signoff run` reads, so they end with the same verdict. CI calls `bash .ci/run`, which installs make from Debian's packages, checks that the tools are on PATH and then runs `make test`.
 
 Each stage of CI and of these targets prints its wall time, its core-seconds (user and system time of the stage and of its children) and a projection for two cores. The projection is the greater of the wall time and half the core-seconds. It holds for a stage that ran on two cores or more and keeps two of them busy. At the end .ci/run prints the sum of the core-seconds and of the projections.
 
 | target | result |
 |---|---|
+| setup | build/venv with the project and its Python packages, made from `python3` (or PYTHON_EXE where it is set) and remade when pyproject.toml is newer; every target that runs Python needs it |
 | tables | gm/ID tables build/tables/{nmos,pmos}_{tt,ss,ff,sf,fs}.csv, one ngspice process a file and a core, a binary copy of each (.npz) that the lookup reads, then doc/gmid.png (doc/tables.rst) |
 | mismatch | Avt, Abeta and the sigma of drawn length fitted from the kit's Monte Carlo, build/tables/mismatch.csv with its geometries beside it |
 | netlist | build/netlist/*.spice from the xschem schematics |
@@ -52,7 +53,7 @@ Each stage of CI and of these targets prints its wall time, its core-seconds (us
 | bench-size | times the table load, the interpolation and a whole sizing run against the engine of d710a54, which it takes from git (not part of test, because the old engine alone runs for minutes) |
 | symmetry | the common-centroid check of the bank layout (gotbias.layout.symmetry) |
 | signoff | `signoff run -j N signoff/fbdac.toml` after every target that test runs except pytest (the default target); N is the cores times the number of faults, because signoff gives each fault an equal share of N and a fault keeps its share when the others end |
-| test | tables, mismatch, netlist, gds, symmetry, check-size, compare, pytest and the whole signoff run |
+| test | setup, tables, mismatch, netlist, gds, symmetry, check-size, compare, pytest and the whole signoff run |
 | clean | removes build/ |
 
 GDS, netlists, tables and every other generated file go to build/ and are never committed. The exceptions are doc/gmid.png, which `make tables` draws from the tables with gotbias.plots, and design/fbdac.sizes.toml with doc/engine_report.rst, which `make size` writes. They are committed so that they can be read without a build, and each says that it is generated.
