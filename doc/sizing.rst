@@ -159,7 +159,7 @@ Comparison with ngspice
 
 ``make compare`` runs gotbias.compare on two designs: the sizes file as it stands (nominal), and the same sizes with the cascode of every unit at 0.13 um (cascode_l_min, the sizes of the fault of that name). Both share one distribution, fed by an ideal 10 uA reference and an ideal 0.6 V loop input, so each deck holds one unit of each design.
 
-At tt, ss and ff, at -40, 27 and 85 C and at vout 0.45 and 0.75 V, an operating point at VDD 1.2 V gives the unit currents, VBC, VBP, VBPC and the current from VDD, the small-signal conductance at 1 Hz gives the output resistance, and two more operating points at 1.08 and 1.32 V give the line figure, the change of the unit current over that range per volt and per unit current. With an ideal reference the line figure is set by the output resistance of the pmos mirror outputs and of the unit, so it is a figure that the pmos devices set.
+At tt, ss and ff, at -40, 27 and 85 C and at vout 0.45 and 0.75 V, an operating point at VDD 1.2 V gives the unit currents, VBC, VBP, VBPC, the current from VDD and the source-drain voltage of the pmos mirror device under the cascode of each output to the master, the VBC branch and the loop tail, the small-signal conductance at 1 Hz gives the output resistance, and two more operating points at 1.08 and 1.32 V give the line figure, the change of the unit current over that range per volt and per unit current. With an ideal reference the line figure is set by the output resistance of the pmos mirror outputs and of the unit, so it is a figure that the pmos devices set. The source-drain voltage under each cascode is VBPC plus the cascode's source-gate voltage, taken from VDD. The cascode sits at a source-bulk voltage of about 0.2 V, so this voltage carries the pmos body effect, which no other figure shows.
 
 At 27 C the mismatch decks hold 100 copies of the distribution at each corner, in four runs of 25 copies with seeds 41 to 44, each copy driving four units of each design. The own sigma is the pooled spread of the units within the copies, with 300 degrees of freedom. The shared sigma is the spread of the copies' means less the own variance over four, so its own error is about 7 %. The copies' currents are written to binary raw files, because an echo of each of 800 currents took longer than the operating point.
 
@@ -172,12 +172,12 @@ At 27 C the mismatch decks hold 100 copies of the distribution at each corner, i
      - 10 %
    * - output resistance, own and shared sigma over mean, line figure
      - 25 %
-   * - VBC, VBP, VBPC
+   * - VBC, VBP, VBPC, source-drain voltage of the three pmos outputs under their cascodes
      - 5 %
 
-VBC, VBP, VBPC and the current from VDD do not depend on the unit, so they are compared for the nominal design only. Every other figure is compared for both.
+VBC, VBP, VBPC, the three source-drain voltages and the current from VDD do not depend on the unit, so they are compared for the nominal design only. Every other figure is compared for both.
 
-In the CI runs of 6d2382e, on two and on six cores, which wrote identical reports, all 204 figures agreed:
+In the comparisons of commit 1e48e6a run by ``make`` on a fresh clone held to six cores and by ``bash .ci/run`` on fresh clones on two and on eight cores, which wrote identical reports, all 258 figures agreed. The 204 figures that the CI runs of 6d2382e also compared have the same ratios to the printed digits.
 
 .. list-table:: Engine over ngspice, least and greatest ratio over the compared points
    :header-rows: 1
@@ -210,6 +210,10 @@ In the CI runs of 6d2382e, on two and on six cores, which wrote identical report
      - 1.000
      -
      - 0.5357, 0.7061, 0.5208 V and the same
+   * - source-drain voltage under the cascode of the outputs to the master, the VBC branch and the loop tail
+     - 1.000
+     -
+     - 0.227, 0.2275, 0.229 V and the same
    * - current from VDD
      - 0.999 to 1.000
      -
@@ -235,13 +239,43 @@ The command prints both values and their ratio for every point, writes build/com
      - the four mismatch decks of one corner, a stage for each corner
      - own and shared sigma at that corner
 
-The decks start from the engine's node voltages, so the engine is asked at every point of a stage before its decks run. Where it gives no figure, the command reports those points and fails without running the stage. The engine is asked only at tt and 27 C before the first deck, and at every other point before the second stage. The decks of a stage run side by side on the workers. Each copies stage holds four decks, which keep one, two or four workers busy but leave some of three, or of more than four, idle. A design that passes runs every stage, so ``make test`` still compares all 204 figures.
+The decks start from the engine's node voltages, so the engine is asked at every point of a stage before its decks run. Where it gives no figure, the command reports those points and fails without running the stage. The engine is asked only at tt and 27 C before the first deck, and at every other point before the second stage. The decks of a stage run side by side on the workers. Each copies stage holds four decks, which keep one, two or four workers busy but leave some of three, or of more than four, idle. A design that passes runs every stage, so ``make test`` still compares all 258 figures.
 
-``make compare`` writes the file build/compare/passed only when the comparison passes. Every input of the comparison is a prerequisite of that file: the sources under gotbias/ and gotbias/sizing/, design/fbdac.sizes.toml, signoff/fbdac.limits.toml, the binary tables, build/tables/mismatch.csv, the ngspice executable and the kit's .spiceinit, MOS models and OSDI files. The comparison is therefore run again only when one of them is newer than the last pass.
+``make compare`` writes the file build/compare/passed only when the comparison passes. Every input of the comparison is a prerequisite of that file: the sources under gotbias/ and gotbias/sizing/, design/fbdac.sizes.toml, signoff/fbdac.limits.toml, the binary tables, build/tables/mismatch.csv, the ngspice executable and the kit's .spiceinit, MOS models and OSDI files, and, where make runs its own build/venv, the stamp that the venv's installation leaves. The comparison is therefore run again only when one of them is newer than the last pass.
 
 The fault nmos_table_swap points the engine's nmos table at the pmos one, and signoff checks that ``make compare`` then fails. signoff copies the tree with its build and keeps the file times, so the clean copy finds build/compare/passed up to date. In the patched copy gotbias/sizing/devices.py is newer, and the comparison runs again. The engine then meets a drain-source voltage outside the tables at the four points of tt and 27 C, so the command fails before any deck runs.
 
-``make compare-mutations`` runs the comparison on patched copies of the tree, one for each deliberate test bug in tests/cases/compare_*.patch (pmos Abeta halved, pmos Avt tripled, pmos gm doubled in the operating point, pmos gm doubled at the table read), and writes build/mutations/summary.md. It is not part of ``make test``, because each comparison that passes takes about a minute. In a run with CORES=3 on the code of d22148f with the staged comparison, the three mutations that are caught failed in the copies at tt, and the target took 182 s. A mutation that the comparison does not catch is listed in signoff/pending as a gotbias:miss row.
+``make compare-mutations`` runs the comparison on patched copies of the tree, one for each deliberate test bug in tests/cases/compare_*.patch, and writes build/mutations/summary.md. It is not part of ``make test``, because each comparison that passes takes about a minute. A mutation that the comparison does not catch is listed in signoff/pending as a gotbias:miss row. In the run on the build of ``make`` on a fresh clone of 1e48e6a, with eight cores (178 s):
+
+.. list-table:: Deliberate test bugs of the comparison
+   :header-rows: 1
+
+   * - Patch
+     - Bug
+     - Result
+   * - compare_pmos_abeta_half
+     - pmos Abeta halved
+     - not caught
+   * - compare_pmos_avt_triple
+     - pmos Avt tripled
+     - caught
+   * - compare_pmos_gm_double_op
+     - pmos gm doubled in the operating point
+     - caught
+   * - compare_pmos_gm_double_table
+     - pmos gm doubled at the table read
+     - caught
+   * - compare_pmos_body_effect_dropped
+     - every pmos query at VSB 0
+     - caught at tt and 27 C by the three source-drain voltages, engine over ngspice 1.174 to 1.175, and by no other figure
+   * - compare_pmos_gmb_x1_5
+     - pmos gmb times 1.5
+     - not caught, the shared sigma moves by at most 0.06 % of itself and no other figure moves
+   * - compare_nmos_gmb_x0_67
+     - nmos gmb times 0.67
+     - not caught, the rout ratio moves from 0.992 to 1.018 to 0.946 to 0.986 and the own sigma ratio of cascode_l_min from 1.019 to 1.067 to 1.044 to 1.088
+
+The body transconductance gmb enters only the slopes of the engine's Newton steps and its small-signal figures, never a solved voltage, so a wrong gmb shows only in the output resistance and the sigmas, whose tolerances are 25 %.
 
 Not covered
 -----------
