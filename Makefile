@@ -84,7 +84,8 @@ build/gds/fbdac_bank.gds: design/fbdac.sizes.toml $(wildcard gotbias/layout/*.py
 	@mkdir -p build/gds
 	$(PYTHON) -m gotbias.layout.bank design/fbdac.sizes.toml $@
 
-# one ngspice process a device and corner, one process a core
+# one ngspice process a device and corner, one process a core; the venv is made before, so that its
+# time is not counted as the tables'
 tables: | $(SETUP)
 	@$(START); $(MAKE) --no-print-directory -j$(CORES) $(TABLES) $(BINARIES) && \
 	$(MAKE) --no-print-directory doc/gmid.png; status=$$?; $(call took,tables)
@@ -94,16 +95,16 @@ build/tables/%.csv: gotbias/tables.py gotbias/spice.py gotbias/kit.py | $(SETUP)
 	$(PYTHON) -m gotbias.tables $* $@
 
 # the binary copy that the lookup reads, stamped with the size and time of its csv
-build/tables/%.npz: build/tables/%.csv gotbias/lookup.py | $(SETUP)
+build/tables/%.npz: build/tables/%.csv gotbias/lookup.py
 	$(PYTHON) -m gotbias.lookup $* $<
 
-doc/gmid.png: build/tables/nmos_tt.csv build/tables/pmos_tt.csv gotbias/plots.py gotbias/lookup.py | $(SETUP)
+doc/gmid.png: build/tables/nmos_tt.csv build/tables/pmos_tt.csv gotbias/plots.py gotbias/lookup.py
 	$(PYTHON) -m gotbias.plots $@
 
 mismatch: build/tables/mismatch.csv
 
 build/tables/mismatch.csv: gotbias/mismatch.py gotbias/tables.py gotbias/spice.py gotbias/kit.py gotbias/lookup.py \
-  build/tables/nmos_tt.npz build/tables/pmos_tt.npz | $(SETUP)
+  build/tables/nmos_tt.npz build/tables/pmos_tt.npz
 	@mkdir -p build/tables
 	@$(START); $(PYTHON) -m gotbias.mismatch --workers $(CORES) $@; status=$$?; $(call took,mismatch)
 
@@ -162,13 +163,13 @@ bench-size: tables mismatch
 	git archive $(BENCH_BEFORE) signoff/fbdac.limits.toml | tar -x -C build/bench/before
 	$(PYTHON) -m gotbias.benchmark build/bench/before
 
-symmetry: build/gds/fbdac_bank.gds | $(SETUP)
+symmetry: build/gds/fbdac_bank.gds
 	$(PYTHON) -m gotbias.layout.symmetry $<
 
-signoff: $(SIGNED) | $(SETUP)
+signoff: $(SIGNED)
 	@$(START); signoff run -j $(SIGNOFF_CORES) signoff/fbdac.toml; status=$$?; $(call took,signoff run)
 
-test: $(SIGNED) | $(SETUP)
+test: $(SIGNED)
 	@$(START); $(PYTHON) -m pytest -q; status=$$?; $(call took,pytest)
 	@$(START); signoff run -j $(SIGNOFF_CORES) signoff/fbdac.toml; status=$$?; $(call took,signoff run)
 

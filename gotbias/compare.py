@@ -33,8 +33,8 @@ TOLERANCE = {"current_ua": 0.10, "rout_mohm": 0.25, "own_sigma_pct": 0.25, "shar
 # figures of the distribution alone, the same for both designs, so compared once. The source-drain voltage
 # of each pmos output under its cascode is set by the cascode's body effect, which no other figure shows
 DISTRIBUTION = ("vbc_v", "vbp_v", "vbpc_v", "master_vsd_v", "vbc_vsd_v", "tail_vsd_v", "supply_ua")
-SCALE = {"vbc_v": 1.0, "vbp_v": 1.0, "vbpc_v": 1.0, "master_vsd_v": 1.0, "vbc_vsd_v": 1.0, "tail_vsd_v": 1.0,
-         "supply_ua": 1e6}
+# printed in volts and amperes
+SCALE = {"supply_ua": 1e6}
 FAILED = "engine and ngspice disagree"
 
 
@@ -256,7 +256,7 @@ def measured(logs: dict, folders: dict) -> dict:
                 point = {"current_ua": amps * 1e6, "rout_mohm": 1 / conductance / 1e6,
                          "line_pct_v": 100 * (high - low) / (amps * (max(conditions.VDD) - min(conditions.VDD)))}
                 if name == DESIGNS[0]:
-                    point |= {figure: spice.figure(nominal, f"{figure.rsplit('_', 1)[0]}_{tag}") * SCALE[figure]
+                    point |= {figure: spice.figure(nominal, f"{figure.rsplit('_', 1)[0]}_{tag}") * SCALE.get(figure, 1.0)
                               for figure in DISTRIBUTION}
                 found.setdefault((name, corner, temp, vout), {}).update(point)
     return found

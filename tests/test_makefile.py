@@ -1,7 +1,6 @@
 import os
 import shutil
 import subprocess
-import time
 from pathlib import Path
 
 import pytest
@@ -37,11 +36,11 @@ def test_venv_older_than_pyproject_is_made_again_and_a_newer_one_is_kept(tree):
     stamp = tree / "build" / "venv" / "installed"
     stamp.parent.mkdir(parents=True)
     stamp.touch()
-    past = time.time() - 100
-    os.utime(tree / "pyproject.toml", (past, past))
+    os.utime(tree / "pyproject.toml", (1_000_000_000, 1_000_000_000))
+    os.utime(stamp, (1_000_000_100, 1_000_000_100))
     assert "-m venv" not in dry_run(tree, "setup")
 
-    os.utime(stamp, (past - 100, past - 100))
+    os.utime(stamp, (999_999_900, 999_999_900))
     assert "-m venv" in dry_run(tree, "setup")
 
 
