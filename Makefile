@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 endif
 export PYTHON
 
-CELLS_SCH = fbdac_unit fbdac_bank
+CELLS_SCH = fbdac_unit fbdac_bank fbdac_ref fbdac_dist
 CELLS_GDS = fbdac_bank
 
 NETLISTS = $(CELLS_SCH:%=build/netlist/%.spice)
@@ -44,7 +44,7 @@ SIGNOFF_CORES = $(shell echo $$(( $(CORES) * ($(FAULTS) > 1 ? $(FAULTS) : 1) )))
 
 # everything that signoff run reads, and the two checks that its faults run again on copies of the tree and
 # its build
-SIGNED = netlist gds symmetry tables mismatch check-size compare
+SIGNED = netlist gds symmetry tables mismatch check-size compare check-study
 
 # every stage prints its wall time, its core-seconds (user and system time of the recipe's shell and of each
 # child it waited for, from /proc) and a projection for two cores, max(wall, core-seconds / 2). The projection
@@ -60,7 +60,8 @@ echo "=== $(1) took $$(( (wall + 500) / 1000 )) s, $$(( (core + 500) / 1000 )) c
   "$$(( (two + 500) / 1000 )) s on two cores"; exit $$status
 endef
 
-.PHONY: all setup netlist gds tables mismatch size check-size compare compare-mutations bench-size signoff \
+.PHONY: all setup netlist gds tables mismatch size check-size study check-study compare compare-mutations bench-size \
+  signoff \
   symmetry test clean
 
 all: signoff
@@ -108,16 +109,28 @@ build/tables/mismatch.csv: gotbias/mismatch.py gotbias/tables.py gotbias/spice.p
 	@mkdir -p build/tables
 	@$(START); $(PYTHON) -m gotbias.mismatch --workers $(CORES) $@; status=$$?; $(call took,mismatch)
 
-# the engine rewrites the committed sizes file and its report; check-size writes a copy to build/
-# that signoff compares with the committed one
+# the engine rewrites the committed sizes file and its report, and annotate writes the new sizes into the
+# schematics. check-size writes a copy to build/ that signoff compares with the committed one
 size: tables mismatch
-	@$(START); $(PYTHON) -m gotbias size --workers $(CORES); status=$$?; $(call took,size)
+	@$(START); $(PYTHON) -m gotbias size --workers $(CORES) && $(PYTHON) -m gotbias.schematic annotate; \
+	status=$$?; $(call took,size)
 
 check-size: tables mismatch
 	@mkdir -p build/size
 	@$(START); $(PYTHON) -m gotbias size --workers $(CORES) \
 	  --out build/size/fbdac.sizes.toml --report build/size/engine_report.rst; \
 	status=$$?; $(call took,size check)
+
+# the corner study of the reference: the engine's figures beside ngspice runs of the drawn netlists. study
+# rewrites the committed document; check-study writes a copy to build/ that signoff compares with it. Both
+# fail when the engine and ngspice disagree by more than 2 percentage points at any point
+study: tables mismatch netlist
+	@$(START); $(PYTHON) -m gotbias study --workers $(CORES); status=$$?; $(call took,study)
+
+check-study: tables mismatch netlist
+	@mkdir -p build/study
+	@$(START); $(PYTHON) -m gotbias study --workers $(CORES) --folder build/study/runs \
+	  --out build/study/reference_study.rst; status=$$?; $(call took,study check)
 
 compare: tables mismatch build/compare/passed
 	@tail -n 1 build/compare/report.md

@@ -24,7 +24,11 @@ gotbias.sizing is cut as the circuit is.
    * - distribution
      - the pmos mirror, the VBC branch, the master with its drain loop, the whole chain at a case, and the sizing of the VBC branch and the cascode bias diode
    * - reference
-     - the ideal 10 uA reference that the distribution is sized against until the beta multiplier is sized (gotbias:engine:reference)
+     - the trimmed reference at every case over the lookup, its sizing (R1, R2, trim, cascode bias), and the ideal 10 uA that the distribution is sized against
+   * - resistors
+     - the rppd of the kit's r3_cmc model: sheet resistance per corner, heads and temperature coefficients
+   * - study
+     - the corner study of the reference with ``gotbias study``, beside ngspice runs of the drawn netlists (doc/reference_study.rst)
    * - matching
      - the mismatch coefficients and Pelgrom's law
    * - checks
@@ -280,8 +284,9 @@ The body transconductance gmb enters only the slopes of the engine's Newton step
 Not covered
 -----------
 
-* The reference and its trim, the 0.6 V input of the drain loop, and the start-up of the distribution from rest. The comparison uses ideal sources for both inputs and an operating point started near the solution.
-* The stability of the drain loop. VBN carries the gate capacitance of nine sources, and the master drain is a second high-impedance node, so the loop needs compensation once fbdac_dist is drawn.
-* The reference's mismatch and the trim in the copies of the distribution, which join once the reference is sized.
+* The reference and the vmid branch in the comparison. The comparison still feeds its own netlist of the distribution from an ideal 10 uA and an ideal 0.6 V, and starts its operating point near the solution. The reference, its trim and the start-up of the reference and of the distribution are studied in doc/reference_study.rst on the drawn netlists.
+* The drain loop's stability as a figure. The loop is compensated by a source resistor of 200 kohm on each pair device and a Miller capacitor (an nmos of 8 fingers of 5/10 um, gate on the master drain, channel on VBN), and the study's start-up transients settle at every corner and temperature, but no loop-gain bench is committed.
+* The engine takes the drain loop's input as an ideal 0.6 V. The vmid branch of fbdac_dist (one mirror finger into an rppd) holds it at 0.529 to 0.668 V at 1.32 V in the ngspice runs of doc/reference_study.rst.
+* The reference's mismatch and the trim in the copies of the distribution, which join the comparison with the drawn schematics.
 * The length term of the current factor (doc/tables.rst, section Length term).
 * Temperatures other than -40, 27 and 85 C, which the tables do not hold.

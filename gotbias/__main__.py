@@ -1,9 +1,9 @@
 import sys
 
 from gotbias import compare
-from gotbias.sizing import engine
+from gotbias.sizing import engine, study
 
-COMMANDS = {"size": engine.main, "compare": compare.main}
+COMMANDS = {"size": engine.main, "compare": compare.main, "study": study.main}
 
 
 def main(argv=None) -> int:

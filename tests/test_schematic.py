@@ -12,7 +12,8 @@ from gotbias import schematic
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "design" / "fbdac.sizes.toml"
-UNIT = ROOT / "xschem" / "fbdac_unit.sch"
+LIBRARY = ROOT / "xschem"
+UNIT = LIBRARY / "fbdac_unit.sch"
 
 BANK_PORTS = ("OUTP OUTN OUTQP OUTQN D0 D1 D2 D3 D4 D5 D6 D7 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 "
               "DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQB0 DQB1 DQB2 DQB3 DQB4 DQB5 DQB6 DQB7 "
@@ -26,6 +27,106 @@ UNIT_PINS = {
     "XMQP": "OUTQP DQ C VSS",
     "XMQN": "OUTQN DQB C VSS",
 }
+
+REF_PORTS = "VDD VSS IREF T0 T1 T2 T3 T4 T5 T6".split()
+DIST_PORTS = "VDD VSS IREF VBN VBC".split()
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd")
+
+
+def reference_map():
+    """Instance, its [reference.NAME] section, model and nets."""
+    found = {
+        "P1": ("p1", "pmos", "p1d b VDD VDD"), "P1C": ("p1c", "pmos", "a vcp p1d VDD"),
+        "P2": ("p2", "pmos", "p2d b VDD VDD"), "P2C": ("p2c", "pmos", "b vcp p2d VDD"),
+        "N1C": ("n1c", "nmos", "a vcn a1 VSS"), "N1": ("n1", "nmos", "a1 a VSS VSS"),
+        "N2C": ("n2c", "nmos", "b vcn a2 VSS"), "N2": ("n2", "nmos", "a2 a r1t VSS"),
+        "PCB": ("pcb", "pmos", "vcn b VDD VDD"), "NCB": ("ncb", "nmos", "vcn vcn cbr VSS"),
+        "NCP": ("ncp", "nmos", "vcp a VSS VSS"), "PCP": ("pcp", "pmos", "vcp vcp cpr VDD"),
+        "PW1": ("pullup", "pmos", "w1 VSS VDD VDD"), "NS1": ("sense", "nmos", "w1 a VSS VSS"),
+        "NST1": ("start", "nmos", "b w1 a VSS"),
+        "Q": ("q", "pmos", "d c VDD VDD"), "MF": ("mf", "pmos", "e d c c"),
+        "ND": ("nd", "nmos", "e e VSS VSS"), "NMC": ("nmc", "nmos", "d vcn dm VSS"),
+        "NM": ("nm", "nmos", "dm e VSS VSS"),
+        "PW2": ("pullup", "pmos", "w2 VSS VDD VDD"), "NS2": ("sense", "nmos", "w2 e VSS VSS"),
+        "NST2": ("start", "nmos", "d w2 e VSS"),
+        "NOP": ("nop", "nmos", "om a VSS VSS"), "NOC": ("noc", "nmos", "om e VSS VSS"),
+        "NCAS": ("ncas", "nmos", "IREF rg om VSS"), "NR": ("nr", "nmos", "rg om VSS VSS"),
+        "PR": ("pr", "pmos", "rg b VDD VDD"),
+        "R1F": ("r1", "rppd", "r1t r1c0 VSS"), "R2F": ("r2", "rppd", "r2c7 c VSS"),
+        "RCB": ("rcb", "rppd", "cbr VSS VSS"), "RCP": ("rcp", "rppd", "VDD cpr VSS"),
+    }
+    # r1 runs from its fixed part down to VSS and r2 from VDD down to its fixed part, the largest segment first
+    for bit in range(7):
+        tap = 6 - bit
+        r1_low = f"r1c{tap + 1}" if bit else "VSS"
+        r2_high = "VDD" if bit == 6 else f"r2c{tap}"
+        found |= {
+            f"R1S{bit}": (f"r1_{bit}", "rppd", f"r1c{tap} {r1_low} VSS"),
+            f"SW1_{bit}": ("switch1", "nmos", f"r1c{tap} T{bit} {r1_low} VSS"),
+            f"R2S{bit}": (f"r2_{bit}", "rppd", f"{r2_high} r2c{tap + 1} VSS"),
+            f"SW2_{bit}": ("switch2", "pmos", f"r2c{tap + 1} TB{bit} {r2_high} VDD"),
+            f"INVP{bit}": ("inverter_p", "pmos", f"TB{bit} T{bit} VDD VDD"),
+            f"INVN{bit}": ("inverter_n", "nmos", f"TB{bit} T{bit} VSS VSS"),
+        }
+    return {name: (f"reference.{part}", kind, None, nets) for name, (part, kind, nets) in found.items()}
+
+
+def distribution_map():
+    """Instance, its section, model, finger count (a [mirror] key, a number, or None for the section's own)
+    and nets."""
+    found = {
+        "PREF": ("mirror.source", "pmos", "reference_fingers", "pref IREF VDD VDD"),
+        "PCREF": ("mirror.cascode", "pmos", "reference_fingers", "IREF vbpc pref VDD"),
+        "PBIAS": ("mirror.bias", "pmos", None, "vbpc vbpc VDD VDD"),
+        "SINK": ("mirror.sink", "nmos", None, "vbpc VBN VSS VSS"),
+        "PMASTER": ("mirror.source", "pmos", "master_fingers", "pmaster IREF VDD VDD"),
+        "PCMASTER": ("mirror.cascode", "pmos", "master_fingers", "dm vbpc pmaster VDD"),
+        "PVBC": ("mirror.source", "pmos", "vbc_fingers", "pvbc IREF VDD VDD"),
+        "PCVBC": ("mirror.cascode", "pmos", "vbc_fingers", "VBC vbpc pvbc VDD"),
+        "PTAIL": ("mirror.source", "pmos", "loop_fingers", "ptail IREF VDD VDD"),
+        "PCTAIL": ("mirror.cascode", "pmos", "loop_fingers", "vbt vbpc ptail VDD"),
+        "PVMID": ("mirror.source", "pmos", 1, "pvmid IREF VDD VDD"),
+        "PCVMID": ("mirror.cascode", "pmos", 1, "vmid vbpc pvmid VDD"),
+        "MCM": ("master.mc", "nmos", None, "dm VBC sm VSS"),
+        "VBCD": ("vbc.diode", "nmos", None, "VBC VBC xv VSS"),
+        "VBCS": ("vbc.source", "nmos", None, "xv VBC VSS VSS"),
+        "TD": ("loop.tail_diode", "nmos", None, "vbt vbt VSS VSS"),
+        "TAIL": ("loop.tail", "nmos", None, "tail vbt VSS VSS"),
+        "A1": ("loop.pair", "nmos", None, "a1 dm ta1 VSS"),
+        "A2": ("loop.pair", "nmos", None, "a2 vmid ta2 VSS"),
+        "RD1": ("loop.degeneration", "rppd", None, "ta1 tail VSS"),
+        "RD2": ("loop.degeneration", "rppd", None, "ta2 tail VSS"),
+        "L1": ("loop.load", "pmos", None, "a1 a1 VDD VDD"),
+        "L2": ("loop.load", "pmos", None, "a2 a2 VDD VDD"),
+        "O1": ("loop.load", "pmos", None, "VBN a1 VDD VDD"),
+        "O2": ("loop.load", "pmos", None, "n1 a2 VDD VDD"),
+        "N1": ("loop.mirror", "nmos", None, "n1 n1 VSS VSS"),
+        "N2": ("loop.mirror", "nmos", None, "VBN n1 VSS VSS"),
+        "CM": ("loop.miller", "nmos", None, "VBN dm VBN VSS"),
+        "RMID": ("vmid", "rppd", None, "vmid VSS VSS"),
+        "PW3": ("reference.pullup", "pmos", None, "w3 VSS VDD VDD"),
+        "NS3": ("master.ms", "nmos", 1, "w3 VBN VSS VSS"),
+        "NST3": ("reference.start", "nmos", None, "vbpc w3 VSS VSS"),
+    }
+    found |= {f"MSM{segment}": ("master.ms", "nmos", "segment", "sm VBN VSS VSS") for segment in range(6)}
+    return found
+
+
+def expected_size(table, dotted, fingers):
+    """(w in um, l in um, ng or None for an rppd) of one instance."""
+    entry = table
+    for part in dotted.split("."):
+        entry = entry[part]
+    if "fingers" not in entry:
+        return entry["w"], entry["l"], None
+    own = entry["fingers"]
+    if fingers is None:
+        return entry["w"], entry["l"], own
+    if fingers == "segment":
+        segments = table["unit"]["ms"]["segments"]
+        return entry["w"] / segments, entry["l"], own // segments
+    count = table["mirror"][fingers] if isinstance(fingers, str) else fingers
+    return entry["w"] / own * count, entry["l"], count
 
 
 def device_lines(text):
@@ -144,6 +245,91 @@ def test_missing_instance_fails(tmp_path, name):
     assert copy.read_text() == before
 
 
+@pytest.mark.parametrize("cell", ["fbdac_ref", "fbdac_dist"])
+def test_committed_sized_cells_are_annotated(tmp_path, cell):
+    copy = tmp_path / f"{cell}.sch"
+    shutil.copy(LIBRARY / f"{cell}.sch", copy)
+    assert not schematic.annotate(SIZES, copy)
+    assert copy.read_text() == (LIBRARY / f"{cell}.sch").read_text()
+
+
+@pytest.mark.parametrize("cell, case, message", [
+    ("fbdac_ref", "schematic_reference_garbled.toml", "not valid TOML"),
+    ("fbdac_ref", "schematic_reference_missing_section.toml", "section [reference.noc] is missing"),
+    ("fbdac_ref", "schematic_reference_missing_key.toml", "[reference.r2_3] has no l"),
+    ("fbdac_ref", "schematic_reference_text_value.toml", "[reference.ncas] fingers = '8' is not a number"),
+    ("fbdac_ref", "schematic_reference_width_off_grid.toml", "[reference.n2] w = 160.02 um does not split into 32"),
+    ("fbdac_ref", "schematic_reference_rppd_width_off_grid.toml", "[reference.rcb] w = 0.502 um is off the 5 nm grid"),
+    ("fbdac_ref", "schematic_reference_rppd_length_off_grid.toml",
+     "[reference.r1_4] l = 9.357 um is off the 5 nm grid"),
+    ("fbdac_dist", "schematic_dist_no_vmid.toml", "section [vmid] is missing"),
+    ("fbdac_dist", "schematic_dist_master_segments.toml", "[master.ms] fingers = 4 does not split into 6 segments"),
+    ("fbdac_dist", "schematic_dist_no_loop_fingers.toml", "[mirror] has no loop_fingers"),
+    ("fbdac_dist", "schematic_dist_no_miller.toml", "section [loop.miller] is missing"),
+])
+def test_bad_sized_cell_sizes_fail(tmp_path, cell, case, message):
+    copy = tmp_path / f"{cell}.sch"
+    shutil.copy(LIBRARY / f"{cell}.sch", copy)
+    with pytest.raises(schematic.SchematicError, match=re.escape(message)):
+        schematic.annotate(CASES / case, copy)
+    assert copy.read_text() == (LIBRARY / f"{cell}.sch").read_text()
+
+
+def test_drawing_script_gives_the_committed_schematics(tmp_path):
+    library = tmp_path / "xschem"
+    library.mkdir()
+    subprocess.run([sys.executable, str(LIBRARY / "draw.py"), str(library)], check=True)
+    shutil.copy(UNIT, library)
+    schematic.annotate_library(SIZES, library)
+    for cell in ("fbdac_ref", "fbdac_dist"):
+        assert (library / f"{cell}.sch").read_text() == (LIBRARY / f"{cell}.sch").read_text(), cell
+
+
+def test_sized_instance_missing_from_schematic_fails(tmp_path):
+    text = (LIBRARY / "fbdac_ref.sch").read_text()
+    assert text.count("{name=NCAS\n") == 1
+    copy = tmp_path / "fbdac_ref.sch"
+    copy.write_text(text.replace("{name=NCAS\n", "{name=NCAS2\n"))
+    with pytest.raises(schematic.SchematicError, match="no sg13g2_pr/sg13_lv_nmos.sym instance named NCAS$"):
+        schematic.annotate(SIZES, copy)
+
+
+def test_unsized_device_instance_fails(tmp_path):
+    text = (LIBRARY / "fbdac_dist.sch").read_text()
+    block = re.search(r"^C \{sg13g2_pr/rppd.sym\} .*?\n\}\n", text, re.MULTILINE | re.DOTALL).group(0)
+    copy = tmp_path / "fbdac_dist.sch"
+    copy.write_text(text + block.replace("name=RMID", "name=RSPARE"))
+    with pytest.raises(schematic.SchematicError, match="the sizes give nothing for device instance RSPARE"):
+        schematic.annotate(SIZES, copy)
+
+
+def test_instance_of_the_wrong_device_fails(tmp_path):
+    text = (LIBRARY / "fbdac_ref.sch").read_text()
+    drawn = re.search(r"^C \{sg13g2_pr/sg13_lv_pmos.sym\}( \S+ \S+ \S+ \S+ \{name=PR\n)", text, re.MULTILINE)
+    copy = tmp_path / "fbdac_ref.sch"
+    copy.write_text(text.replace(drawn.group(0), "C {sg13g2_pr/sg13_lv_nmos.sym}" + drawn.group(1)))
+    with pytest.raises(schematic.SchematicError, match="instance PR is a sg13g2_pr/sg13_lv_nmos.sym, sized as a "
+                                                       "sg13g2_pr/sg13_lv_pmos.sym"):
+        schematic.annotate(SIZES, copy)
+
+
+def test_failing_cell_leaves_the_library_alone(tmp_path):
+    # the case resizes the unit but has no reference sections
+    library = tmp_path / "xschem"
+    shutil.copytree(LIBRARY, library)
+    before = {path.name: path.read_text() for path in library.glob("*.sch")}
+    assert schematic.main(["annotate", "--sizes", str(CASES / "schematic_sizes_changed.toml"),
+                           "--library", str(library)]) == 1
+    assert {path.name: path.read_text() for path in library.glob("*.sch")} == before
+
+
+def test_unknown_cell_has_no_sizes(tmp_path):
+    copy = tmp_path / "fbdac_bank.sch"
+    shutil.copy(LIBRARY / "fbdac_bank.sch", copy)
+    with pytest.raises(schematic.SchematicError, match="no sizes map for cell fbdac_bank"):
+        schematic.annotate(SIZES, copy)
+
+
 # netlist
 
 def subcircuits(text):
@@ -200,6 +386,45 @@ def test_bank_has_no_ideal_elements(bank_netlist):
         assert not word[:1] in ("v", "i", "r", "c", "e"), line
         assert not word.startswith((".lib", ".include", ".inc ", ".control", ".param")), line
         assert "user architecture code" not in word, line
+
+
+@pytest.fixture(scope="module")
+def sized_netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlist")
+    return {cell: schematic.netlist(cell, folder / f"{cell}.spice").read_text()
+            for cell in ("fbdac_ref", "fbdac_dist")}
+
+
+def split_device(fields):
+    model = next(index for index, field in enumerate(fields) if field in MODELS)
+    return " ".join(fields[1:model]), fields[model], dict(field.split("=") for field in fields[model + 1:])
+
+
+@pytest.mark.parametrize("cell, ports, expected", [
+    ("fbdac_ref", REF_PORTS, reference_map()),
+    ("fbdac_dist", DIST_PORTS, distribution_map()),
+])
+def test_sized_cell_netlist_follows_map_and_sizes(sized_netlists, cell, ports, expected):
+    table = tomllib.loads(SIZES.read_text())
+    block = subcircuits(sized_netlists[cell])[cell]
+    assert block["ports"] == ports
+    devices = {fields[0]: fields for fields in block["lines"]}
+    assert sorted(devices) == sorted("X" + name for name in expected)
+    for name, (dotted, kind, fingers, nets) in expected.items():
+        found_nets, model, parameters = split_device(devices["X" + name])
+        assert found_nets == nets, name
+        width, length, count = expected_size(table, dotted, fingers)
+        if kind == "rppd":
+            assert model == "rppd", name
+            assert float(parameters["w"]) * 1e6 == pytest.approx(width), name
+            assert float(parameters["l"]) * 1e6 == pytest.approx(length), name
+            assert (parameters["m"], parameters["b"]) == ("1", "0"), name
+        else:
+            assert model == f"sg13_lv_{kind}", name
+            assert micron(parameters["w"]) == pytest.approx(width), name
+            assert micron(parameters["l"]) == pytest.approx(length), name
+            assert int(parameters["ng"]) == count, name
+            assert parameters["m"] == "1", name
 
 
 def test_unknown_cell_fails(tmp_path):

@@ -8,8 +8,8 @@ import pytest
 from scipy.optimize import brentq
 
 from gotbias import sizes
-from gotbias.sizing import (checks, conditions, devices, distribution, engine, matching, predictions, sizes_file, unit,
-                            workers)
+from gotbias.sizing import (checks, conditions, devices, distribution, engine, matching, predictions, reference,
+                            sizes_file, unit, workers)
 from gotbias.sizing.checks import Row
 from gotbias.sizing.conditions import Batch, Case
 from gotbias.sizing.devices import Device
@@ -176,7 +176,7 @@ def test_checks_are_identical_on_one_and_eight_workers(design):
 # sizes file
 
 def test_sizes_file_reads_back_as_written(design):
-    assert SIZES.read_text() == sizes_file.text(design)
+    assert SIZES.read_text() == sizes_file.full_text(design, *sizes_file.read_reference(SIZES))
     assert design.ms.w / design.ms.fingers == devices.FINGER_W
 
 
@@ -277,7 +277,8 @@ def test_whole_sizing_is_identical_on_one_and_eight_workers():
         finally:
             workers.stop()
     assert found[0] == found[1]
-    assert sizes_file.text(found[0]) == SIZES.read_text()
+    trimmed, plan = reference.size()
+    assert sizes_file.full_text(found[0], trimmed, plan.code) == SIZES.read_text()
 
 
 # module structure

@@ -13,6 +13,12 @@ from gotbias.sizing.workers import each
 
 VBC_FINGERS = (3, 4)
 
+# compensation of the drain loop, which carries no dc current: each pair device has a source resistor that
+# cuts the amplifier's transconductance, and a Miller capacitor (an nmos capacitor, gate on the master
+# drain, channel on VBN) splits the poles of the master drain and VBN
+DEGENERATION_OHM = 200e3
+MILLER = Device("nmos", FINGER_W * 8, 10.0, 8)
+
 # operating targets at tt, 27 C
 MIRROR_GM_ID = 11.0
 MIRROR_CASCODE_GM_ID = 18.0

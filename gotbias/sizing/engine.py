@@ -5,7 +5,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from gotbias import lookup, mismatch
-from gotbias.sizing import checks, distribution, predictions, report, sizes_file, unit, workers
+from gotbias.sizing import checks, distribution, predictions, reference, report, sizes_file, unit, workers
 from gotbias.sizing.conditions import VDD_NOMINAL, VMID, Case, SizingError
 from gotbias.sizing.devices import FINGER_UA, FINGER_W, Design, Device, finger_length_at_tt
 
@@ -60,6 +60,7 @@ def main(argv=None) -> int:
         nominal = distribution.chain_at(design, Case("tt", 27, VDD_NOMINAL, VMID))
         headroom = predictions.hot_headroom(design)
         shares = [entry for entry in predictions.shares(design) if entry[2] > report.SHARE_SHOWN_PCT]
+        trimmed, plan = reference.size()
     except (SizingError, lookup.QueryError, lookup.TableError, mismatch.MismatchError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
@@ -71,8 +72,9 @@ def main(argv=None) -> int:
     if bad:
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(sizes_file.text(design))
+    args.out.write_text(sizes_file.full_text(design, trimmed, plan.code))
     args.report.parent.mkdir(parents=True, exist_ok=True)
-    args.report.write_text(report.report(design, checked, sigma, predicted, current, nominal, headroom, shares))
+    args.report.write_text(report.report(design, checked, sigma, predicted, current, nominal, headroom, shares)
+                           + report.reference_section(trimmed, plan))
     print(f"size: wrote {args.out} and {args.report}")
     return 0

@@ -105,3 +105,17 @@ def report(design: Design, checked: list, sigma: list, predicted: list, current,
               f"The distribution with its reference branch draws {current.value:.1f} uA at worst ({current.case}), "
               f"against {SUPPLY_LIMIT_UA:g} uA for the whole block. The reference itself is not in this figure.", ""]
     return "\n".join(lines)
+
+
+def reference_section(trimmed, plan) -> str:
+    """Summary of the reference; its corner study is doc/reference_study.rst."""
+    from gotbias.sizing import resistors
+    r1 = plan.r1 / 1e3
+    r2 = plan.r2 / 1e3
+    lines = ["", "Reference", "---------", "",
+             f"The beta multiplier's R1 is {r1:.2f} kohm and the CTAT branch's R2 {r2:.2f} kohm at the nominal trim "
+             f"code {plan.code}, at typ and 27 C. They give 10 uA at tt and 27 C with the same current at -40 and "
+             f"85 C. The least trim step is {100 * plan.step:.3f} % of each resistor. The cascode bias resistors "
+             f"are {plan.rcb / 1e3:.1f} kohm (vcn) and {plan.rcp / 1e3:.1f} kohm (vcp). The corner study of the "
+             "reference and its trim is doc/reference_study.rst.", ""]
+    return "\n".join(lines)

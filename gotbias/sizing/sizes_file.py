@@ -2,9 +2,12 @@ from dataclasses import replace
 from pathlib import Path
 
 from gotbias import sizes
-from gotbias.sizing.conditions import ROOT
+from gotbias.sizing.conditions import ROOT, VMID
 from gotbias.sizing.devices import FINGER_UA, FINGER_W, MIRROR_FINGERS, Design, Device
-from gotbias.sizing.reference import REFERENCE_UA
+from gotbias.sizing import distribution, resistors
+from gotbias.sizing import reference as reference_module
+from gotbias.sizing.reference import REFERENCE_UA, Reference
+from gotbias.sizing.resistors import Resistor
 
 SIZES = ROOT / "design" / "fbdac.sizes.toml"
 
@@ -40,7 +43,56 @@ def text(design: Design) -> str:
     lines += [f"vbc_fingers = {design.vbc_fingers}", ""]
     for section, name, _ in SECTIONS:
         lines += device(section, getattr(design, name))
+    degeneration = resistors.drawn(distribution.DEGENERATION_OHM)
+    lines += ["[loop.degeneration]", f"w = {number(degeneration.w)}", f"l = {number(degeneration.l)}", ""]
+    lines += device("loop.miller", distribution.MILLER)
     return "\n".join(lines)
+
+
+def reference_text(reference: Reference, code: int, vmid: Resistor) -> str:
+    lines = ["[reference]", f"nominal_code = {code}", ""]
+    for name, kind, item in reference_module.sections(reference):
+        lines += [f"[reference.{name}]", f"w = {number(item.w)}", f"l = {number(item.l)}"]
+        lines += [f"fingers = {item.fingers}"] if kind == "mos" else []
+        lines += [""]
+    lines += ["[vmid]", f"w = {number(vmid.w)}", f"l = {number(vmid.l)}", ""]
+    return "\n".join(lines)
+
+
+def vmid_resistor() -> Resistor:
+    """The rppd that one mirror finger holds at VMID, at typ and 27 C."""
+    return resistors.drawn(VMID / (FINGER_UA * 1e-6))
+
+
+def full_text(design: Design, reference: Reference, code: int) -> str:
+    return text(design) + "\n" + reference_text(reference, code, vmid_resistor())
+
+
+def read_reference(path: Path = SIZES) -> tuple:
+    """The reference of a sizes file and its nominal trim code."""
+    path = Path(path)
+    table = sizes.load(path)
+    code = sizes.section(table, path, "reference").get("nominal_code")
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < reference_module.CODES:
+        raise sizes.SizesError(f"{path}: [reference] nominal_code = {code!r} is not a code of 0 to "
+                               f"{reference_module.CODES - 1}")
+    kinds = {name: device.kind for name, device in reference_module.topology().items()}
+    found, segments = {}, {"r1": [], "r2": []}
+    for name, kind, _ in reference_module.sections(reference_module.placeholder()):
+        dotted = f"reference.{name}"
+        entry = sizes.section(table, path, dotted)
+        if kind == "mos":
+            fingers = sizes.whole(entry, path, dotted, "fingers")
+            found[name] = Device(kinds[name], sizes.number(entry, path, dotted, "w"),
+                                 sizes.number(entry, path, dotted, "l"), fingers)
+        else:
+            item = Resistor(sizes.number(entry, path, dotted, "w"), sizes.number(entry, path, dotted, "l"))
+            chain, _, bit = name.partition("_")
+            if bit:
+                segments[chain].append(item)
+            else:
+                found[name] = item
+    return Reference(**found, r1_segments=tuple(segments["r1"]), r2_segments=tuple(segments["r2"])), code
 
 
 def read(path: Path = SIZES) -> Design:

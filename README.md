@@ -8,8 +8,8 @@ gotbias is a Python tool that sizes current references and bias distribution fro
 |---|---|---|
 | fbdac_unit | source (MS), cascode (MC) and two swapper pairs (MP, MN to OUTP, OUTN and MQP, MQN to OUTQP, OUTQN) of one unit | schematic |
 | fbdac_bank | eight units, the sources in a common-centroid array with a ring of dummies, cascodes and swappers in a row beside it (doc/fbdac_bank.rst) | schematic and layout |
-| fbdac_ref | beta-multiplier and CTAT reference with trim and start-up | not built yet |
-| fbdac_dist | cascoded mirrors, master with its drain loop, VBC branch | sized by the engine (doc/sizing.rst), not drawn yet |
+| fbdac_ref | beta-multiplier and CTAT reference with trim and start-up, sized by the engine and studied over the corners (doc/reference_study.rst) | schematic |
+| fbdac_dist | cascoded mirrors with their start-up, master with its drain loop, VBC branch | schematic, sized by the engine (doc/sizing.rst) |
 | fbdac | top cell with bank, distribution and reference | not built yet |
 
 ## Tools
@@ -56,13 +56,13 @@ Each stage of CI and of these targets prints its wall time, its core-seconds (us
 | test | setup, tables, mismatch, netlist, gds, symmetry, check-size, compare, pytest and the whole signoff run |
 | clean | removes build/ |
 
-GDS, netlists, tables and every other generated file go to build/ and are never committed. The exceptions are doc/gmid.png, which `make tables` draws from the tables with gotbias.plots, and design/fbdac.sizes.toml with doc/engine_report.rst, which `make size` writes. They are committed so that they can be read without a build, and each says that it is generated.
+GDS, netlists, tables and every other generated file go to build/ and are never committed. The exceptions are doc/gmid.png, which `make tables` draws from the tables with gotbias.plots, and design/fbdac.sizes.toml with doc/engine_report.rst, which `make size` writes. They are committed so that they can be read without a build, and each says that it is generated. The schematics xschem/fbdac_ref.sch and xschem/fbdac_dist.sch are generated as well. Their placement is written by xschem/draw.py and their sizes by `python -m gotbias.schematic annotate`, which `make size` runs after the engine, and each carries a note that says so.
 
 ## Repository
 
 | path | contents |
 |---|---|
-| xschem/ | schematics and symbols |
+| xschem/ | schematics and symbols, and draw.py, which places the devices of fbdac_ref.sch and fbdac_dist.sch |
 | gotbias/ | Python package: kit data, batch ngspice runs, gm/ID tables and their lookup, mismatch fit, the sizing engine (gotbias/sizing/, a module for each block) and its comparison with ngspice, layout primitives and cells, schematic netlisting |
 | design/fbdac.sizes.toml | device sizes of the unit cell and the distribution, written by the sizing engine |
 | benches/ | ngspice testbenches that signoff runs |
