@@ -232,3 +232,17 @@ def test_a_point_that_ngspice_lacks_fails():
     with pytest.raises(ValueError, match="ngspice has no untrimmed figure"):
         study.pairs({"untrimmed": {("tt", 27, 1.2): 2e-5}}, {"untrimmed": {}}, "untrimmed")
 
+
+
+@pytest.mark.parametrize("least, fails", [(1e-4, False), (-1e-4, True)])
+def test_headroom_just_past_saturation_fails(monkeypatch, trimmed, least, fails):
+    design, code = trimmed
+
+    def margins(*_, **__):
+        return {"margins": {"n1": np.array([0.05, least, 0.02]), "p1": np.array([0.1, 0.1, 0.1])}}
+    monkeypatch.setattr(reference, "evaluate", margins)
+    if fails:
+        with pytest.raises(SizingError, match="N1 of the reference is 0.1 mV out of saturation at ss_rbcs"):
+            reference.check_headroom(design, code)
+    else:
+        reference.check_headroom(design, code)

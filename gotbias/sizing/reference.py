@@ -490,5 +490,20 @@ def size() -> tuple:
         settled = max(moved) < 2e-3 and new.code == plan.code
         plan = new
         if settled:
-            return build(plan), plan
+            found = build(plan)
+            check_headroom(found, plan.code)
+            return found, plan
     raise SizingError(f"the reference's plan did not settle in {SIZING_STEPS} passes")
+
+
+def check_headroom(reference: Reference, code: int) -> None:
+    """Every device in a current path saturated at ss, -40 C and 1.08 V, at each rppd corner."""
+    cases = [("ss", res, -40.0, 1.08) for res in resistors.SHEET_OHM]
+    margins = evaluate(reference, cases, code)["margins"]
+    for name, margin in margins.items():
+        index = int(np.argmin(margin))
+        if margin[index] < 0:
+            res = cases[index][1]
+            corner = "ss" if res == "typ" else f"ss_r{res}"
+            raise SizingError(f"{name.upper()} of the reference is {-1e3 * margin[index]:.1f} mV out of saturation "
+                              f"at {corner}, -40 C and 1.08 V")

@@ -103,7 +103,8 @@ def report(design: Design, checked: list, sigma: list, predicted: list, current,
 
     lines += ["Supply", "------", "",
               f"The distribution with its reference branch draws {current.value:.1f} uA at worst ({current.case}), "
-              f"against {SUPPLY_LIMIT_UA:g} uA for the whole block. The reference itself is not in this figure.", ""]
+              f"against {SUPPLY_LIMIT_UA:g} uA for the whole block. The reference itself and the vmid branch are not "
+              "in this figure, and doc/reference_study.rst gives the supply current of the whole.", ""]
     return "\n".join(lines)
 
 

@@ -572,6 +572,19 @@ def startup_section(engine: dict, bench: dict) -> list:
                      f"{sum(row['reached_pct'] >= 90 for row in simulated)} of {len(simulated)}"])
     lines += table(["variant", "least injection (uA)", "slowest line (us)", "least share at 10 us (%)",
                     "slowest 90 % (us)", "points at 90 % by 10 us"], rows)
+    loops = []
+    for loop in ("ptat", "ctat"):
+        own = [row for row in engine["startup"] if row["loop"] == loop]
+        design = [row for row in own if row["variant"] == "design"]
+        shrunk = [row for row in own if row["variant"] == "startup_min_width"]
+        held = [row for row in own if row["variant"] == "running"]
+        loops.append([loop, f"{min(row['inject_ua'] for row in design):.2f}",
+                      f"{max(row['time_us'] for row in design):.3f}",
+                      f"{min(row['inject_ua'] for row in shrunk):.2f}", f"{max(row['time_us'] for row in shrunk):.3f}",
+                      f"{min(row['sense_ua'] / row['pullup_ua'] for row in held):.1f}"])
+    lines += ["The engine's figures of each loop over every corner and temperature at 1.08 V:", ""]
+    lines += table(["loop", "least injection (uA)", "slowest line (us)", "least injection at 0.15 um (uA)",
+                    "slowest line at 0.15 um (us)", "least sense over pull-up"], loops)
     running = [row for row in engine["startup"] if row["variant"] == "running"]
     worst = max(running, key=lambda row: row["pullup_ua"] / row["sense_ua"])
     measured = max(((key, row[f"pullup{k}_na"]) for key, row in bench["bias"].items() for k in (1, 2)),
