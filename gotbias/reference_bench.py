@@ -7,19 +7,19 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from gotbias import kit, spice
-from gotbias.sizing import conditions
+from gotbias import kit, spice, tables
+from gotbias.sizing import conditions, reference, resistors
 
 NETLISTS = conditions.ROOT / "build" / "netlist"
 FOLDER = conditions.ROOT / "build" / "reference_bench"
 CELLS = ("fbdac_ref", "fbdac_dist", "fbdac_unit")
 
-BITS = 7
-CODES = 2 ** BITS
-MID_CODE = 64
+BITS = reference.BITS
+CODES = reference.CODES
+MID_CODE = reference.MID_CODE
 TARGET_UA = 20.0
 
-TEMPS = (-40, 27, 85)
+TEMPS = tables.TEMPS
 TRIM_TEMP = 27
 SUPPLIES = (1.08, conditions.VDD_NOMINAL, 1.32)
 VMID = conditions.VMID
@@ -34,13 +34,12 @@ STEP_NS = 20
 RISE_SHARE = 0.9
 START_SUPPLY = 1.08
 
-# the kit's least nmos width, to which the fault startup_min_width shrinks the start-up devices
-MIN_WIDTH_UM = 0.15
+MIN_WIDTH_UM = reference.MIN_WIDTH_UM
 START_DEVICES = ("XNST1", "XNST2")
 VARIANTS = ("design", "startup_min_width")
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-SHEETS = ("typ", "bcs", "wcs")
+PROCESSES = tables.CORNERS
+SHEETS = tuple(resistors.SHEET_OHM)
 
 # a deck reads its own temperature back; a reading further off than this means an option was lost
 TEMP_SLACK = 0.01

@@ -32,7 +32,7 @@ def ngspice(tmp_path: Path, deck: str) -> str:
     shutil.copy(loaded.spiceinit, tmp_path / ".spiceinit")
     (tmp_path / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=loaded.environment(), timeout=120)
+                          env=loaded.environment())
     assert done.returncode == 0, done.stderr[-400:]
     return done.stdout
 

@@ -93,6 +93,14 @@ def res(name, p, m):
     return ("rppd", name, {"P": p, "M": m})
 
 
+def startup(sheet, x, y, index, sensed, pulled, source):
+    """Pull-up and sense device of a start-up node w<index>, and the device it turns on, in two columns."""
+    node = f"w{index}"
+    sheet.column(x, y, [mos("pmos", f"PW{index}", node, "VSS", "VDD", "VDD"),
+                        mos("nmos", f"NS{index}", node, sensed, "VSS", "VSS")])
+    sheet.column(x + 240, y, [mos("nmos", f"NST{index}", pulled, node, source, "VSS")])
+
+
 def reference():
     sheet = Sheet()
     sheet.note(-480, -1400, GENERATED)
@@ -131,9 +139,7 @@ def reference():
                             mos("nmos", "NCP", "vcp", "a", "VSS", "VSS")])
 
     # start-up 1
-    sheet.column(720, top + 500, [mos("pmos", "PW1", "w1", "VSS", "VDD", "VDD"),
-                                  mos("nmos", "NS1", "w1", "a", "VSS", "VSS")])
-    sheet.column(960, top + 500, [mos("nmos", "NST1", "b", "w1", "a", "VSS")])
+    startup(sheet, 720, top + 500, 1, "a", "b", "a")
 
     # ctat branch
     x_r2, x_sw2 = 1440, 1640
@@ -158,9 +164,7 @@ def reference():
                                                     mos("nmos", f"INVN{bit}", f"TB{bit}", f"T{bit}", "VSS", "VSS")])
 
     # start-up 2
-    sheet.column(1960, top, [mos("pmos", "PW2", "w2", "VSS", "VDD", "VDD"),
-                             mos("nmos", "NS2", "w2", "e", "VSS", "VSS")])
-    sheet.column(2200, top, [mos("nmos", "NST2", "d", "w2", "e", "VSS")])
+    startup(sheet, 1960, top, 2, "e", "d", "e")
 
     # output stage
     sheet.column(1960, top + 400, [mos("pmos", "PR", "rg", "b", "VDD", "VDD"),
@@ -185,9 +189,7 @@ def distribution():
                             mos("nmos", "SINK", "vbpc", "VBN", "VSS", "VSS")])
 
     # start-up of vbpc
-    sheet.column(0, top + 300, [mos("pmos", "PW3", "w3", "VSS", "VDD", "VDD"),
-                                mos("nmos", "NS3", "w3", "VBN", "VSS", "VSS")])
-    sheet.column(240, top + 300, [mos("nmos", "NST3", "vbpc", "w3", "VSS", "VSS")])
+    startup(sheet, 0, top + 300, 3, "VBN", "vbpc", "VSS")
 
     # master with its cascode
     sheet.column(480, top, [mos("pmos", "PMASTER", "pmaster", "IREF", "VDD", "VDD"),

@@ -75,6 +75,6 @@ def main(argv=None) -> int:
     args.out.write_text(sizes_file.full_text(design, trimmed, plan.code))
     args.report.parent.mkdir(parents=True, exist_ok=True)
     args.report.write_text(report.report(design, checked, sigma, predicted, current, nominal, headroom, shares)
-                           + report.reference_section(trimmed, plan))
+                           + report.reference_section(plan))
     print(f"size: wrote {args.out} and {args.report}")
     return 0

@@ -339,12 +339,16 @@ class Circuit:
         return {name: point.vds - point.vdsat for name, point in points.items()}
 
 
+def batch_of(cases: list) -> Batch:
+    """The batch of (corner, res, temp, vdd) cases, for the devices' tables."""
+    return Batch([Case(corner, temp, vdd) for corner, _, temp, vdd in cases])
+
+
 def evaluate(reference: Reference, cases: list, codes, vbp=None, shifts: dict = None, scales=(1.0, 1.0)) -> dict:
     """The reference at (corner, res, temp, vdd) cases, one code each or one for all; scales multiply
     R1 and R2 at each case."""
-    batch = Batch([Case(corner, temp, vdd) for corner, _, temp, vdd in cases])
     sheet = [resistors.sheet(res) for _, res, _, _ in cases]
-    circuit = Circuit(reference, batch, sheet, codes, shifts, scales)
+    circuit = Circuit(reference, batch_of(cases), sheet, codes, shifts, scales)
     found = circuit.solve(vbp)
     found["margins"] = circuit.margins(found)
     return found

@@ -108,9 +108,8 @@ def report(design: Design, checked: list, sigma: list, predicted: list, current,
     return "\n".join(lines)
 
 
-def reference_section(trimmed, plan) -> str:
+def reference_section(plan) -> str:
     """Summary of the reference; its corner study is doc/reference_study.rst."""
-    from gotbias.sizing import resistors
     r1 = plan.r1 / 1e3
     r2 = plan.r2 / 1e3
     lines = ["", "Reference", "---------", "",

@@ -1,6 +1,5 @@
 import argparse
 import hashlib
-import multiprocessing
 import os
 import sys
 from functools import partial
@@ -10,14 +9,15 @@ import numpy as np
 
 from gotbias import kit, lookup, mismatch, reference_bench, sizes, spice, tables
 from gotbias.sizing import distribution, matching, predictions, reference, resistors, sizes_file, workers
-from gotbias.sizing.conditions import VDD, VMID, VOUT, Case, SizingError, corners
-from gotbias.sizing.devices import FINGER_UA, Design, Device, columns, current
+from gotbias.sizing.report import list_table
+from gotbias.sizing.conditions import VDD, VDD_NOMINAL, VMID, VOUT, Case, SizingError, corners
+from gotbias.sizing.devices import FINGER_UA, Design, columns, current
 from gotbias.sizing.reference import CODES, REFERENCE_UA, Reference, evaluate
 
 DOCUMENT = sizes_file.ROOT / "doc" / "reference_study.rst"
-TARGET_UA = 20.0
-TRIM_TEMP = 27.0
-TRIM_VDD = 1.2
+TARGET_UA = reference_bench.TARGET_UA
+TRIM_TEMP = float(reference_bench.TRIM_TEMP)
+TRIM_VDD = VDD_NOMINAL
 SUPPLIES = (min(VDD), TRIM_VDD, max(VDD))
 
 # the unit current at these multiples of the nominal reference current, between which it is interpolated
@@ -25,7 +25,6 @@ SCALES = (0.7, 0.85, 1.0, 1.15, 1.3, 1.45)
 
 # start-up: the node that each start-up device pulls, the gate lines whose capacitance it moves
 START_LINES = {"ptat": ("p1", "p2", "pcb", "pr"), "ctat": ("mf",)}
-START_LIMIT_US = 10.0
 
 # sigma: threshold and current-factor shifts of one device at a time, for the sensitivities
 SHIFT_V = 1e-3
@@ -40,26 +39,18 @@ def spread(amps):
 class Study:
     """Engine figures of the reference with the distribution and one unit over the corners."""
 
-    def __init__(self, design: Design, trimmed: Reference, code: int, workers: int = 1):
+    def __init__(self, design: Design, trimmed: Reference, code: int):
         self.design = design
         self.reference = trimmed
         self.code = code
-        self.workers = max(1, workers)
         self.names = [name for name, _, _ in corners()]
         self.corners = {name: (process, res) for name, process, res in corners()}
 
-    # reference evaluations, split among workers
-
-    def references(self, cases: list, codes, reference_design: Reference = None) -> dict:
-        design = reference_design or self.reference
-        codes = np.broadcast_to(np.asarray(codes), (len(cases),))
-        if self.workers < 2 or len(cases) < 64:
-            return evaluate(design, cases, codes)
-        parts = np.array_split(np.arange(len(cases)), self.workers)
-        jobs = [([cases[index] for index in part], codes[part]) for part in parts if len(part)]
-        with multiprocessing.get_context("fork").Pool(len(jobs)) as pool:
-            found = pool.starmap(partial(_evaluate, design), jobs)
-        return {key: np.concatenate([part[key] for part in found]) for key in ("out", "supply", "pullup")}
+    def references(self, cases: list, codes) -> dict:
+        """The reference's output, supply and pull-up current at every case, split among the workers."""
+        rows = list(zip(cases, np.broadcast_to(np.asarray(codes), (len(cases),)).tolist()))
+        found = np.array(workers.split(partial(_evaluate, self.reference), rows))
+        return {key: found[:, index] for index, key in enumerate(("out", "supply", "pullup"))}
 
     # unit current from the reference current
 
@@ -149,9 +140,10 @@ class Study:
         return result
 
 
-def _evaluate(design: Reference, cases: list, codes) -> dict:
-    found = evaluate(design, cases, codes)
-    return {key: found[key] for key in ("out", "supply", "pullup")}
+def _evaluate(design: Reference, rows: list) -> list:
+    """Output, supply and pull-up current of (case, code) rows."""
+    found = evaluate(design, [case for case, _ in rows], [code for _, code in rows])
+    return np.column_stack([found["out"], found["supply"], found["pullup"]]).tolist()
 
 
 class TrimError(ValueError):
@@ -239,7 +231,7 @@ def startup(trimmed: Reference, code: int) -> list:
     names = [name for name, _, _ in corners()]
     cases = [(process, res, temp, min(VDD)) for _, process, res in corners() for temp in tables.TEMPS]
     found = evaluate(trimmed, cases, code)
-    circuit = reference.Circuit(trimmed, _batch(cases), 260.0, code)
+    circuit = reference.Circuit(trimmed, reference.batch_of(cases), 260.0, code)
     batch, vdd, nodes = circuit.batch, circuit.batch.vdd, found["nodes"]
     lines = {"ptat": (nodes["b"], {name: vdd - nodes["b"] for name in START_LINES["ptat"]}),
              "ctat": (nodes["d"], {"mf": nodes["c"] - nodes["d"]})}
@@ -264,11 +256,6 @@ def startup(trimmed: Reference, code: int) -> list:
     return result
 
 
-def _batch(cases: list):
-    from gotbias.sizing.conditions import Batch
-    return Batch([Case(process, temp, vdd) for process, _, temp, vdd in cases])
-
-
 def headroom(trimmed: Reference, code: int) -> dict:
     """Least saturation margin of every device in a current path at ss, -40 C and 1.08 V over the rppd
     corners, and at ff, 85 C and 1.32 V."""
@@ -281,17 +268,14 @@ def headroom(trimmed: Reference, code: int) -> dict:
     return result
 
 
-def device_of(trimmed: Reference, name: str) -> Device:
-    return getattr(trimmed, name)
-
 
 # figures of both tools, point by point
 
 AGREEMENT_PP = 2.0
 
 
-def engine_figures(design: Design, trimmed: Reference, code: int, workers: int) -> dict:
-    study = Study(design, trimmed, code, workers)
+def engine_figures(design: Design, trimmed: Reference, code: int) -> dict:
+    study = Study(design, trimmed, code)
     curves = study.trim_curves()
     codes = {name: search(curve["unit"]) for name, curve in curves.items()}
     figures = study.trimmed(codes)
@@ -333,14 +317,6 @@ def pairs(engine: dict, bench: dict, group: str) -> list:
 
 # the document
 
-def table(header: list, rows: list) -> list:
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
 def pct(value: float) -> str:
     return f"{value:+.2f}"
 
@@ -377,7 +353,7 @@ def document(engine: dict, bench: dict, plan: dict, run: str) -> tuple:
              "cancellation of their temperature slopes holds at every code. Each loop has its own start-up: a "
              "narrow pmos pulls a start-up node high while a copy of the loop current is absent, and that node "
              "turns on a device that pulls the pmos gate line of the loop down.", "",
-             *table(["figure", "value"], [[key, value] for key, value in plan.items()])]
+             *list_table(["figure", "value"], [[key, value] for key, value in plan.items()])]
 
     # untrimmed
     columns = [(temp, vdd) for temp in tables.TEMPS for vdd in SUPPLIES]
@@ -387,7 +363,7 @@ def document(engine: dict, bench: dict, plan: dict, run: str) -> tuple:
     found = {key: (ours, theirs) for key, ours, theirs, _ in untrimmed}
     for name in names:
         rows.append([name] + [both(*found[(name, temp, vdd)]) for temp, vdd in columns])
-    lines += table(["corner"] + [f"{temp} C, {vdd:g} V" for temp, vdd in columns], rows)
+    lines += list_table(["corner"] + [f"{temp} C, {vdd:g} V" for temp, vdd in columns], rows)
     ours = [value for _, value, _, _ in untrimmed]
     theirs = [value for _, _, value, _ in untrimmed]
     lines += [f"The engine spans {min(ours):+.2f} to {max(ours):+.2f} %, ngspice {min(theirs):+.2f} to "
@@ -408,7 +384,7 @@ def document(engine: dict, bench: dict, plan: dict, run: str) -> tuple:
         rows.append([name, engine["codes"][name], bench["codes"][name], pct(100 * (curve[0] / curve[nominal] - 1)),
                      pct(100 * (curve[-1] / curve[nominal] - 1)), f"{step.min():.3f}", f"{step.max():.3f}",
                      "yes" if (step > 0).all() else "no"])
-    lines += table(["corner", "code, engine", "code, ngspice", "code 0 (%)", "code 127 (%)", "least step (%)",
+    lines += list_table(["corner", "code, engine", "code, ngspice", "code 0 (%)", "code 127 (%)", "least step (%)",
                     "largest step (%)", "monotonic"], rows)
 
     # trimmed
@@ -422,7 +398,7 @@ def document(engine: dict, bench: dict, plan: dict, run: str) -> tuple:
         high = max(own, key=lambda row: row[1])
         rows.append([name, both(low[1], low[2]), both(high[1], high[2]),
                      f"{max(abs(row[3]) for row in own):.2f}"])
-    lines += table(["corner", "least", "greatest", "largest difference (pp)"], rows)
+    lines += list_table(["corner", "least", "greatest", "largest difference (pp)"], rows)
     ours = [value for _, value, _, _ in trimmed]
     theirs = [value for _, _, value, _ in trimmed]
     lines += [f"After trim the engine spans {min(ours):+.2f} to {max(ours):+.2f} % and ngspice {min(theirs):+.2f} "
@@ -444,7 +420,7 @@ def document(engine: dict, bench: dict, plan: dict, run: str) -> tuple:
         ours = max(value for key, value in engine["supply"].items() if key[0] == name) * 1e6
         theirs = max(value for key, value in bench["supply"].items() if key[0] == name) * 1e6
         rows.append([name, f"{ours:.1f} / {theirs:.1f}"])
-    lines += table(["corner", "supply current (uA)"], rows)
+    lines += list_table(["corner", "supply current (uA)"], rows)
     vmid = [row["vmid_v"] for row in bench["bias"].values()]
     lines += [f"The vmid branch, one mirror finger into an rppd, holds the drain loop's input at {min(vmid):.3f} to "
               f"{max(vmid):.3f} V at 1.32 V over the corners and temperatures in ngspice, where the engine takes "
@@ -464,7 +440,7 @@ def document(engine: dict, bench: dict, plan: dict, run: str) -> tuple:
             high = bench["trimmed"][("tt", temp, max(VDD), vout)]
             cells.append(f"{entry[vout]:.2f} / {100 * (high - low) / (low * (max(VDD) - min(VDD))):.2f}")
         rows.append([f"{temp}"] + cells)
-    lines += table(["temperature (C)", "reference (%/V)"] + [f"unit, vout {vout:g} V (%/V)" for vout in VOUT], rows)
+    lines += list_table(["temperature (C)", "reference (%/V)"] + [f"unit, vout {vout:g} V (%/V)" for vout in VOUT], rows)
 
     # sigma
     sigma = engine["sigma"]
@@ -485,7 +461,7 @@ def document(engine: dict, bench: dict, plan: dict, run: str) -> tuple:
         rows.append([f"{temp}", f"{own:.3f}", f"{budget['residual']:.3f}",
                      f"{sigma['untrimmed'][index]:.3f}", f"{sigma['trimmed'][index]:.3f}", f"{quantisation:.3f}",
                      f"{total:.3f}"])
-    lines += table(["temperature (C)", "unit's own", "distribution, after trim", "reference, untrimmed",
+    lines += list_table(["temperature (C)", "unit's own", "distribution, after trim", "reference, untrimmed",
                     "reference, after trim", "quantisation", "total after trim"], rows)
     largest = sorted(sigma["devices"].items(), key=lambda item: -item[1])[:5]
     lines += ["The reference devices that add most before trim at 27 C: "
@@ -502,7 +478,7 @@ def document(engine: dict, bench: dict, plan: dict, run: str) -> tuple:
               "Drain-source voltage less the saturation voltage of the table, in V, the least over the rppd "
               "corners, from the engine. A negative figure is a device out of saturation.", ""]
     devices = list(next(iter(engine["headroom"].values())))
-    lines += table(["device"] + list(engine["headroom"]),
+    lines += list_table(["device"] + list(engine["headroom"]),
                    [[name.upper()] + [f"{engine['headroom'][label][name]:+.3f}" for label in engine["headroom"]]
                     for name in devices])
     return "\n".join(lines), failures
@@ -570,7 +546,7 @@ def startup_section(engine: dict, bench: dict) -> list:
                      f"{least['reached_pct']:.1f} ({least['corner']}, {least['temp']} C)",
                      "never" if slow is None else f"{slow['rise_90_us']:.2f} ({slow['corner']}, {slow['temp']} C)",
                      f"{sum(row['reached_pct'] >= 90 for row in simulated)} of {len(simulated)}"])
-    lines += table(["variant", "least injection (uA)", "slowest line (us)", "least share at 10 us (%)",
+    lines += list_table(["variant", "least injection (uA)", "slowest line (us)", "least share at 10 us (%)",
                     "slowest 90 % (us)", "points at 90 % by 10 us"], rows)
     loops = []
     for loop in ("ptat", "ctat"):
@@ -583,7 +559,7 @@ def startup_section(engine: dict, bench: dict) -> list:
                       f"{min(row['inject_ua'] for row in shrunk):.2f}", f"{max(row['time_us'] for row in shrunk):.3f}",
                       f"{min(row['sense_ua'] / row['pullup_ua'] for row in held):.1f}"])
     lines += ["The engine's figures of each loop over every corner and temperature at 1.08 V:", ""]
-    lines += table(["loop", "least injection (uA)", "slowest line (us)", "least injection at 0.15 um (uA)",
+    lines += list_table(["loop", "least injection (uA)", "slowest line (us)", "least injection at 0.15 um (uA)",
                     "slowest line at 0.15 um (us)", "least sense over pull-up"], loops)
     running = [row for row in engine["startup"] if row["variant"] == "running"]
     worst = max(running, key=lambda row: row["pullup_ua"] / row["sense_ua"])
@@ -631,7 +607,7 @@ def main(argv=None) -> int:
         files.check()
         workers.start(args.workers)
         try:
-            engine = engine_figures(design, trimmed, code, args.workers)
+            engine = engine_figures(design, trimmed, code)
         finally:
             workers.stop()
         result = reference_bench.run(files, args.folder, args.workers, code)

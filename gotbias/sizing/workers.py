@@ -37,13 +37,24 @@ def each(function, cases: list) -> list:
 
     A case gives the same result in any share, so the split does not change the figures.
     """
-    cases = list(cases)
-    shares = min(_count, len(cases) // SHARE)
+    return split(function, cases, run)
+
+
+def split(function, items: list, share=None) -> list:
+    """function of a list of items, which returns one result an item, over items split among the workers;
+    share(function, part) calls it on a part, and by default passes the part as it is."""
+    items = list(items)
+    share = share or call
+    shares = min(_count, len(items) // SHARE)
     if _pool is None or shares < 2:
-        return function(Batch(cases))
-    size = -(-len(cases) // shares)
-    parts = [cases[start:start + size] for start in range(0, len(cases), size)]
+        return share(function, items)
+    size = -(-len(items) // shares)
+    parts = [items[start:start + size] for start in range(0, len(items), size)]
     found = []
-    for part in _pool.starmap(run, [(function, share) for share in parts], chunksize=1):
+    for part in _pool.starmap(share, [(function, part) for part in parts], chunksize=1):
         found += part
     return found
+
+
+def call(function, items: list) -> list:
+    return function(items)
