@@ -246,3 +246,19 @@ def test_headroom_just_past_saturation_fails(monkeypatch, trimmed, least, fails)
             reference.check_headroom(design, code)
     else:
         reference.check_headroom(design, code)
+
+
+def test_sigma_of_an_output_copy_by_hand(trimmed):
+    # a shift of the current factor of NOP moves the output by the ptat share of it, and its threshold by
+    # that share times its gm/ID, so its part of the untrimmed sigma is known by hand
+    from gotbias.sizing import matching
+    from gotbias.sizing.devices import op
+    design, code = trimmed
+    found = reference.evaluate(design, [("tt", "typ", 27.0, 1.08)], code)
+    share = found["ptat"][0] / found["out"][0]
+    point = op(design.nop, reference.batch_of([("tt", "typ", 27.0, 1.08)]), found["nodes"]["a"],
+               found["nodes"]["om"], 0.0)
+    sigma_vt, sigma_beta = matching.deviations(design.nop)
+    hand = 100 * share * np.hypot(float(point.gm_id[0]) * sigma_vt, sigma_beta)
+    sigma = study.sigma_after_trim(design, code)
+    assert sigma["devices"]["nop"] == pytest.approx(hand, rel=0.05)
