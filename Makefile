@@ -28,13 +28,16 @@ BINARIES = $(TABLE_CASES:%=build/tables/%.npz)
 # the engine as it stood before the binary tables and the array evaluation, which bench-size times
 BENCH_BEFORE = d710a54
 
-# what the comparison reads besides the tables and the sizes: the package, ngspice and the kit's models
+# what the comparison reads besides the tables and the sizes: the package, the schematics that it netlists
+# with xschem, ngspice and the kit's models
 GOTBIAS = $(wildcard gotbias/*.py gotbias/sizing/*.py)
 NGSPICE = $(or $(shell command -v ngspice),ngspice)
+XSCHEM_PROGRAM = $(or $(shell command -v $(XSCHEM)),$(XSCHEM))
 KIT_SPICE = $(PDK_ROOT)/$(PDK)/libs.tech/ngspice
 COMPARED = $(GOTBIAS) design/fbdac.sizes.toml signoff/fbdac.limits.toml $(BINARIES) build/tables/mismatch.csv \
-  $(NGSPICE) $(KIT_SPICE)/.spiceinit $(KIT_SPICE)/models/cornerMOSlv.lib \
-  $(wildcard $(KIT_SPICE)/models/sg13g2_moslv_*.lib $(KIT_SPICE)/osdi/*.osdi)
+  $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc $(XSCHEM_PROGRAM) \
+  $(NGSPICE) $(KIT_SPICE)/.spiceinit $(KIT_SPICE)/models/cornerMOSlv.lib $(KIT_SPICE)/models/cornerRES.lib $(KIT_SPICE)/models/cornerCAP.lib \
+  $(wildcard $(KIT_SPICE)/models/sg13g2_moslv_*.lib $(KIT_SPICE)/models/resistors_*.lib $(KIT_SPICE)/models/capacitors_*.lib $(KIT_SPICE)/osdi/*.osdi)
 
 # signoff gives each of its faults an equal share of the cores it is given, and keeps it when the others are
 # done. On two cores unit_area_quarter_bank then ran its 123 samples one at a time, with the other core idle

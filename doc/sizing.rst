@@ -98,7 +98,7 @@ The ideal 10 uA reference current enters a cascoded pmos mirror of 2.5 uA finger
    * - master drain
      - held at 0.6 V by the drain loop
 
-The master is a copy of one unit (MS and MC of the same sizes) that carries the eight-finger mirror output. Its drain is one input of the drain loop, an nmos-input amplifier with pmos loads and a mirrored output, whose other input is 0.6 V and whose output is VBN. A rising master drain turns VBN up, which is negative feedback through the master. The output stage drives VBN from a pmos mirror and an nmos mirror, so the loop's output can sit at VBN, 0.3 to 0.4 V, where an input device of a plain five-transistor amplifier would leave saturation. The 0.6 V input is an ideal source in the comparison. It belongs to the reference, which is sized next (gotbias:engine:reference).
+The master is a copy of one unit (MS and MC of the same sizes) that carries the eight-finger mirror output. Its drain is one input of the drain loop, an nmos-input amplifier with pmos loads and a mirrored output, whose other input is 0.6 V and whose output is VBN. A rising master drain turns VBN up, which is negative feedback through the master. The output stage drives VBN from a pmos mirror and an nmos mirror, so the loop's output can sit at VBN, 0.3 to 0.4 V, where an input device of a plain five-transistor amplifier would leave saturation. The other input, vmid, is one mirror finger into an rppd drawn for 0.6 V at typ and 27 C, so it follows the rppd sheet and reads about 0.53 V at bcs and 0.67 V at wcs. Each pair device has a 50 kohm rppd in its source, and a cmim of 30 by 30 um (about 1.35 pF) from the master drain to VBN is the Miller capacitor. The engine solves the tail node with the source resistors, the tail at the bcs sheet, where vmid and the tail node are lowest, and the pair at the wcs sheet, where the pair's drain-source voltage is least. An nmos capacitor in the Miller place never inverted, because its gate sits only 0.13 to 0.25 V above VBN, and the loop rang at ss and sf with the rppd at bcs and -40 C (doc/design_review.rst, case 15). The engine holds no figure of the loop's dynamics.
 
 The VBC branch is a self-biased cascode. Its diode is stacked on a finger of the unit source whose gate is VBC, so the finger works in triode and the drop across it rises with temperature as the saturation voltage of MS does. The window of VBC that keeps both MS and MC in saturation is wide at -40 C and narrow at 85 C, so the branch is made to follow the hot end. The engine chooses the branch current (three or four mirror fingers) and the diode's length for the largest least saturation margin over every corner and temperature. In probes that were not kept, a single diode of one finger did not reach the window at any length up to 10 um, and a diode on a source finger whose gate is VBN left MS below saturation at ss and 85 C.
 
@@ -161,71 +161,95 @@ The engine predicts the figure of two simulated faults beside the nominal one an
 Comparison with ngspice
 -----------------------
 
-``make compare`` runs gotbias.compare on two designs: the sizes file as it stands (nominal), and the same sizes with the cascode of every unit at 0.13 um (cascode_l_min, the sizes of the fault of that name). Both share one distribution, fed by an ideal 10 uA reference and an ideal 0.6 V loop input, so each deck holds one unit of each design.
+``make compare`` runs gotbias.compare on two designs: the sizes file as it stands (nominal), and the same sizes with the cascode of every unit at 0.13 um (cascode_l_min, the sizes of the fault of that name). The comparison holds no device of the design. It copies xschem/ into build/compare/netlists, writes the sizes of the file it compares into the copy, and netlists fbdac_ref, fbdac_dist and fbdac_unit with xschem, as ``make netlist`` does. A second copy gives the unit with the cascode at the engine's minimum length, renamed fbdac_unit_cascode_l_min. Its decks add the testbench only: the supply, the trim bits, the held output lines, the models and the trim search.
 
-At tt, ss and ff, at -40, 27 and 85 C and at vout 0.45 and 0.75 V, an operating point at VDD 1.2 V gives the unit currents, VBC, VBP, VBPC, the current from VDD and the source-drain voltage of the pmos mirror device under the cascode of each output to the master, the VBC branch and the loop tail, the small-signal conductance at 1 Hz gives the output resistance, and two more operating points at 1.08 and 1.32 V give the line figure, the change of the unit current over that range per volt and per unit current. With an ideal reference the line figure is set by the output resistance of the pmos mirror outputs and of the unit, so it is a figure that the pmos devices set. The source-drain voltage under each cascode is VBPC plus the cascode's source-gate voltage, taken from VDD. The cascode sits at a source-bulk voltage of about 0.2 V, so this voltage carries the pmos body effect, which no other figure shows.
+A corner deck holds the reference, the distribution, the search unit at 0.6 V and one unit of each design at each of 0.45 and 0.75 V, each on its own ammeter. The trim bits are voltage-controlled sources from VDD, so a bit that is set follows the supply as a register output does. At each of the 15 corners (five MOS corners, each with the rppd at typ, bcs and wcs) the deck runs:
 
-At 27 C the mismatch decks hold 100 copies of the distribution at each corner, in four runs of 25 copies with seeds 41 to 44, each copy driving four units of each design. The own sigma is the pooled spread of the units within the copies, with 300 degrees of freedom. The shared sigma is the spread of the copies' means less the own variance over four, so its own error is about 7 %. The copies' currents are written to binary raw files, because an echo of each of 800 currents took longer than the operating point.
+1. the nominal code of the sizes file at -40, 27 and 85 C and at 1.08 and 1.32 V, for the untrimmed unit currents;
+2. the search of gotbias/reference_bench.py at 27 C, 1.2 V and vout 0.6 V, which keeps a bit from the highest down while the unit current stays under 20 uA and then takes the nearer of that code and the next one up;
+3. the code found at -40, 27 and 85 C and at 1.08, 1.2 and 1.32 V, for the trimmed unit currents, the drain loop's input vmid, the current from VDD, and, at 1.2 V, VBC, VBP, VBPC, the source-drain voltage of the pmos mirror device under the cascode of the outputs to the master, the VBC branch and the loop tail, and the output resistance from the small-signal conductance at 1 Hz.
 
-.. list-table:: Tolerances of the comparison, engine over ngspice
+The line figure is the change of the trimmed unit current from 1.08 to 1.32 V per volt and per unit current at 1.08 V, at the three tt corners. The current from VDD is that of the reference, the distribution and its vmid branch, since the units draw from their held lines.
+
+The engine gives the same figures with the reference in place. It solves the reference at each corner, temperature, supply and code, and the unit current at six multiples of the reference current, between which it interpolates. It finds its own code with the bench's search on its own unit current, reading the current at every sixteenth code and then at every code of the interval where it crosses 20 uA, which gives the bench's code wherever the current rises with the code. Its vmid is one mirror finger's current at the reference current into the vmid rppd at the corner's sheet and temperature.
+
+At 27 C and 1.2 V the mismatch decks hold 100 copies of the distribution at tt, ss and ff, in four runs of 25 copies with seeds 41 to 44, each copy driving four units of each design. One reference, at the code that the corner deck found, feeds every copy of a run through a current-controlled source, so its own mismatch moves every copy of the run alike. The own sigma is the pooled spread of the units within the copies. The shared sigma is the spread of the copies' means about the mean of their run, less the own variance over four, so the reference's mismatch is left out of it. A sweep of the held line from 0.45 to 0.75 V gives both outputs from one operating point and its neighbour, and the currents are written to a binary raw file.
+
+.. list-table:: Tolerances of the comparison, engine against ngspice
    :header-rows: 1
 
    * - Figure
      - Tolerance
-   * - unit current, current from VDD of the distribution with its reference branch
+   * - unit current, untrimmed and with the code held
+     - 10 % of the ngspice figure and 2 percentage points of 20 uA
+   * - trim code
+     - one step
+   * - vmid, VBC, VBP, VBPC, source-drain voltage of the three pmos outputs under their cascodes
+     - 5 %
+   * - current from VDD at 1.32 V
      - 10 %
    * - output resistance, own and shared sigma over mean, line figure
      - 25 %
-   * - VBC, VBP, VBPC, source-drain voltage of the three pmos outputs under their cascodes
-     - 5 %
 
-VBC, VBP, VBPC, the three source-drain voltages and the current from VDD do not depend on the unit, so they are compared for the nominal design only. Every other figure is compared for both.
+The code, vmid, the current from VDD and the bias lines do not depend on the unit, so they are compared once. Every other figure is compared for both designs.
 
-In the comparisons of commit 1e48e6a run by ``make`` on a fresh clone held to six cores and by ``bash .ci/run`` on fresh clones on two and on eight cores, which wrote identical reports, all 258 figures agreed. The 204 figures that the CI runs of 6d2382e also compared have the same ratios to the printed digits.
+In the comparison of the tree of this change, run by ``make compare`` on eight cores and by ``python -m gotbias compare --workers 2`` held to two cores (``taskset -c 0,1``, 132 s wall, 243 core-seconds), which wrote identical reports, all 1380 figures agreed. Every corner's code was the same in ngspice and in the engine. The unit currents differ by 0.7 percentage points at most, the untrimmed current at ff_rwcs, 85 C, 1.08 V and vout 0.75 V (15.87 uA in the engine, 16.01 uA in ngspice).
 
-.. list-table:: Engine over ngspice, least and greatest ratio over the compared points
+.. list-table:: Engine over ngspice, least and greatest ratio over the compared points, and the worst point
    :header-rows: 1
 
    * - Figure
      - nominal
      - cascode_l_min
-     - at tt, 27 C, vout 0.45 V (nominal, engine and ngspice)
-   * - unit current
+     - worst point (engine and ngspice)
+   * - untrimmed unit current
+     - 0.992 to 1.001
+     - 0.991 to 1.002
+     - cascode_l_min, ff_rwcs, 85 C, 1.08 V, vout 0.75 V: 15.30 and 15.43 uA
+   * - trimmed unit current
+     - 0.994 to 1.002
+     - 0.994 to 1.002
+     - cascode_l_min, ff_rbcs, 85 C, 1.08 V, vout 0.45 V: 18.84 and 18.96 uA
+   * - trim code
      - 1.000
-     - 1.000
-     - 19.96 and 19.96 uA
-   * - output resistance
-     - 0.995 to 1.018
-     - 0.992 to 1.004
-     - 3.391 and 3.379 Mohm
-   * - own sigma over mean
-     - 1.060 to 1.061
-     - 1.019 to 1.067
-     - 0.278 and 0.262 %
-   * - shared sigma over mean
-     - 0.945 to 0.948
-     - 0.815 to 0.882
-     - 0.543 and 0.574 %
+     -
+     - the same code at all 15 corners (70 at tt)
+   * - vmid
+     - 0.994 to 1.001
+     -
+     - ff, 85 C, 1.32 V: 0.5966 and 0.5999 V
+   * - current from VDD at 1.32 V
+     - 0.985 to 0.996
+     -
+     - ff_rwcs, 85 C: 59.52 and 60.42 uA
    * - line figure
-     - 0.980 to 1.046
-     - 0.986 to 1.050
-     - 0.225 and 0.223 %/V
-   * - VBC, VBP, VBPC
-     - 1.000
+     - 0.945 to 1.214
+     - 0.940 to 1.127
+     - nominal, tt_rbcs, -40 C, vout 0.45 V: 0.589 and 0.485 %/V
+   * - output resistance at 1.32 V
+     - 0.993 to 1.030
+     - 0.991 to 1.007
+     - nominal, ff_rbcs, 85 C, vout 0.45 V: 3.60 and 3.50 Mohm
+   * - own sigma over mean
+     - 0.950 to 0.952
+     - 0.970 to 1.016
+     - nominal, ss, vout 0.45 V: 0.274 and 0.288 %
+   * - shared sigma over mean
+     - 0.951 to 0.952
+     - 1.015 to 1.165
+     - cascode_l_min, ss, vout 0.45 V: 0.625 and 0.536 %
+   * - VBC, VBP, VBPC at 1.32 V
+     - 0.998 to 1.006
      -
-     - 0.5357, 0.7061, 0.5208 V and the same
-   * - source-drain voltage under the cascode of the outputs to the master, the VBC branch and the loop tail
-     - 1.000
+     - VBPC at ff_rbcs, 85 C: 0.6980 and 0.6941 V
+   * - source-drain voltage under the cascode of the outputs to the master, the VBC branch and the loop tail at 1.32 V
+     - 0.986 to 1.003
      -
-     - 0.227, 0.2275, 0.229 V and the same
-   * - current from VDD
-     - 0.999 to 1.000
-     -
-     - 51.08 and 51.11 uA
+     - master output at ff_rbcs, 85 C: 0.2517 and 0.2552 V
 
-With the cascode at 0.13 um the own sigma reads 0.80 % at tt, 1.10 % at ss and 0.59 % at ff (vout 0.45 V, ngspice), and the engine follows it within 7 %. The engine's shared sigma of the cascode_l_min units lies 12 to 19 % below ngspice. A set of 300 copies (seeds 41 to 52 at ss, run outside the make targets and not kept) read 0.704 % against the engine's 0.624 %, and 0.544 % against 0.543 % for the nominal units, so the nominal gap of the CI figure is the error of its 100 copies. In that set the sigma of VBC across copies was 1.211 mV against the engine's 1.109 mV, with VBP, VBN and VBPC within 4 %. The sensitivities of the unit currents to a 1 mV threshold step in the VBC diode, the VBC source finger, the reference, VBC and master pmos and a master source segment agree with ngspice operating points within 0.5 %, the VBC branch alone (1000 copies fed by ideal currents) gives 0.650 mV in ngspice against 0.648 mV, and each device of the VBC line matches the mismatch model within 2 % in threshold sigma (1000-instance runs at tt, also not kept). The current factor of the four-finger pmos of the mirror read 0.111 % against the model's 0.083 %, which would raise the engine's figure to about 1.13 mV, and the rest of the gap is not explained yet.
+With the cascode at 0.13 um the trimmed unit current falls to 13.49 uA at ss_rwcs, -40 C, 1.08 V and vout 0.45 V in ngspice, and the engine follows it within 0.6 %. The engine's shared sigma of the cascode_l_min units now lies 2 to 17 % above ngspice, where it lay 12 to 19 % below it in the comparison before this change, which fed its own netlist of the distribution from an ideal 10 uA. The netlists, the drain loop and the split by run all changed at once, and the move was not traced to one of them.
 
-The command prints both values and their ratio for every point, writes build/compare/report.md, and ends with "engine and ngspice disagree" and a non-zero status when a figure is out of tolerance or the engine gives none. The work is done in stages, cheapest first, and the command stops after the first stage that fails. The report then lists the stages that were not run.
+The command writes both values and their ratio for every point to build/compare/report.md, headed by the worst point of each figure, prints that head, and ends with "engine and ngspice disagree" and a non-zero status when a figure is out of tolerance or the engine gives none. The work is done in stages, cheapest first, and the command stops after the first stage that fails. The report then lists the stages that were not run.
 
 .. list-table:: Stages of the comparison, in the order they run
    :header-rows: 1
@@ -233,23 +257,23 @@ The command prints both values and their ratio for every point, writes build/com
    * - Stage
      - ngspice runs
      - Figures
-   * - tt 27 C
-     - the nominal deck at tt and 27 C
-     - every figure but the sigmas, at both output voltages
-   * - the other corners and temperatures
-     - the other eight nominal decks
-     - the same at every other corner and temperature
+   * - tt
+     - the corner deck of tt
+     - every figure but the sigmas at tt
+   * - the other corners
+     - the other 14 corner decks
+     - the same at every other corner
    * - copies at tt, ss and ff
      - the four mismatch decks of one corner, a stage for each corner
      - own and shared sigma at that corner
 
-The decks start from the engine's node voltages, so the engine is asked at every point of a stage before its decks run. Where it gives no figure, the command reports those points and fails without running the stage. The engine is asked only at tt and 27 C before the first deck, and at every other point before the second stage. The decks of a stage run side by side on the workers. Each copies stage holds four decks, which keep one, two or four workers busy but leave some of three, or of more than four, idle. A design that passes runs every stage, so ``make test`` still compares all 258 figures.
+Every deck starts from the engine's node voltages at 27 C and 1.2 V with the nominal code, so the engine solves the stage's corners there before its decks run, and a design that it cannot solve fails without ngspice. The engine works out the rest of the stage's figures while the decks run. An operating point at -40 C, or at 1.08 V, starts far from these voltages and takes ngspice's gmin stepping, which is most of a corner deck's time. A mismatch deck spends most of its time expanding its 2200 MOS instances.
 
-``make compare`` writes the file build/compare/passed only when the comparison passes. Every input of the comparison is a prerequisite of that file: the sources under gotbias/ and gotbias/sizing/, design/fbdac.sizes.toml, signoff/fbdac.limits.toml, the binary tables, build/tables/mismatch.csv, the ngspice executable and the kit's .spiceinit, MOS models and OSDI files, and, where make runs its own build/venv, the stamp that the venv's installation leaves. The comparison is therefore run again only when one of them is newer than the last pass.
+``make compare`` writes the file build/compare/passed only when the comparison passes. Every input of the comparison is a prerequisite of that file: the sources under gotbias/ and gotbias/sizing/, design/fbdac.sizes.toml, signoff/fbdac.limits.toml, the schematics and symbols under xschem/ with its xschemrc, the xschem and ngspice executables, the binary tables, build/tables/mismatch.csv, the kit's .spiceinit, MOS and rppd models and OSDI files, and, where make runs its own build/venv, the stamp that the venv's installation leaves. The comparison is therefore run again only when one of them is newer than the last pass.
 
-The fault nmos_table_swap points the engine's nmos table at the pmos one, and signoff checks that ``make compare`` then fails. signoff copies the tree with its build and keeps the file times, so the clean copy finds build/compare/passed up to date. In the patched copy gotbias/sizing/devices.py is newer, and the comparison runs again. The engine then meets a drain-source voltage outside the tables at the four points of tt and 27 C, so the command fails before any deck runs.
+The fault nmos_table_swap points the engine's nmos table at the pmos one, and signoff checks that ``make compare`` then fails. signoff copies the tree with its build and keeps the file times, so the clean copy finds build/compare/passed up to date. In the patched copy gotbias/sizing/devices.py is newer, and the comparison runs again. The engine then meets a drain-source voltage outside the tables while it solves tt at 27 C for the start of the first deck, so the command fails in about 4 s before any deck runs.
 
-``make compare-mutations`` runs the comparison on patched copies of the tree, one for each deliberate test bug in tests/cases/compare_*.patch, and writes build/mutations/summary.md. It is not part of ``make test``, because each comparison that passes takes about a minute. A mutation that the comparison does not catch is listed in signoff/pending as a gotbias:miss row. In the run on the build of ``make`` on a fresh clone of 1e48e6a, with eight cores (178 s):
+``make compare-mutations`` runs the comparison on patched copies of the tree, one for each deliberate test bug in tests/cases/compare_*.patch, and writes build/mutations/summary.md. It is not part of ``make test``, because each comparison that passes takes minutes. A mutation that the comparison does not catch is listed in signoff/pending as a gotbias:miss row. In the run on the tree of this change, held to six cores (446 s):
 
 .. list-table:: Deliberate test bugs of the comparison
    :header-rows: 1
@@ -257,36 +281,43 @@ The fault nmos_table_swap points the engine's nmos table at the pmos one, and si
    * - Patch
      - Bug
      - Result
+   * - compare_rppd_sheet_swapped
+     - the engine's rppd at bcs takes the wcs sheet and the reverse
+     - caught in the second stage at 310 of 1356 figures, among them the code at ss_rbcs (75 against 9), vmid and the untrimmed current
+   * - compare_ctat_share_tenth
+     - the CTAT copy of the reference a tenth high
+     - caught at tt, the first stage, at 26 of 100 figures, among them the code (55 against 70) and the untrimmed current
+   * - compare_trim_bits_reversed
+     - the bits of a trim code read from the other end
+     - caught at tt before any deck, because the engine's unit current no longer rises with the code and its search gives no code
    * - compare_pmos_abeta_half
      - pmos Abeta halved
-     - not caught
+     - not caught, the worst shared sigma ratio moves from 1.165 to 1.149
    * - compare_pmos_avt_triple
      - pmos Avt tripled
-     - caught
+     - caught by the shared sigma at tt (2.9 times ngspice)
    * - compare_pmos_gm_double_op
      - pmos gm doubled in the operating point
-     - caught
+     - caught by the shared sigma at tt (2.0 times ngspice)
    * - compare_pmos_gm_double_table
      - pmos gm doubled at the table read
-     - caught
+     - caught by the shared sigma at tt (2.0 times ngspice)
    * - compare_pmos_body_effect_dropped
      - every pmos query at VSB 0
-     - caught at tt and 27 C by the three source-drain voltages, engine over ngspice 1.174 to 1.175, and by no other figure
+     - caught at tt by the three source-drain voltages under the cascodes, engine over ngspice 1.180, and by no other figure
    * - compare_pmos_gmb_x1_5
      - pmos gmb times 1.5
-     - not caught, the shared sigma moves by at most 0.06 % of itself and no other figure moves
+     - not caught, the worst shared sigma ratio moves from 1.165 to 1.166 and no other worst point moves
    * - compare_nmos_gmb_x0_67
      - nmos gmb times 0.67
-     - not caught, the rout ratio moves from 0.992 to 1.018 to 0.946 to 0.986 and the own sigma ratio of cascode_l_min from 1.019 to 1.067 to 1.044 to 1.088
+     - not caught, the worst rout ratio moves from 1.030 to 0.958 and the worst shared sigma ratio from 1.165 to 1.174
 
 The body transconductance gmb enters only the slopes of the engine's Newton steps and its small-signal figures, never a solved voltage, so a wrong gmb shows only in the output resistance and the sigmas, whose tolerances are 25 %.
 
 Not covered
 -----------
 
-* The reference and the vmid branch in the comparison. The comparison still feeds its own netlist of the distribution from an ideal 10 uA and an ideal 0.6 V, and starts its operating point near the solution. The reference, its trim and the start-up of the reference and of the distribution are studied in doc/reference_study.rst on the drawn netlists.
-* The drain loop's stability as a figure. The loop is compensated by a source resistor of 200 kohm on each pair device and a Miller capacitor (an nmos of 8 fingers of 5/10 um, gate on the master drain, channel on VBN), and the study's start-up transients settle at every corner and temperature, but no loop-gain bench is committed.
-* The engine takes the drain loop's input as an ideal 0.6 V. The vmid branch of fbdac_dist (one mirror finger into an rppd) holds it at 0.529 to 0.668 V at 1.32 V in the ngspice runs of doc/reference_study.rst.
-* The reference's mismatch and the trim in the copies of the distribution, which join the comparison with the drawn schematics.
+* The drain loop's stability as a figure. The kicked transients and the loop-break ac runs that checked the Miller cmim (doc/design_review.rst, case 15) were run outside the make targets and are not kept. The study's start-up transients, with each corner's code held, show the swing of the unit current from 10 to 12 us, which does not tell a slow settling from a ringing loop (doc/reference_study.rst), and no loop-gain bench is committed (gotbias:miss:drain_loop_stability_bench).
+* The reference's mismatch and the trim in the copies of the distribution. The copies of a run share one reference at the code of its corner, whose mismatch is taken out of the shared sigma, and no copy is trimmed on its own.
 * The length term of the current factor (doc/tables.rst, section Length term).
 * Temperatures other than -40, 27 and 85 C, which the tables do not hold.

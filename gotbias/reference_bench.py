@@ -107,15 +107,21 @@ def header(title: str, process: str, sheet: str, files: Netlists, ref: Path = No
     return [title,
             f".lib {loaded.model_lib('nmos')} mos_{process}",
             f".lib {loaded.model_lib('rppd')} res_{sheet}",
+            f".lib {loaded.model_lib('cmim')} cap_typ",
             f".include {Path(ref or files.ref).resolve()}",
             f".include {Path(files.dist).resolve()}",
             f".include {Path(files.unit).resolve()}"]
 
 
-def bench(supply: str, bits: list) -> list:
+def bit_sources(code: int) -> list:
+    """The trim bits, each VDD or zero as the code sets it, as a register's outputs would be."""
+    code = check_code(code)
+    return [f"et{k} t{k} 0 vdd 0 {code >> k & 1}" for k in range(BITS)]
+
+
+def bench(supply: str, code: int) -> list:
     """Reference, distribution and one unit switched to OUTP, whose current is i(vunit)."""
-    lines = [f"vsup vdd 0 {supply}"]
-    lines += [f"vt{k} t{k} 0 {bits[k]}" for k in range(BITS)]
+    lines = [f"vsup vdd 0 {supply}", *bit_sources(code)]
     lines += ["btemp temp 0 v=temper",
               f"vheld held 0 {VMID}",
               "vunit held outp 0",
@@ -129,17 +135,17 @@ def echo(name: str, expression: str) -> list:
     return [f"let reading = {expression}", f"echo {name} = $&reading"]
 
 
-def set_code(code: int, supply: float) -> list:
+def set_code(code: int) -> list:
     code = check_code(code)
-    return [f"alter vt{k} dc = {supply if code >> k & 1 else 0}" for k in range(BITS)]
+    return [f"alter et{k} gain = {code >> k & 1}" for k in range(BITS)]
 
 
-def apply_code(vector: str, supply: float) -> list:
+def apply_code(vector: str) -> list:
     """Bits of a code that only ngspice knows, highest first."""
     lines = [f"let rest = {vector}"]
     for k in reversed(range(BITS)):
-        lines += [f"if rest >= {2 ** k}", f"alter vt{k} dc = {supply}", f"let rest = rest - {2 ** k}",
-                  "else", f"alter vt{k} dc = 0", "end"]
+        lines += [f"if rest >= {2 ** k}", f"alter et{k} gain = 1", f"let rest = rest - {2 ** k}",
+                  "else", f"alter et{k} gain = 0", "end"]
     return lines
 
 
@@ -149,23 +155,22 @@ def search() -> list:
     A bit is kept while the unit current with it set stays under the target, so the search ends on the
     highest code below the target when the current rises with the code.
     """
-    supply = conditions.VDD_NOMINAL
-    lines = [f"option temp={TRIM_TEMP}", f"alter vsup dc = {supply}", f"alter vheld dc = {VMID}",
-             *set_code(0, supply),
+    lines = [f"option temp={TRIM_TEMP}", f"alter vsup dc = {conditions.VDD_NOMINAL}", f"alter vheld dc = {VMID}",
+             *set_code(0),
              "let code = 0", f"let weight = {CODES // 2}", f"let bit = {BITS - 1}",
 
              # a vector first made after an op belongs to that op's plot and is lost with destroy all, so every
              # vector that outlives a step is made here
              "let below = 0", "let above = 0", "let low = 0", "let high = 0",
              "while bit >= 0",
-             f"alter vt$&bit dc = {supply}",
+             "alter et$&bit gain = 1",
              "op",
              "let unit = i(vunit)",
              "echo search_$&bit = $&unit",
              f"if unit < {TARGET_UA}e-6",
              "let code = code + weight",
              "else",
-             "alter vt$&bit dc = 0",
+             "alter et$&bit gain = 0",
              "end",
              "destroy all",
              "let bit = bit - 1",
@@ -174,7 +179,7 @@ def search() -> list:
 
     lines += ["let below = code", "let above = code + 1", f"if above > {CODES - 1}", f"let above = {CODES - 1}", "end"]
     for side, vector in (("high", "above"), ("low", "below")):
-        lines += [*apply_code(vector, supply), "op", f"let {side} = i(vunit)", "destroy all"]
+        lines += [*apply_code(vector), "op", f"let {side} = i(vunit)", "destroy all"]
     lines += [f"if abs(high - {TARGET_UA}e-6) < abs(low - {TARGET_UA}e-6)", "let code = above", "end",
               "echo search_below = $&low", "echo search_above = $&high", "echo code = $&code"]
     return lines
@@ -219,22 +224,19 @@ def dc_deck(files: Netlists, process: str, sheet: str, temps=TEMPS, code: int = 
     files.check()
     code = check_code(code)
     lines = header(f"reference bench, dc, mos {process}, rppd {sheet}, untrimmed code {code}", process, sheet, files)
-    lines += bench(conditions.VDD_NOMINAL, [conditions.VDD_NOMINAL if code >> k & 1 else 0 for k in range(BITS)])
+    lines += bench(conditions.VDD_NOMINAL, code)
     lines += list(spice.CONTROL[:2])
     names = dc_names(temps)
 
     lines += [f"alter vheld dc = {VMID}"]
     for name, temp, supply, _ in names["untrimmed"]:
-        lines += [f"option temp={temp}", f"alter vsup dc = {supply}", *set_code(code, supply), *point(name)]
+        lines += [f"option temp={temp}", f"alter vsup dc = {supply}", *point(name)]
 
     lines += search()
 
-    applied = None
+    lines += apply_code("code")
     for name, temp, supply, vout in names["trimmed"]:
         lines += [f"option temp={temp}", f"alter vsup dc = {supply}", f"alter vheld dc = {vout}"]
-        if (temp, supply) != applied:
-            lines += apply_code("code", supply)
-            applied = (temp, supply)
         lines += point(name, bias=supply == BIAS_SUPPLY)
     lines += ["rusage", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -324,7 +326,7 @@ def startup_deck(files: Netlists, process: str, sheet: str, temp: float, code: i
     lines = header(f"reference bench, start-up, mos {process}, rppd {sheet}, {temp} C, code {code}",
                    process, sheet, files, ref)
     lines += [f".temp {temp}"]
-    lines += bench(ramp, [ramp if code >> k & 1 else 0 for k in range(BITS)])
+    lines += bench(ramp, code)
     lines += list(spice.CONTROL[:2])
     # the trapezoidal rule stopped at 1.1 us with a time step of 2.5e-20 s on the node below N1 at ff_rwcs,
     # -40 C, where the start-up device drives the loop hardest; gear integration passes it at the same step
@@ -397,43 +399,56 @@ class Run:
     folder: Path
 
 
-def runs(files: Netlists, folder: Path, code: int = MID_CODE, corners: list = None) -> list:
-    """The dc run of every corner, then the start-up runs of every corner and temperature, design first."""
+def dc_runs(files: Netlists, folder: Path, code: int = MID_CODE, corners: list = None) -> list:
+    """The dc run of every corner, from the untrimmed code."""
     files.check()
-    folder = Path(folder)
     corners = conditions.corners() if corners is None else corners
-    listed = [Run("dc", corner, None, None, dc_deck(files, *corner[1:], code=code), folder / f"dc_{corner[0]}")
-              for corner in corners]
+    return [Run("dc", corner, None, None, dc_deck(files, *corner[1:], code=code), Path(folder) / f"dc_{corner[0]}")
+            for corner in corners]
+
+
+def startup_runs(files: Netlists, folder: Path, codes: dict, corners: list = None) -> list:
+    """The start-up runs of every corner and temperature with the corner's code, design first."""
+    files.check()
+    corners = conditions.corners() if corners is None else corners
+    listed = []
     for variant in VARIANTS:
         for corner in corners:
             for temp in TEMPS:
-                place = folder / f"{variant}_{corner[0]}_{temp_tag(temp)}"
+                place = Path(folder) / f"{variant}_{corner[0]}_{temp_tag(temp)}"
                 ref = min_width(files.ref, place / "fbdac_ref.spice") if variant != "design" else None
                 listed.append(Run("startup", corner, variant, temp,
-                                  startup_deck(files, *corner[1:], temp, code, ref), place))
+                                  startup_deck(files, *corner[1:], temp, codes[corner[0]], ref), place))
     return listed
 
 
 def run(files: Netlists, folder: Path = FOLDER, workers: int = None, code: int = MID_CODE,
         corners: list = None) -> dict:
-    """Every corner of the dc deck and every corner and temperature of the start-up deck for the design
-    and the min-width start-up, as plain data."""
+    """Every corner of the dc deck from the untrimmed code, then every corner and temperature of the
+    start-up deck for the design and the min-width start-up with the code that the corner's search found,
+    as plain data."""
     workers = (os.cpu_count() or 1) if workers is None else workers
     code = check_code(code)
-    listed = runs(files, folder, code, corners)
-    logs = spice.batch([(one.deck, one.folder, one.kind) for one in listed], workers)
-
     result = {"netlists": files.as_dict(), "code": code, "dc": [], "startup": []}
-    for one, log in zip(listed, logs):
-        corner = dict(zip(("corner", "process", "res"), one.corner))
-        try:
-            if one.kind == "dc":
-                result["dc"].append(corner | dc_result(log))
-            else:
-                result["startup"].append({"variant": one.variant, **corner, "temp": one.temp, "vdd": START_SUPPLY,
-                                          **startup_result(log, one.temp)})
-        except BenchError as error:
-            raise BenchError(f"{one.folder}: {error}") from None
+
+    def read(listed, reader):
+        logs = spice.batch([(one.deck, one.folder, one.kind) for one in listed], workers)
+        for one, log in zip(listed, logs):
+            try:
+                reader(one, dict(zip(("corner", "process", "res"), one.corner)), log)
+            except BenchError as error:
+                raise BenchError(f"{one.folder}: {error}") from None
+
+    def dc(one, corner, log):
+        result["dc"].append(corner | dc_result(log))
+
+    def startup(one, corner, log):
+        result["startup"].append({"variant": one.variant, **corner, "temp": one.temp, "vdd": START_SUPPLY,
+                                  "code": codes[one.corner[0]], **startup_result(log, one.temp)})
+
+    read(dc_runs(files, folder, code, corners), dc)
+    codes = {entry["corner"]: entry["code"] for entry in result["dc"]}
+    read(startup_runs(files, folder, codes, corners), startup)
     return result
 
 
@@ -477,7 +492,7 @@ def main(argv=None) -> int:
     parser.add_argument("--dist", type=Path, help="fbdac_dist netlist, when not in --netlists")
     parser.add_argument("--unit", type=Path, help="fbdac_unit netlist, when not in --netlists")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
-    parser.add_argument("--code", type=int, default=MID_CODE, help="trim code of the start-up runs")
+    parser.add_argument("--code", type=int, default=MID_CODE, help="untrimmed code of the dc runs")
     parser.add_argument("--folder", type=Path, default=FOLDER, help="run folders")
     parser.add_argument("--out", type=Path, default=FOLDER / "reference_bench.json")
     args = parser.parse_args(argv)

@@ -190,6 +190,22 @@ def test_reference_reads_back_as_written(trimmed):
     assert text in SIZES.read_text()
 
 
+def test_vmid_resistor_reads_back_as_written():
+    assert sizes_file.read_vmid(SIZES) == sizes_file.vmid_resistor()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("[vmid]", "[mid]"), r"section \[vmid\] is missing"),
+    (lambda text: text.replace("[vmid]\nw = ", "[vmid]\nwidth = "), r"\[vmid\] has no w"),
+    (lambda text: text.replace("[vmid]\nw = ", "[vmid]\nw = '0.5'\nx = "), r"\[vmid\] w = '0.5' is not a number"),
+])
+def test_garbled_vmid_sizes_fail(tmp_path, edit, message):
+    copy = tmp_path / "sizes.toml"
+    copy.write_text(edit(SIZES.read_text()))
+    with pytest.raises(sizes.SizesError, match=message):
+        sizes_file.read_vmid(copy)
+
+
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("nominal_code = ", "nominal_code = 1"), "is not a code of 0 to 127"),
     (lambda text: text.replace("nominal_code = ", "former_code = "), "nominal_code = None is not a code"),

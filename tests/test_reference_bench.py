@@ -46,7 +46,7 @@ def test_dc_deck_reads_its_own_temperature(dc_deck):
 
 
 def test_dc_deck_holds_every_output_and_measures_outp():
-    lines = bench.bench("1.2", [0] * bench.BITS)
+    lines = bench.bench("1.2", 0)
     assert "vunit held outp 0" in lines
     assert "xunit outp held held held vdd 0 0 0 vbn vbc 0 fbdac_unit" in lines
 
@@ -54,30 +54,32 @@ def test_dc_deck_holds_every_output_and_measures_outp():
 def test_dc_deck_alters_every_bit(dc_deck):
     lines = control(dc_deck)
     for k in range(bench.BITS):
-        assert f"alter vt{k} dc = 1.08" in lines
-        assert f"alter vt{k} dc = 1.32" in lines
-        assert f"alter vt{k} dc = 0" in lines
+        assert f"alter et{k} gain = 1" in lines
+        assert f"alter et{k} gain = 0" in lines
+    assert not [line for line in lines if line.startswith("alter et") and not line.endswith((" = 0", " = 1"))]
 
 
 def test_dc_deck_searches_in_an_ngspice_loop(dc_deck):
     lines = control(dc_deck)
     start = lines.index("while bit >= 0")
     loop = lines[start:start + 14]
-    assert loop == ["while bit >= 0", "alter vt$&bit dc = 1.2", "op", "let unit = i(vunit)",
+    assert loop == ["while bit >= 0", "alter et$&bit gain = 1", "op", "let unit = i(vunit)",
                     "echo search_$&bit = $&unit", "if unit < 20.0e-6", "let code = code + weight", "else",
-                    "alter vt$&bit dc = 0", "end", "destroy all", "let bit = bit - 1", "let weight = weight / 2",
+                    "alter et$&bit gain = 0", "end", "destroy all", "let bit = bit - 1", "let weight = weight / 2",
                     "end"]
     assert "if abs(high - 20.0e-6) < abs(low - 20.0e-6)" in lines
     assert "echo code = $&code" in lines
 
 
 def test_untrimmed_code_is_the_middle(dc_deck):
+    assert [line for line in dc_deck.splitlines() if line.startswith("et")] == \
+        [f"et{k} t{k} 0 vdd 0 {1 if k == 6 else 0}" for k in range(7)]
+
+    # the bits follow the supply, so the untrimmed points alter nothing but it
     lines = control(dc_deck)
-    untrimmed = lines[:lines.index("while bit >= 0")]
-    first = untrimmed.index("option temp=-40")
-    assert untrimmed[first + 1:first + 9] == ["alter vsup dc = 1.08"] + \
-        [f"alter vt{k} dc = {1.08 if k == 6 else 0}" for k in range(7)]
-    assert sum(line.startswith("alter vt6 dc = 1.") for line in untrimmed) == 9
+    untrimmed = lines[:next(index for index, line in enumerate(lines) if line.startswith("alter et"))]
+    assert sum(line.startswith("echo untrimmed_") and not line.endswith("_temp = $&reading")
+               for line in untrimmed) == 9
 
 
 # start-up deck
@@ -87,8 +89,8 @@ def test_startup_deck_ramps_the_supply_and_the_bits_of_the_code():
     ramp = "dc 1.08 pwl(0 0 1u 1.08)"
     lines = deck.splitlines()
     assert f"vsup vdd 0 {ramp}" in lines
-    assert [line for line in lines if line.startswith("vt")] == \
-        [f"vt{k} t{k} 0 {ramp if k in (0, 6) else 0}" for k in range(7)]
+    assert [line for line in lines if line.startswith("et")] == \
+        [f"et{k} t{k} 0 vdd 0 {1 if k in (0, 6) else 0}" for k in range(7)]
     assert ".temp -40" in lines
     assert "tran 20n 12u 0 20n uic" in control(deck)
     assert "meas tran at_read find i(vunit) at=10u" in control(deck)

@@ -7,9 +7,11 @@ import argparse
 from pathlib import Path
 
 PINS = {  # top, bottom pin of each kind
-    "nmos": ("D", "S"), "pmos": ("S", "D"), "rppd": ("P", "M"),
+    "nmos": ("D", "S"), "pmos": ("S", "D"), "rppd": ("P", "M"), "cmim": ("c0", "c1"),
 }
-SYMBOL = {"nmos": "sg13g2_pr/sg13_lv_nmos.sym", "pmos": "sg13g2_pr/sg13_lv_pmos.sym", "rppd": "sg13g2_pr/rppd.sym"}
+SYMBOL = {"nmos": "sg13g2_pr/sg13_lv_nmos.sym", "pmos": "sg13g2_pr/sg13_lv_pmos.sym", "rppd": "sg13g2_pr/rppd.sym",
+          "cmim": "sg13g2_pr/cap_cmim.sym"}
+TWO_PINS = ("rppd", "cmim")
 PITCH = 100
 GENERATED = ("The placement is written by xschem/draw.py and the sizes by "
              "python -m gotbias.schematic annotate.")
@@ -33,12 +35,15 @@ class Sheet:
         if kind == "rppd":
             x = px
             attrs = f"name={name}\nw=0.5e-6\nl=0.5e-6\nmodel=rppd\nbody=VSS\nspiceprefix=X\nb=0\nm=1\n"
+        elif kind == "cmim":
+            x = px
+            attrs = f"name={name}\nmodel=cap_cmim\nw=7.0e-6\nl=7.0e-6\nm=1\nspiceprefix=X\n"
         else:
             x = px + 20 if flip else px - 20
             model = "sg13_lv_" + kind
             attrs = f"name={name}\nl=1u\nw=5u\nng=1\nm=1\nmodel={model}\nspiceprefix=X\n"
         self.devices.append(f"C {{{SYMBOL[kind]}}} {x} {y} 0 {1 if flip else 0} {{{attrs}}}")
-        if kind != "rppd":
+        if kind not in TWO_PINS:
             gate = (x + 20, y) if flip else (x - 20, y)
             end = gate[0] + 20 if flip else gate[0] - 20
             self.wire(gate[0], y, end, y, nets["G"])
@@ -91,6 +96,10 @@ def mos(kind, name, d, g, s, b):
 
 def res(name, p, m):
     return ("rppd", name, {"P": p, "M": m})
+
+
+def cmim(name, top, bottom):
+    return ("cmim", name, {"c0": top, "c1": bottom})
 
 
 def startup(sheet, x, y, index, sensed, pulled, source):
@@ -225,7 +234,7 @@ def distribution():
                                    mos("nmos", "N1", "n1", "n1", "VSS", "VSS")])
 
     # miller capacitor
-    sheet.column(3600, top + 100, [mos("nmos", "CM", "VBN", "dm", "VBN", "VSS")])
+    sheet.column(3600, top + 100, [cmim("CM", "dm", "VBN")])
     return sheet
 
 

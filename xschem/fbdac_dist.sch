@@ -221,10 +221,8 @@ N 3360 -530 3360 -550 {
 lab=VDD}
 N 3360 -370 3360 -350 {
 lab=VSS}
-N 3560 -500 3540 -500 {
-lab=dm}
 N 3600 -530 3600 -550 {
-lab=VBN}
+lab=dm}
 N 3600 -470 3600 -450 {
 lab=VBN}
 C {iopin.sym} -400 -900 0 0 {name=p1 lab=VDD}
@@ -434,7 +432,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -400 0 0 {name=TD
-l=6.37u
+l=3.01u
 w=5u
 ng=1
 m=1
@@ -442,7 +440,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2620 -500 0 0 {name=L1
-l=3.49u
+l=1.6u
 w=5u
 ng=1
 m=1
@@ -459,7 +457,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2640 -300 0 0 {name=RD1
 w=0.5e-6
-l=393.57e-6
+l=98.185e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -467,7 +465,7 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2620 -200 0 0 {name=TAIL
-l=6.37u
+l=3.01u
 w=5u
 ng=1
 m=1
@@ -475,7 +473,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -500 0 0 {name=L2
-l=3.49u
+l=1.6u
 w=5u
 ng=1
 m=1
@@ -492,7 +490,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2880 -300 0 0 {name=RD2
 w=0.5e-6
-l=393.57e-6
+l=98.185e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -500,7 +498,7 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -500 0 0 {name=O1
-l=3.49u
+l=1.6u
 w=5u
 ng=1
 m=1
@@ -516,7 +514,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -500 0 0 {name=O2
-l=3.49u
+l=1.6u
 w=5u
 ng=1
 m=1
@@ -531,12 +529,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 3580 -500 0 0 {name=CM
-l=10u
-w=40u
-ng=8
+C {sg13g2_pr/cap_cmim.sym} 3600 -500 0 0 {name=CM
+model=cap_cmim
+w=30e-6
+l=30e-6
 m=1
-model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} -60 -600 0 0 {name=l1 sig_type=std_logic lab=IREF}
@@ -661,7 +658,5 @@ C {lab_pin.sym} 3360 -400 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3360 -450 0 1 {name=l120 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3360 -550 0 1 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3360 -350 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3540 -500 0 0 {name=l123 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 3600 -500 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3600 -550 0 1 {name=l125 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 3600 -450 0 1 {name=l126 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3600 -550 0 1 {name=l123 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 3600 -450 0 1 {name=l124 sig_type=std_logic lab=VBN}

@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from gotbias import tables
-from gotbias.sizing import reference, unit
+from gotbias.sizing import reference, resistors, unit
 from gotbias.sizing.conditions import SCALES, VDD, VMID, VOUT, Batch, Case, SizingError, mos_corners
 from gotbias.sizing.devices import (FINGER_UA, FINGER_W, L_MAX, L_MIN, MIRROR_FINGERS, Design, Device, Op, columns,
                                     current, diode, gate, grid, kept, op, settle, solve, widened)
@@ -13,18 +13,40 @@ from gotbias.sizing.workers import each
 
 VBC_FINGERS = (3, 4)
 
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """A cmim of w by l um."""
+    w: float
+    l: float
+
+
 # compensation of the drain loop, which carries no dc current: each pair device has a source resistor that
-# cuts the amplifier's transconductance, and a Miller capacitor (an nmos capacitor, gate on the master
-# drain, channel on VBN) splits the poles of the master drain and VBN
-DEGENERATION_OHM = 200e3
-MILLER = Device("nmos", FINGER_W * 8, 10.0, 8)
+# cuts the amplifier's transconductance, and a Miller capacitor from the master drain to VBN splits the poles
+# of the two. An nmos capacitor there never inverts, because its gate sits only 0.13 to 0.25 V above VBN, so
+# it gave about 50 fF at ss, -40 C and the loop rang; the Miller capacitor is a cmim of about 1.35 pF, top
+# plate on the master drain. The source resistors drop half the tail current, so they are kept small enough
+# for the tail to stay in saturation with the loop input at its lowest
+DEGENERATION_OHM = 50e3
+MILLER = Capacitor(w=30.0, l=30.0)
+DEGENERATION = resistors.drawn(DEGENERATION_OHM)
+
+# the loop input: one mirror finger into this rppd holds VMID at typ and 27 C
+VMID_RESISTOR = resistors.drawn(VMID / (FINGER_UA * 1e-6))
+
+# the tail node is sought above this, where the tail passes enough current for the pair's gate to be found;
+# a tail whose node lies lower ends here, out of saturation
+TAIL_FLOOR_V = 0.02
+TAIL_STEPS = 16
+PAIR_FLOOR_V = 0.1
 
 # operating targets at tt, 27 C
 MIRROR_GM_ID = 11.0
 MIRROR_CASCODE_GM_ID = 18.0
 PAIR_GM_ID = 18.0
-LOAD_GM_ID = 12.0
-TAIL_GM_ID = 12.0
+LOAD_GM_ID = 16.0
+TAIL_GM_ID = 16.0
 LOOP_MIRROR_GM_ID = 15.0
 
 
@@ -223,17 +245,44 @@ def loop(design: Design, batch: Batch, vbn, lines: Mirror) -> dict:
         diode_current, upper, lower = pmos_branch(design, batch, lines, MIRROR_FINGERS["loop"], vbt, passes, "tail")
         vbt = start = diode(design.tail_diode, batch, diode_current, start=start)
 
-    tail_node = 0.2
-    load_drop = vgs = None
-    for _ in range(8):
+    temp = np.array([case.temp for case in batch.cases], dtype=float)
+    finger = FINGER_UA * 1e-6 * batch.scale
+
+    def balance(res):
+        # the loop input is one mirror finger into the vmid rppd, and each pair device has a source rppd, so
+        # both move with the rppd sheet
+        sheet = resistors.sheet(res)
+        vmid = finger * resistors.resistance(VMID_RESISTOR, sheet, temp)
+        ohms = resistors.resistance(DEGENERATION, sheet, temp)
+
+        # the load's drop enters only the pair's drain-source voltage, on which its gate voltage hardly depends,
+        # so it is taken once at the tail's current with its drain at half the input
+        load_drop = diode(design.load, batch, op(design.tail, batch, vbt, vmid / 2, 0.0).id / 2)
+        last = {}
+
+        def excess(tail_node):
+            # away from the root the pair's drain and source may leave the tables, so they are held inside
+            half = op(design.tail, batch, vbt, tail_node, 0.0).id / 2
+            source = tail_node + half * ohms
+            vds = np.maximum(vdd - load_drop - source, PAIR_FLOOR_V)
+            last["vgs"] = gate(design.pair, batch, half, vds, np.minimum(source, max(tables.VSB)), start=last.get("vgs"))
+            return vmid - last["vgs"] - source
+
+        tail_node = reference.bisect(excess, np.full(len(batch), TAIL_FLOOR_V), vmid, TAIL_STEPS)
+        load_drop = diode(design.load, batch, op(design.tail, batch, vbt, tail_node, 0.0).id / 2, start=load_drop)
         tail = op(design.tail, batch, vbt, tail_node, 0.0)
-        half = tail.id / 2
-        load_drop = diode(design.load, batch, half, start=load_drop)
-        vgs = gate(design.pair, batch, half, vdd - load_drop - tail_node, tail_node, start=vgs)
-        load_gate = vdd - load_drop
-        tail_node = VMID - vgs
-    tail = op(design.tail, batch, vbt, tail_node, 0.0)
-    pair = op(design.pair, batch, VMID - tail_node, load_gate - tail_node, tail_node)
+        source = np.minimum(tail_node + tail.id / 2 * ohms, max(tables.VSB))
+
+        # a pair squeezed out of the tables is read at their edge, where its margin shows negative
+        pair = op(design.pair, batch, np.maximum(vmid - source, 0.0), np.maximum(vdd - load_drop - source, 0.0),
+                  source)
+        return tail, pair, load_drop
+
+    # the tail's drain is lowest at the low sheet, and the pair's drain-source voltage least at the high one
+    tail, _, load_drop = balance("bcs")
+    _, pair, _ = balance("wcs")
+    half = tail.id / 2
+    load_gate = vdd - load_drop
     lower_gate = diode(design.loop_mirror, batch, half)
     return {
         "tail diode pmos": upper, "tail diode cascode": lower,

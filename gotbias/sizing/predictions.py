@@ -6,7 +6,7 @@ from pathlib import Path
 from gotbias import tables
 from gotbias.sizing import distribution, matching
 from gotbias.sizing.checks import ROUT_LIMIT_MOHM, Row, rows, worst
-from gotbias.sizing.conditions import CURRENT_SPREAD, LIMITS, VDD, VDD_NOMINAL, VMID, VOUT, Case, mos_corners
+from gotbias.sizing.conditions import CURRENT_SPREAD, LIMITS, VDD, VMID, VOUT, Case, mos_corners
 from gotbias.sizing.devices import L_MIN, Design
 from gotbias.sizing.workers import each
 
@@ -96,26 +96,24 @@ def hot_headroom(design: Design) -> list:
             for case, (vbc, equal, vdsat), point in zip(listed, ideal, points)]
 
 
-def predict(design: Design, corner: str, temp: float, vout: float, vdd: float = VDD_NOMINAL) -> dict:
-    """Unit current (uA), rout (Mohm), the unit's own and shared sigma over mean (%), VBC, VBP and VBPC (V),
-    the source-drain voltage of the pmos outputs to the master, the VBC branch and the loop tail (V),
-    the distribution's supply current (uA) and the unit current's change over the supply range (%/V) at one point,
-    with the reference ideal and untrimmed."""
-    point, low, high = distribution.chains_of(design, [Case(corner, temp, vdd, vout), Case(corner, temp, min(VDD), vout),
-                                                       Case(corner, temp, max(VDD), vout)])
-    found = matching.chain_spread(design, [point])
-    amps = point.unit["current"]
-    return {
-        "current_ua": amps * 1e6,
-        "rout_mohm": point.unit["rout"] / 1e6,
-        "own_sigma_pct": float(found.sigma_pct("own")[0]),
-        "shared_sigma_pct": float(found.sigma_pct("shared")[0]),
-        "vbc_v": point.vbc,
-        "vbp_v": point.pmos["bias"].vbp,
-        "vbpc_v": point.pmos["bias"].vbpc,
-        "master_vsd_v": point.pmos["master pmos"].vds,
-        "vbc_vsd_v": point.pmos["vbc pmos"].vds,
-        "tail_vsd_v": point.loop["tail diode pmos"].vds,
-        "supply_ua": distribution.supply_current(point) * 1e6,
-        "line_pct_v": 100 * (high.unit["current"] - low.unit["current"]) / (amps * (max(VDD) - min(VDD))),
-    }
+def predict(design: Design, cases: list, sigma: bool = False) -> list:
+    """At each case, whose scale carries the reference current: the unit's rout (Mohm), VBC, VBP and VBPC (V),
+    and the source-drain voltage of the pmos outputs to the master, the VBC branch and the loop tail (V);
+    with sigma, the unit's own and shared sigma over mean (%) as well."""
+    found = []
+    for point in distribution.chains_of(design, list(cases)):
+        figures = {
+            "rout_mohm": point.unit["rout"] / 1e6,
+            "vbc_v": point.vbc,
+            "vbp_v": point.pmos["bias"].vbp,
+            "vbpc_v": point.pmos["bias"].vbpc,
+            "master_vsd_v": point.pmos["master pmos"].vds,
+            "vbc_vsd_v": point.pmos["vbc pmos"].vds,
+            "tail_vsd_v": point.loop["tail diode pmos"].vds,
+        }
+        if sigma:
+            spread = matching.chain_spread(design, [point])
+            figures |= {"own_sigma_pct": float(spread.sigma_pct("own")[0]),
+                        "shared_sigma_pct": float(spread.sigma_pct("shared")[0])}
+        found.append(figures)
+    return found

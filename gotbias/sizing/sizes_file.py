@@ -2,9 +2,9 @@ from dataclasses import replace
 from pathlib import Path
 
 from gotbias import sizes
-from gotbias.sizing.conditions import ROOT, VMID
+from gotbias.sizing.conditions import ROOT
 from gotbias.sizing.devices import FINGER_UA, FINGER_W, MIRROR_FINGERS, Design, Device
-from gotbias.sizing import distribution, resistors
+from gotbias.sizing import distribution
 from gotbias.sizing import reference as reference_module
 from gotbias.sizing.reference import REFERENCE_UA, Reference
 from gotbias.sizing.resistors import Resistor
@@ -43,9 +43,9 @@ def text(design: Design) -> str:
     lines += [f"vbc_fingers = {design.vbc_fingers}", ""]
     for section, name, _ in SECTIONS:
         lines += device(section, getattr(design, name))
-    degeneration = resistors.drawn(distribution.DEGENERATION_OHM)
+    degeneration = distribution.DEGENERATION
     lines += ["[loop.degeneration]", f"w = {number(degeneration.w)}", f"l = {number(degeneration.l)}", ""]
-    lines += device("loop.miller", distribution.MILLER)
+    lines += ["[loop.miller]", f"w = {number(distribution.MILLER.w)}", f"l = {number(distribution.MILLER.l)}", ""]
     return "\n".join(lines)
 
 
@@ -61,7 +61,7 @@ def reference_text(reference: Reference, code: int, vmid: Resistor) -> str:
 
 def vmid_resistor() -> Resistor:
     """The rppd that one mirror finger holds at VMID, at typ and 27 C."""
-    return resistors.drawn(VMID / (FINGER_UA * 1e-6))
+    return distribution.VMID_RESISTOR
 
 
 def full_text(design: Design, reference: Reference, code: int) -> str:
@@ -93,6 +93,13 @@ def read_reference(path: Path = SIZES) -> tuple:
             else:
                 found[name] = item
     return Reference(**found, r1_segments=tuple(segments["r1"]), r2_segments=tuple(segments["r2"])), code
+
+
+def read_vmid(path: Path = SIZES) -> Resistor:
+    """The rppd of the vmid branch of a sizes file."""
+    path = Path(path)
+    entry = sizes.section(sizes.load(path), path, "vmid")
+    return Resistor(sizes.number(entry, path, "vmid", "w"), sizes.number(entry, path, "vmid", "l"))
 
 
 def read(path: Path = SIZES) -> Design:

@@ -39,12 +39,15 @@ def spread(amps):
 class Study:
     """Engine figures of the reference with the distribution and one unit over the corners."""
 
-    def __init__(self, design: Design, trimmed: Reference, code: int):
+    def __init__(self, design: Design, trimmed: Reference, code: int, names: list = None):
         self.design = design
         self.reference = trimmed
         self.code = code
-        self.names = [name for name, _, _ in corners()]
         self.corners = {name: (process, res) for name, process, res in corners()}
+        self.names = list(self.corners) if names is None else list(names)
+        unknown = [name for name in self.names if name not in self.corners]
+        if unknown:
+            raise SizingError(f"no corner named {', '.join(unknown)}")
 
     def references(self, cases: list, codes) -> dict:
         """The reference's output, supply and pull-up current at every case, split among the workers."""
@@ -272,6 +275,9 @@ def headroom(trimmed: Reference, code: int) -> dict:
 # figures of both tools, point by point
 
 AGREEMENT_PP = 2.0
+
+# a unit current that moves by more than this share of its forced-on value from 10 to 12 us has not settled
+SWING_PCT = 0.5
 
 
 def engine_figures(design: Design, trimmed: Reference, code: int) -> dict:
@@ -506,6 +512,12 @@ def open_points(engine: dict, bench: dict, rows_total: list) -> list:
                   "so the start-up row cannot catch the fault startup_min_width. The engine predicts it, since a "
                   "0.15 um device still injects microamperes."]
     settled = [row for key, row in bench["startup"].items() if key[0] == "design"]
+    ringing = sorted((row for row in settled if swing_pct(row) > SWING_PCT), key=lambda row: -swing_pct(row))
+    if ringing:
+        lines += [f"- The unit current still swings by more than {SWING_PCT:g} % of its forced-on value from 10 to "
+                  "12 us at " + ", ".join(f"{row['corner']}, {row['temp']} C ({swing_pct(row):.2f} %)"
+                                          for row in ringing) + ". The runs end at 12 us, so they do not tell a "
+                  "slow settling from a ringing drain loop."]
     off = max(settled, key=lambda row: abs(row["current_10us_ua"] / row["forced_ua"] - 1))
     lines += [f"- At 10 us the unit current is still "
               f"{100 * abs(off['current_10us_ua'] / off['forced_ua'] - 1):.2f} % from its forced-on value at "
@@ -523,12 +535,19 @@ def plan_step(engine: dict) -> float:
     return 100 * (curve[min(code + 1, CODES - 1)] / curve[code] - 1)
 
 
+def swing_pct(row: dict) -> float:
+    """Greatest less least unit current from 10 to 12 us, in % of the forced-on value."""
+    return 100 * (row["greatest_10_12us_ua"] - row["least_10_12us_ua"]) / row["forced_ua"]
+
+
 def startup_section(engine: dict, bench: dict) -> list:
     names = [name for name, _, _ in corners()]
     lines = ["Start-up", "--------", "",
-             "VDD rises from 0 to 1.08 V in 1 us with every node at zero. ngspice reads the unit current at 10 us "
-             "against its value from an operating point at 1.08 V, and the time at which it first reaches 90 % "
-             "of that value. The engine gives the current that each start-up device injects with its loop at zero "
+             "VDD rises from 0 to 1.08 V in 1 us with every node at zero, with the code that the corner's search "
+             "found held. ngspice reads the unit current at 10 us "
+             "against its value from an operating point at 1.08 V, the time at which it first reaches 90 % "
+             "of that value, and its least and greatest value from 10 to 12 us, whose difference shows a current "
+             "that has not settled. The engine gives the current that each start-up device injects with its loop at zero "
              "and the time it takes to move the gate line of its loop to its running voltage, and, with the "
              "loops running, the pull-up current against what the sense device takes. The fault "
              "startup_min_width shrinks both start-up devices to 0.15 um and one finger.", ""]
@@ -541,13 +560,15 @@ def startup_section(engine: dict, bench: dict) -> list:
         least = min(simulated, key=lambda row: row["reached_pct"])
         rises = [row for row in simulated if row["rise_90_us"] is not None]
         slow = max(rises, key=lambda row: row["rise_90_us"]) if rises else None
+        swing = max(simulated, key=lambda row: row["greatest_10_12us_ua"] - row["least_10_12us_ua"])
         rows.append([variant, f"{weakest['inject_ua']:.2f} ({weakest['loop']}, {weakest['corner']}, {weakest['temp']} C)",
                      f"{slowest['time_us']:.3f} ({slowest['loop']}, {slowest['corner']}, {slowest['temp']} C)",
                      f"{least['reached_pct']:.1f} ({least['corner']}, {least['temp']} C)",
                      "never" if slow is None else f"{slow['rise_90_us']:.2f} ({slow['corner']}, {slow['temp']} C)",
-                     f"{sum(row['reached_pct'] >= 90 for row in simulated)} of {len(simulated)}"])
+                     f"{sum(row['reached_pct'] >= 90 for row in simulated)} of {len(simulated)}",
+                     f"{swing_pct(swing):.2f} ({swing['corner']}, {swing['temp']} C)"])
     lines += list_table(["variant", "least injection (uA)", "slowest line (us)", "least share at 10 us (%)",
-                    "slowest 90 % (us)", "points at 90 % by 10 us"], rows)
+                    "slowest 90 % (us)", "points at 90 % by 10 us", "greatest swing from 10 to 12 us (%)"], rows)
     loops = []
     for loop in ("ptat", "ctat"):
         own = [row for row in engine["startup"] if row["loop"] == loop]

@@ -48,7 +48,7 @@ Each stage of CI and of these targets prints its wall time, its core-seconds (us
 | gds | build/gds/*.gds from the layout scripts |
 | size | `python -m gotbias size`: the sizing engine writes design/fbdac.sizes.toml and doc/engine_report.rst (doc/sizing.rst) |
 | check-size | the same run into build/size, which signoff compares with the committed files |
-| compare | `python -m gotbias compare`: engine against ngspice on unit current, output resistance, own and shared sigma, the bias lines and the line figure, for the design and for it with the cascode at minimum length, cheapest stage first and stopping at the first that fails, report in build/compare/report.md and, when it passes, the stamp build/compare/passed, which is remade only when an input changes (doc/sizing.rst) |
+| compare | `python -m gotbias compare`: engine against ngspice on the netlists that xschem builds from the schematics with the sizes compared, the reference in every deck: untrimmed and trimmed unit current, trim code, vmid, current from VDD, output resistance, own and shared sigma, the bias lines and the line figure at 15 corners, for the design and for it with the cascode at minimum length, cheapest stage first and stopping at the first that fails, report in build/compare/report.md and, when it passes, the stamp build/compare/passed, which is remade only when an input changes (doc/sizing.rst) |
 | compare-mutations | the comparison on patched copies of the tree, one for each deliberate test bug in tests/cases/compare_*.patch, summary in build/mutations/summary.md (not part of test) |
 | bench-size | times the table load, the interpolation and a whole sizing run against the engine of d710a54, which it takes from git (not part of test, because the old engine alone runs for minutes) |
 | symmetry | the common-centroid check of the bank layout (gotbias.layout.symmetry) |
