@@ -136,7 +136,7 @@ The following were left out of the review:
 Review of the trimmed reference
 -------------------------------
 
-The reference, its trim and the distribution as the corner study left them were reviewed against the specification, the architecture and the earlier cases above by one reviewer who had no part in them. The reviewer worked each case with single-threaded ngspice runs of the drawn netlists fbdac_ref, fbdac_dist and fbdac_unit at the kit's corners and reported three faults.
+One reviewer who had no part in the reference, its trim and the distribution took them as the corner study left them and worked the cases of the review brief against the specification, the architecture and the earlier cases above. The reviewer worked each case with single-threaded ngspice runs of the drawn netlists fbdac_ref, fbdac_dist and fbdac_unit at the kit's corners and reported three faults.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ The reference, its trim and the distribution as the corner study left them were 
      - With each corner's trim code held, the unit current at ss_rbcs and -40 C never settled. After the 1 us ramp to 1.08 V, or after a 200 nA pulse of 100 ns into VBN from the operating point, it cycled between -11.35 % and +7.61 % of its value with a period of 0.36 us, and at sf_rbcs and -40 C between -6.4 % and +4.4 %, at 1.08 and at 1.32 V. The master drain swung from 0.384 to 0.676 V. The Miller device, an nmos of eight 5/10 um fingers with its gate on the master drain and its channel on VBN, never inverted, because its gate sits only 0.13 to 0.25 V above VBN, and gave about 50 fF there. A loop-break ac run put the crossover at 3.1 MHz with a phase margin of -15.5 degrees. The study ran its start-up transients at the nominal code, 20 % off the trimmed current at ss_rbcs, and read 105.1 % at 10 us on a peak of the ringing.
      - serious
      - The Miller capacitor is a cmim of 30 by 30 um (about 1.35 pF), top plate on the master drain. The source resistors of the pair are 50 kohm in place of 200 kohm, the tail and its diode 5/3.01 um (gm/ID 16) in place of 5/6.37 um, and the loads 5/1.6 um (gm/ID 16) in place of 5/3.49 um, so the tail and the pair stay in saturation (case 16). The study's start-up transients hold each corner's trimmed code and report the swing of the unit current from 10 to 12 us.
-     - With the sizes of this change, a kicked transient (200 nA for 100 ns into VBN, one unit) at the 15 corners, -40, 27 and 85 C and 1.08 and 1.32 V settles within 0.001 % over the last 10 us of 30 us, and loop-break ac runs with eight units on VBN give a least phase margin of 47.9 degrees at 984 kHz (ff_rbcs, 85 C, 1.32 V). These runs were made outside the make targets and are not kept, and no loop-gain bench is committed (gotbias:miss:drain_loop_stability_bench). The study's start-up runs with the trimmed codes reach 90 % at all 45 points, and the unit current still moves by up to 1.62 % from 10 to 12 us at ff_rwcs and 85 C (doc/reference_study.rst), which the runs, ending at 12 us, do not tell from a ringing loop.
+     - With the sizes of commit 0f62d41, a kicked transient (200 nA for 100 ns into VBN, one unit) at the 15 corners, -40, 27 and 85 C and 1.08 and 1.32 V settles within 0.001 % over the last 10 us of 30 us, and loop-break ac runs with eight units on VBN give a least phase margin of 47.9 degrees at 984 kHz (ff_rbcs, 85 C, 1.32 V). These runs were made outside the make targets and are not kept, and no loop-gain bench is committed (gotbias:miss:drain_loop_stability_bench). The study's start-up runs with the trimmed codes reach 90 % at all 45 points, and the unit current still moves by up to 1.62 % from 10 to 12 us at ff_rwcs and 85 C (doc/reference_study.rst), which the runs, ending at 12 us, do not tell from a ringing loop.
    * - 16. Loop tail out of saturation
      - The loop input vmid is one mirror finger into an rppd, so it follows the rppd sheet and read 0.529 to 0.668 V with the trim held. Each 200 kohm source resistor dropped about 0.25 V. At ss_rbcs, -40 C and 1.08 V the tail's drain-source voltage less its saturation voltage was -74 mV, with its drain at 58 mV and 1.68 uA in place of 2.5 uA, and -94 mV at ss_rbcs, 85 C, 1.08 V. The engine left the source resistors out of its loop and took vmid as 0.6 V, so it reported a least tail margin of +96 mV.
      - moderate

@@ -193,7 +193,7 @@ At 27 C and 1.2 V the mismatch decks hold 100 copies of the distribution at tt, 
 
 The code, vmid, the current from VDD and the bias lines do not depend on the unit, so they are compared once. Every other figure is compared for both designs.
 
-In the comparison of the tree of this change, run by ``make compare`` on eight cores and by ``python -m gotbias compare --workers 2`` held to two cores (``taskset -c 0,1``, 132 s wall, 243 core-seconds), which wrote identical reports, all 1380 figures agreed. Every corner's code was the same in ngspice and in the engine. The unit currents differ by 0.7 percentage points at most, the untrimmed current at ff_rwcs, 85 C, 1.08 V and vout 0.75 V (15.87 uA in the engine, 16.01 uA in ngspice).
+In the comparison of the tree of commit 0f62d41, run by ``make compare`` on eight cores and by ``python -m gotbias compare --workers 2`` held to two cores (``taskset -c 0,1``, 132 s wall, 243 core-seconds), which wrote identical reports, all 1380 figures agreed. Every corner's code was the same in ngspice and in the engine. The unit currents differ by 0.7 percentage points at most, the untrimmed current at ff_rwcs, 85 C, 1.08 V and vout 0.75 V (15.87 uA in the engine, 16.01 uA in ngspice).
 
 .. list-table:: Engine over ngspice, least and greatest ratio over the compared points, and the worst point
    :header-rows: 1
@@ -273,7 +273,7 @@ Every deck starts from the engine's node voltages at 27 C and 1.2 V with the nom
 
 The fault nmos_table_swap points the engine's nmos table at the pmos one, and signoff checks that ``make compare`` then fails. signoff copies the tree with its build and keeps the file times, so the clean copy finds build/compare/passed up to date. In the patched copy gotbias/sizing/devices.py is newer, and the comparison runs again. The engine then meets a drain-source voltage outside the tables while it solves tt at 27 C for the start of the first deck, so the command fails in about 4 s before any deck runs.
 
-``make compare-mutations`` runs the comparison on patched copies of the tree, one for each deliberate test bug in tests/cases/compare_*.patch, and writes build/mutations/summary.md. It is not part of ``make test``, because each comparison that passes takes minutes. A mutation that the comparison does not catch is listed in signoff/pending as a gotbias:miss row. In the run on the tree of this change, held to six cores (446 s):
+``make compare-mutations`` runs the comparison on patched copies of the tree, one for each deliberate test bug in tests/cases/compare_*.patch, and writes build/mutations/summary.md. It is not part of ``make test``, because each comparison that passes takes minutes. A mutation that the comparison does not catch is listed in signoff/pending as a gotbias:miss row. In the run on the tree of commit 0f62d41, held to six cores (446 s):
 
 .. list-table:: Deliberate test bugs of the comparison
    :header-rows: 1

@@ -12,9 +12,9 @@ from pathlib import Path
 import numpy as np
 
 from gotbias import kit, lookup, reference_bench, schematic, sizes, spice, tables
-from gotbias.sizing import conditions, distribution, predictions, resistors, sizes_file, study, workers
+from gotbias.sizing import conditions, distribution, predictions, sizes_file, study, workers
 from gotbias.sizing.conditions import VDD, VDD_NOMINAL, VMID, VOUT, Case
-from gotbias.sizing.devices import FINGER_UA, Design
+from gotbias.sizing.devices import Design
 from gotbias.sizing.reference import BITS, CODES, REFERENCE_UA, evaluate
 from gotbias.sizes import SizesError
 
@@ -131,9 +131,7 @@ def build_netlists(sizes_path: Path, folder: Path) -> Netlists:
 
 
 def header(title: str, files: Netlists, process: str, res: str, seed: int = None) -> list:
-    loaded = kit.load()
-    lines = [title, f".lib {loaded.model_lib('nmos')} mos_{process}" + ("_mismatch" if seed is not None else ""),
-             f".lib {loaded.model_lib('rppd')} res_{res}", f".lib {loaded.model_lib('cmim')} cap_typ"]
+    lines = [title, *reference_bench.models(process, res, mismatch=seed is not None)]
     lines += [f".include {Path(path).resolve()}" for path in (files.ref, files.dist, *files.units.values())]
     return lines + ([f".option seed={seed}"] if seed is not None else [])
 
@@ -152,7 +150,7 @@ def nodeset(values: dict, prefix: str = "") -> str:
 def corner_deck(files: Netlists, corner: tuple, code: int, start: dict) -> str:
     """Reference, distribution, the search unit and a unit of each design at each vout at one corner: the
     nominal code over temperature and supply, the benches' trim search, then the code found over
-    temperature and supply, with the bias lines and rout at 1.2 V."""
+    temperature and supply, with the bias lines and rout at 1.32 V."""
     name, process, res = corner
     lines = header(f"engine comparison at {name}: reference, distribution and a unit of each design at each vout",
                    files, process, res)
@@ -224,7 +222,7 @@ def corner_figures(text: str, name: str) -> dict:
         for temp in TEMPS:
             for kind in ("untrimmed", "current"):
                 for vdd in VDD:
-                    check_temp(printed, f"{kind}_{temp_tag(temp)}_{tag(vdd)}_temp", temp)
+                    reference_bench.read_temp(printed, f"{kind}_{temp_tag(temp)}_{tag(vdd)}", temp)
                     for vout in VOUT:
                         for design in DESIGNS:
                             amps = spice.figure(printed, f"{kind}_{design}_{tag(vout)}_{temp_tag(temp)}_{tag(vdd)}")
@@ -251,12 +249,6 @@ def corner_figures(text: str, name: str) -> dict:
     except (spice.SpiceError, reference_bench.BenchError) as error:
         raise CompareError(f"{name}: {error}") from None
     return found
-
-
-def check_temp(printed: dict, name: str, temp: float):
-    reading = spice.figure(printed, name)
-    if abs(reading - temp) > reference_bench.TEMP_SLACK:
-        raise CompareError(f"{name} was run at {reading:g} C, not {temp:g} C")
 
 
 def line_figures(found: dict, name: str) -> dict:
@@ -420,9 +412,8 @@ class Engine:
                             out, supply = trimmed[(name, temp, vdd)]
                             add(design, name, temp, vdd, None, {"vmid_v": self.vmid_volts(name, temp, out)})
                             if vdd == max(VDD):
-                                _, dist = engine.unit(curves, (process, temp, vdd, VMID), out)
-                                branch = FINGER_UA * 1e-6 * out / (REFERENCE_UA * 1e-6)
-                                add(design, name, temp, vdd, None, {"supply_ua": (supply + float(dist) + branch) * 1e6})
+                                add(design, name, temp, vdd, None,
+                                    {"supply_ua": engine.supply(curves, (process, temp, vdd), out, supply) * 1e6})
 
             cases = [Case(self.corners[name][1], temp, BIAS_VDD, vout, self.scale(trimmed, name, temp, BIAS_VDD))
                      for name in names for temp in TEMPS for vout in VOUT]
@@ -439,9 +430,8 @@ class Engine:
         return found
 
     def vmid_volts(self, name: str, temp: float, out: float) -> float:
-        """The vmid rppd carries one mirror finger's current."""
-        ohms = resistors.resistance(self.vmid, resistors.sheet(self.corners[name][2]), temp)
-        return float(FINGER_UA * 1e-6 * out / (REFERENCE_UA * 1e-6) * ohms)
+        """The vmid rppd of the sizes file carries one mirror finger's current."""
+        return float(distribution.vmid_volts(out / (REFERENCE_UA * 1e-6), self.corners[name][2], temp, self.vmid))
 
     @staticmethod
     def scale(outputs: dict, name: str, temp: float, vdd: float = VDD_NOMINAL) -> float:
@@ -675,7 +665,7 @@ def run(sizes_path: Path, folder: Path, count: int) -> tuple:
     trimmed, code = sizes_file.read_reference(sizes_path)
     engine = Engine(design, trimmed, code, sizes_file.read_vmid(sizes_path))
     files = build_netlists(sizes_path, folder / "netlists")
-    every = {name: (name, process, res) for name, process, res in conditions.corners()}
+    every = engine.corners
     table, codes = [], {}
     order = stages()
     with ThreadPoolExecutor(max_workers=1) as runner:

@@ -101,13 +101,17 @@ def check_corner(process: str, sheet: str):
         raise BenchError(f"rppd corner {sheet!r} is not one of {', '.join(SHEETS)}")
 
 
-def header(title: str, process: str, sheet: str, files: Netlists, ref: Path = None) -> list:
+def models(process: str, sheet: str, mismatch: bool = False) -> list:
+    """The kit's model lines of one mos and rppd corner, with the cmim at typ."""
     check_corner(process, sheet)
     loaded = kit.load()
-    return [title,
-            f".lib {loaded.model_lib('nmos')} mos_{process}",
+    return [f".lib {loaded.model_lib('nmos')} mos_{process}" + ("_mismatch" if mismatch else ""),
             f".lib {loaded.model_lib('rppd')} res_{sheet}",
-            f".lib {loaded.model_lib('cmim')} cap_typ",
+            f".lib {loaded.model_lib('cmim')} cap_typ"]
+
+
+def header(title: str, process: str, sheet: str, files: Netlists, ref: Path = None) -> list:
+    return [title, *models(process, sheet),
             f".include {Path(ref or files.ref).resolve()}",
             f".include {Path(files.dist).resolve()}",
             f".include {Path(files.unit).resolve()}"]

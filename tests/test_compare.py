@@ -452,7 +452,7 @@ def test_corner_figures_with_a_figure_printed_twice_fail(corner_text):
 @pytest.mark.parametrize("name, reading", [("untrimmed_85_108_temp", "84"), ("current_m40_132_temp", "-39"),
                                            ("current_27_132_temp", "28")])
 def test_corner_figures_run_a_degree_off_fail(corner_text, name, reading):
-    with pytest.raises(compare.CompareError, match=f"{name} was run at {reading} C"):
+    with pytest.raises(compare.CompareError, match=f"{name.removesuffix('_temp')} was run at {reading} C"):
         compare.corner_figures(corner_log(corner_text, **{name: reading}), "tt_rwcs")
 
 

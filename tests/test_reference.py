@@ -278,3 +278,10 @@ def test_sigma_of_an_output_copy_by_hand(trimmed):
     hand = 100 * share * np.hypot(float(point.gm_id[0]) * sigma_vt, sigma_beta)
     sigma = study.sigma_after_trim(design, code)
     assert sigma["devices"]["nop"] == pytest.approx(hand, rel=0.05)
+
+
+def test_swing_of_the_unit_current_by_hand():
+    # 19.9 to 20.2 uA over a forced-on 20 uA is 0.3 uA, 1.5 %
+    row = {"least_10_12us_ua": 19.9, "greatest_10_12us_ua": 20.2, "forced_ua": 20.0}
+    assert study.swing_pct(row) == pytest.approx(1.5)
+    assert study.swing_pct(row | {"least_10_12us_ua": 20.2, "greatest_10_12us_ua": 20.2}) == 0.0

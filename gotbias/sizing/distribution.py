@@ -14,7 +14,6 @@ from gotbias.sizing.workers import each
 VBC_FINGERS = (3, 4)
 
 
-
 @dataclass(frozen=True)
 class Capacitor:
     """A cmim of w by l um."""
@@ -234,6 +233,12 @@ def nominal_lines(design: Design, batch: Batch) -> tuple:
     return _lines[key]
 
 
+def vmid_volts(scale, res: str, temp, resistor=VMID_RESISTOR):
+    """The drain loop's input: one mirror finger at the reference current's scale into the vmid rppd, at an
+    rppd corner and temperature."""
+    return FINGER_UA * 1e-6 * np.asarray(scale) * resistors.resistance(resistor, resistors.sheet(res), temp)
+
+
 def loop(design: Design, batch: Batch, vbn, lines: Mirror) -> dict:
     """Points of the drain-loop amplifier at balance, both inputs at VMID."""
     vdd = batch.vdd
@@ -246,14 +251,11 @@ def loop(design: Design, batch: Batch, vbn, lines: Mirror) -> dict:
         vbt = start = diode(design.tail_diode, batch, diode_current, start=start)
 
     temp = np.array([case.temp for case in batch.cases], dtype=float)
-    finger = FINGER_UA * 1e-6 * batch.scale
 
     def balance(res):
-        # the loop input is one mirror finger into the vmid rppd, and each pair device has a source rppd, so
-        # both move with the rppd sheet
-        sheet = resistors.sheet(res)
-        vmid = finger * resistors.resistance(VMID_RESISTOR, sheet, temp)
-        ohms = resistors.resistance(DEGENERATION, sheet, temp)
+        # the loop input and each pair device's source resistor are rppds, so both move with the sheet
+        vmid = vmid_volts(batch.scale, res, temp)
+        ohms = resistors.resistance(DEGENERATION, resistors.sheet(res), temp)
 
         # the load's drop enters only the pair's drain-source voltage, on which its gate voltage hardly depends,
         # so it is taken once at the tail's current with its drain at half the input

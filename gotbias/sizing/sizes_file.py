@@ -86,7 +86,7 @@ def read_reference(path: Path = SIZES) -> tuple:
             found[name] = Device(kinds[name], sizes.number(entry, path, dotted, "w"),
                                  sizes.number(entry, path, dotted, "l"), fingers)
         else:
-            item = Resistor(sizes.number(entry, path, dotted, "w"), sizes.number(entry, path, dotted, "l"))
+            item = resistor(entry, path, dotted)
             chain, _, bit = name.partition("_")
             if bit:
                 segments[chain].append(item)
@@ -99,7 +99,11 @@ def read_vmid(path: Path = SIZES) -> Resistor:
     """The rppd of the vmid branch of a sizes file."""
     path = Path(path)
     entry = sizes.section(sizes.load(path), path, "vmid")
-    return Resistor(sizes.number(entry, path, "vmid", "w"), sizes.number(entry, path, "vmid", "l"))
+    return resistor(entry, path, "vmid")
+
+
+def resistor(entry: dict, path: Path, dotted: str) -> Resistor:
+    return Resistor(sizes.number(entry, path, dotted, "w"), sizes.number(entry, path, dotted, "l"))
 
 
 def read(path: Path = SIZES) -> Design:

@@ -114,10 +114,15 @@ class Study:
                 amps, _ = self.unit(curves, (process, temp, vdd, vout), found["out"][index])
                 result[(name, temp, vdd, vout)] = float(amps)
             if vdd == max(VDD):
-                _, dist = self.unit(curves, (process, temp, vdd, VMID), found["out"][index])
-                vmid_branch = FINGER_UA * 1e-6 * found["out"][index] / (REFERENCE_UA * 1e-6)
-                supply[(name, temp)] = float(found["supply"][index] + dist + vmid_branch)
+                supply[(name, temp)] = self.supply(curves, (process, temp, vdd), found["out"][index],
+                                                   found["supply"][index])
         return {"unit": result, "supply": supply}
+
+    def supply(self, curves: dict, point: tuple, out, reference: float) -> float:
+        """Current from VDD of the reference, the distribution and its vmid branch at a (process, temp, vdd)
+        point, with the reference at out and drawing reference itself; curves must hold the point at VMID."""
+        _, dist = self.unit(curves, (*point, VMID), out)
+        return float(reference + dist + FINGER_UA * 1e-6 * out / (REFERENCE_UA * 1e-6))
 
     def line(self, codes: dict) -> dict:
         """Change of the unit current from 1.08 to 1.32 V at tt with its code held, in %/V, and of the
