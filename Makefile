@@ -36,8 +36,8 @@ XSCHEM_PROGRAM = $(or $(shell command -v $(XSCHEM)),$(XSCHEM))
 KIT_SPICE = $(PDK_ROOT)/$(PDK)/libs.tech/ngspice
 COMPARED = $(GOTBIAS) design/fbdac.sizes.toml signoff/fbdac.limits.toml $(BINARIES) build/tables/mismatch.csv \
   $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc $(XSCHEM_PROGRAM) \
-  $(NGSPICE) $(KIT_SPICE)/.spiceinit $(KIT_SPICE)/models/cornerMOSlv.lib $(KIT_SPICE)/models/cornerRES.lib $(KIT_SPICE)/models/cornerCAP.lib \
-  $(wildcard $(KIT_SPICE)/models/sg13g2_moslv_*.lib $(KIT_SPICE)/models/resistors_*.lib $(KIT_SPICE)/models/capacitors_*.lib $(KIT_SPICE)/osdi/*.osdi)
+  $(NGSPICE) $(KIT_SPICE)/.spiceinit $(KIT_SPICE)/models/cornerMOSlv.lib $(KIT_SPICE)/models/cornerRES.lib \
+  $(wildcard $(KIT_SPICE)/models/sg13g2_moslv_*.lib $(KIT_SPICE)/models/resistors_*.lib $(KIT_SPICE)/osdi/*.osdi)
 
 # signoff gives each of its faults an equal share of the cores it is given, and keeps it when the others are
 # done. On two cores unit_area_quarter_bank then ran its 123 samples one at a time, with the other core idle

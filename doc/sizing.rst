@@ -98,7 +98,9 @@ The ideal 10 uA reference current enters a cascoded pmos mirror of 2.5 uA finger
    * - master drain
      - held at 0.6 V by the drain loop
 
-The master is a copy of one unit (MS and MC of the same sizes) that carries the eight-finger mirror output. Its drain is one input of the drain loop, an nmos-input amplifier with pmos loads and a mirrored output, whose other input is 0.6 V and whose output is VBN. A rising master drain turns VBN up, which is negative feedback through the master. The output stage drives VBN from a pmos mirror and an nmos mirror, so the loop's output can sit at VBN, 0.3 to 0.4 V, where an input device of a plain five-transistor amplifier would leave saturation. The other input, vmid, is one mirror finger into an rppd drawn for 0.6 V at typ and 27 C, so it follows the rppd sheet and reads about 0.53 V at bcs and 0.67 V at wcs. Each pair device has a 50 kohm rppd in its source, and a cmim of 30 by 30 um (about 1.35 pF) from the master drain to VBN is the Miller capacitor. The engine solves the tail node with the source resistors, the tail at the bcs sheet, where vmid and the tail node are lowest, and the pair at the wcs sheet, where the pair's drain-source voltage is least. An nmos capacitor in the Miller place never inverted, because its gate sits only 0.13 to 0.25 V above VBN, and the loop rang at ss and sf with the rppd at bcs and -40 C (doc/design_review.rst, case 15). The engine holds no figure of the loop's dynamics.
+The master is a copy of one unit (MS and MC of the same sizes) that carries the eight-finger mirror output. Its drain is one input of the drain loop, an nmos-input amplifier with pmos loads and a mirrored output, whose other input is 0.6 V and whose output is VBN. A rising master drain turns VBN up, which is negative feedback through the master. The output stage drives VBN from a pmos mirror and an nmos mirror, so the loop's output can sit at VBN, 0.3 to 0.4 V, where an input device of a plain five-transistor amplifier would leave saturation. The other input, vmid, is one mirror finger into an rppd drawn for 0.6 V at typ and 27 C, so it follows the rppd sheet and reads about 0.53 V at bcs and 0.67 V at wcs. Each pair device has a 50 kohm rppd in its source. The engine solves the tail node with the source resistors, the tail at the bcs sheet, where vmid and the tail node are lowest, and the pair at the wcs sheet, where the pair's drain-source voltage is least.
+
+The Miller capacitor from the master drain to VBN is two pmos capacitors of 20/20 um in four fingers in series (CM1 and CM2). CM1 has its gate on the master drain and CM2 on VBN, and their channels and well form one node that a 200 kohm rppd (RM) holds at VDD. A single MOS capacitor between the master drain and VBN would not invert, because the two sit only 0.13 to 0.25 V apart (doc/design_review.rst, cases 15 and 18), while CM1 and CM2 see 0.41 to 1.0 V of gate drive. Below a few hundred kHz RM shunts the common node, so the loop's phase falls there before the pair takes over, to -164.3 degrees at ss_rbcs, -40 C and 1.08 V in the loop-gain runs of case 15. The gate current of CM1 flows into the master drain and adds to the master's current. A dc run of CM1 alone at ff and 1.32 V with its gate at 0.54 V, made outside the make targets, gave 10 nA at -40 C and 20 nA at 85 C, about 0.1 % of the master's 20 uA. The engine holds no figure of the loop's dynamics.
 
 The VBC branch is a self-biased cascode. Its diode is stacked on a finger of the unit source whose gate is VBC, so the finger works in triode and the drop across it rises with temperature as the saturation voltage of MS does. The window of VBC that keeps both MS and MC in saturation is wide at -40 C and narrow at 85 C, so the branch is made to follow the hot end. The engine chooses the branch current (three or four mirror fingers) and the diode's length for the largest least saturation margin over every corner and temperature. In probes that were not kept, a single diode of one finger did not reach the window at any length up to 10 um, and a diode on a source finger whose gate is VBN left MS below saturation at ss and 85 C.
 
@@ -317,7 +319,7 @@ The body transconductance gmb enters only the slopes of the engine's Newton step
 Not covered
 -----------
 
-* The drain loop's stability as a figure. The kicked transients and the loop-break ac runs that checked the Miller cmim (doc/design_review.rst, case 15) were run outside the make targets and are not kept. The study's start-up transients, with each corner's code held, show the swing of the unit current from 10 to 12 us, which does not tell a slow settling from a ringing loop (doc/reference_study.rst), and no loop-gain bench is committed (gotbias:miss:drain_loop_stability_bench).
+* The drain loop's stability as a figure. The kicked transients and the loop-break ac runs that checked the Miller capacitor (doc/design_review.rst, case 15) were run outside the make targets and are not kept. The study's start-up transients, with each corner's code held, show the swing of the unit current from 10 to 12 us, which does not tell a slow settling from a ringing loop (doc/reference_study.rst), and no loop-gain bench is committed (gotbias:miss:drain_loop_stability_bench).
 * The reference's mismatch and the trim in the copies of the distribution. The copies of a run share one reference at the code of its corner, whose mismatch is taken out of the shared sigma, and no copy is trimmed on its own.
 * The length term of the current factor (doc/tables.rst, section Length term).
 * Temperatures other than -40, 27 and 85 C, which the tables do not hold.

@@ -38,7 +38,6 @@ DEVICES = {
     "nmos": "sg13_lv_nmos",
     "pmos": "sg13_lv_pmos",
     "rppd": "rppd",
-    "cmim": "cap_cmim",
 }
 
 # drawing grid of the kit, in nm
@@ -59,7 +58,7 @@ class Kit:
         return self.root / "libs.tech" / "ngspice" / ".spiceinit"
 
     def model_lib(self, device: str) -> Path:
-        names = {"nmos": "cornerMOSlv.lib", "pmos": "cornerMOSlv.lib", "rppd": "cornerRES.lib", "cmim": "cornerCAP.lib"}
+        names = {"nmos": "cornerMOSlv.lib", "pmos": "cornerMOSlv.lib", "rppd": "cornerRES.lib"}
         if device not in names:
             raise KitError(f"unknown device kind {device!r}")
         return self.ngspice_models / names[device]

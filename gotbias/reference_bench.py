@@ -102,12 +102,11 @@ def check_corner(process: str, sheet: str):
 
 
 def models(process: str, sheet: str, mismatch: bool = False) -> list:
-    """The kit's model lines of one mos and rppd corner, with the cmim at typ."""
+    """The kit's model lines of one mos and rppd corner."""
     check_corner(process, sheet)
     loaded = kit.load()
     return [f".lib {loaded.model_lib('nmos')} mos_{process}" + ("_mismatch" if mismatch else ""),
-            f".lib {loaded.model_lib('rppd')} res_{sheet}",
-            f".lib {loaded.model_lib('cmim')} cap_typ"]
+            f".lib {loaded.model_lib('rppd')} res_{sheet}"]
 
 
 def header(title: str, process: str, sheet: str, files: Netlists, ref: Path = None) -> list:

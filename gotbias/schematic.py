@@ -48,9 +48,10 @@ DISTRIBUTION_MOS = {
     "L1": ("loop.load", "pmos"), "L2": ("loop.load", "pmos"), "O1": ("loop.load", "pmos"), "O2": ("loop.load", "pmos"),
     "N1": ("loop.mirror", "nmos"), "N2": ("loop.mirror", "nmos"),
     "PW3": ("reference.pullup", "pmos"), "NST3": ("reference.start", "nmos"),
+    "CM1": ("loop.miller", "pmos"), "CM2": ("loop.miller", "pmos"),
 }
-DISTRIBUTION_RPPD = {"RD1": "loop.degeneration", "RD2": "loop.degeneration", "RMID": "vmid"}
-DISTRIBUTION_CMIM = {"CM": "loop.miller"}
+DISTRIBUTION_RPPD = {"RD1": "loop.degeneration", "RD2": "loop.degeneration", "RMID": "vmid",
+                     "RM": "loop.miller_bias"}
 
 # pmos mirror outputs, each a source P<branch> under a cascode PC<branch>, and the [mirror] key of their
 # finger count. The vmid branch has one finger
@@ -84,11 +85,6 @@ def _mos(table, path, dotted, kind, fingers=None):
     if fingers is None:
         return SYMBOLS[kind], _attributes(width, length, own)
     return SYMBOLS[kind], _attributes(width / own * fingers, length, fingers)
-
-
-def _cmim(table, path, dotted):
-    _, attributes = _rppd(table, path, dotted)
-    return SYMBOLS["cmim"], attributes
 
 
 def _rppd(table, path, dotted):
@@ -148,7 +144,6 @@ def _distribution(table, path):
     found["NS3"] = _mos(table, path, "master.ms", "nmos", 1)
 
     found |= {name: _rppd(table, path, dotted) for name, dotted in DISTRIBUTION_RPPD.items()}
-    found |= {name: _cmim(table, path, dotted) for name, dotted in DISTRIBUTION_CMIM.items()}
     return found
 
 

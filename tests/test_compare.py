@@ -301,10 +301,9 @@ def test_copies_deck_sweeps_the_held_line_over_both_vouts_into_one_file():
 
 def test_copies_deck_loads_the_mismatch_models_with_its_seed():
     lines = copies_text().splitlines()
-    assert sum(line.startswith(".lib ") for line in lines) == 3
+    assert sum(line.startswith(".lib ") for line in lines) == 2
     assert any(re.fullmatch(r"\.lib \S+/cornerMOSlv\.lib mos_ss_mismatch", line) for line in lines)
     assert any(re.fullmatch(r"\.lib \S+/cornerRES\.lib res_wcs", line) for line in lines)
-    assert any(re.fullmatch(r"\.lib \S+/cornerCAP\.lib cap_typ", line) for line in lines)
     assert [line for line in lines if line.startswith(".option seed")] == [f".option seed={compare.SEED + 2}"]
     assert ".temp 27" in lines
 

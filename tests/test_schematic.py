@@ -30,7 +30,7 @@ UNIT_PINS = {
 
 REF_PORTS = "VDD VSS IREF T0 T1 T2 T3 T4 T5 T6".split()
 DIST_PORTS = "VDD VSS IREF VBN VBC".split()
-MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd")
 
 
 def reference_map():
@@ -102,7 +102,9 @@ def distribution_map():
         "O2": ("loop.load", "pmos", None, "n1 a2 VDD VDD"),
         "N1": ("loop.mirror", "nmos", None, "n1 n1 VSS VSS"),
         "N2": ("loop.mirror", "nmos", None, "VBN n1 VSS VSS"),
-        "CM": ("loop.miller", "cmim", None, "dm VBN"),
+        "CM1": ("loop.miller", "pmos", None, "mx dm mx mx"),
+        "CM2": ("loop.miller", "pmos", None, "mx VBN mx mx"),
+        "RM": ("loop.miller_bias", "rppd", None, "VDD mx VSS"),
         "RMID": ("vmid", "rppd", None, "vmid VSS VSS"),
         "PW3": ("reference.pullup", "pmos", None, "w3 VSS VDD VDD"),
         "NS3": ("master.ms", "nmos", 1, "w3 VBN VSS VSS"),
@@ -113,7 +115,7 @@ def distribution_map():
 
 
 def expected_size(table, dotted, fingers):
-    """(w in um, l in um, ng or None for an rppd or a cmim) of one instance."""
+    """(w in um, l in um, ng or None for an rppd) of one instance."""
     entry = table
     for part in dotted.split("."):
         entry = entry[part]
@@ -419,11 +421,6 @@ def test_sized_cell_netlist_follows_map_and_sizes(sized_netlists, cell, ports, e
             assert float(parameters["w"]) * 1e6 == pytest.approx(width), name
             assert float(parameters["l"]) * 1e6 == pytest.approx(length), name
             assert (parameters["m"], parameters["b"]) == ("1", "0"), name
-        elif kind == "cmim":
-            assert model == "cap_cmim", name
-            assert float(parameters["w"]) * 1e6 == pytest.approx(width), name
-            assert float(parameters["l"]) * 1e6 == pytest.approx(length), name
-            assert parameters["m"] == "1", name
         else:
             assert model == f"sg13_lv_{kind}", name
             assert micron(parameters["w"]) == pytest.approx(width), name

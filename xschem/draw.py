@@ -7,11 +7,10 @@ import argparse
 from pathlib import Path
 
 PINS = {  # top, bottom pin of each kind
-    "nmos": ("D", "S"), "pmos": ("S", "D"), "rppd": ("P", "M"), "cmim": ("c0", "c1"),
+    "nmos": ("D", "S"), "pmos": ("S", "D"), "rppd": ("P", "M"),
 }
-SYMBOL = {"nmos": "sg13g2_pr/sg13_lv_nmos.sym", "pmos": "sg13g2_pr/sg13_lv_pmos.sym", "rppd": "sg13g2_pr/rppd.sym",
-          "cmim": "sg13g2_pr/cap_cmim.sym"}
-TWO_PINS = ("rppd", "cmim")
+SYMBOL = {"nmos": "sg13g2_pr/sg13_lv_nmos.sym", "pmos": "sg13g2_pr/sg13_lv_pmos.sym", "rppd": "sg13g2_pr/rppd.sym"}
+TWO_PINS = ("rppd",)
 PITCH = 100
 GENERATED = ("The placement is written by xschem/draw.py and the sizes by "
              "python -m gotbias.schematic annotate.")
@@ -35,9 +34,6 @@ class Sheet:
         if kind == "rppd":
             x = px
             attrs = f"name={name}\nw=0.5e-6\nl=0.5e-6\nmodel=rppd\nbody=VSS\nspiceprefix=X\nb=0\nm=1\n"
-        elif kind == "cmim":
-            x = px
-            attrs = f"name={name}\nmodel=cap_cmim\nw=7.0e-6\nl=7.0e-6\nm=1\nspiceprefix=X\n"
         else:
             x = px + 20 if flip else px - 20
             model = "sg13_lv_" + kind
@@ -96,10 +92,6 @@ def mos(kind, name, d, g, s, b):
 
 def res(name, p, m):
     return ("rppd", name, {"P": p, "M": m})
-
-
-def cmim(name, top, bottom):
-    return ("cmim", name, {"c0": top, "c1": bottom})
 
 
 def startup(sheet, x, y, index, sensed, pulled, source):
@@ -233,8 +225,9 @@ def distribution():
     sheet.column(3360, top + 100, [mos("pmos", "O2", "n1", "a2", "VDD", "VDD"),
                                    mos("nmos", "N1", "n1", "n1", "VSS", "VSS")])
 
-    # miller capacitor
-    sheet.column(3600, top + 100, [cmim("CM", "dm", "VBN")])
+    # miller capacitor, two pmos capacitors in series with their channels held at VDD
+    sheet.column(3600, top + 100, [res("RM", "VDD", "mx"), mos("pmos", "CM1", "mx", "dm", "mx", "mx"),
+                                   mos("pmos", "CM2", "mx", "VBN", "mx", "mx")])
     return sheet
 
 

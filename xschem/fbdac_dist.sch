@@ -221,10 +221,22 @@ N 3360 -530 3360 -550 {
 lab=VDD}
 N 3360 -370 3360 -350 {
 lab=VSS}
-N 3600 -530 3600 -550 {
+N 3560 -400 3540 -400 {
 lab=dm}
-N 3600 -470 3600 -450 {
+N 3560 -300 3540 -300 {
 lab=VBN}
+N 3600 -470 3600 -450 {
+lab=mx}
+N 3600 -450 3600 -430 {
+lab=mx}
+N 3600 -370 3600 -350 {
+lab=mx}
+N 3600 -350 3600 -330 {
+lab=mx}
+N 3600 -530 3600 -550 {
+lab=VDD}
+N 3600 -270 3600 -250 {
+lab=mx}
 C {iopin.sym} -400 -900 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -880 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -860 0 0 {name=p3 lab=IREF}
@@ -529,11 +541,29 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 3600 -500 0 0 {name=CM
-model=cap_cmim
-w=30e-6
-l=30e-6
+C {sg13g2_pr/rppd.sym} 3600 -500 0 0 {name=RM
+w=0.5e-6
+l=393.57e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
 m=1
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3580 -400 0 0 {name=CM1
+l=20u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3580 -300 0 0 {name=CM2
+l=20u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} -60 -600 0 0 {name=l1 sig_type=std_logic lab=IREF}
@@ -658,5 +688,11 @@ C {lab_pin.sym} 3360 -400 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3360 -450 0 1 {name=l120 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3360 -550 0 1 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3360 -350 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3600 -550 0 1 {name=l123 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 3600 -450 0 1 {name=l124 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3540 -400 0 0 {name=l123 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 3600 -400 0 1 {name=l124 sig_type=std_logic lab=mx}
+C {lab_pin.sym} 3540 -300 0 0 {name=l125 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3600 -300 0 1 {name=l126 sig_type=std_logic lab=mx}
+C {lab_pin.sym} 3600 -450 0 1 {name=l127 sig_type=std_logic lab=mx}
+C {lab_pin.sym} 3600 -350 0 1 {name=l128 sig_type=std_logic lab=mx}
+C {lab_pin.sym} 3600 -550 0 1 {name=l129 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3600 -250 0 1 {name=l130 sig_type=std_logic lab=mx}

@@ -14,22 +14,19 @@ from gotbias.sizing.workers import each
 VBC_FINGERS = (3, 4)
 
 
-@dataclass(frozen=True)
-class Capacitor:
-    """A cmim of w by l um."""
-    w: float
-    l: float
-
-
 # compensation of the drain loop, which carries no dc current: each pair device has a source resistor that
 # cuts the amplifier's transconductance, and a Miller capacitor from the master drain to VBN splits the poles
-# of the two. An nmos capacitor there never inverts, because its gate sits only 0.13 to 0.25 V above VBN, so
-# it gave about 50 fF at ss, -40 C and the loop rang; the Miller capacitor is a cmim of about 1.35 pF, top
-# plate on the master drain. The source resistors drop half the tail current, so they are kept small enough
-# for the tail to stay in saturation with the loop input at its lowest
+# of the two. The two nodes sit only 0.13 to 0.25 V apart, too little to invert a MOS capacitor between them,
+# so the Miller capacitor is two pmos capacitors in series, gates on the master drain and on VBN, channels
+# and well on one node that an rppd holds at VDD. Each then sees 0.41 to 1.0 V of gate drive. The rppd is
+# several times the reactance of the two capacitors at the loop's crossover, so that the common node follows
+# the signal there. The source resistors drop half the tail current, so they are kept small enough for the
+# tail to stay in saturation with the loop input at its lowest
 DEGENERATION_OHM = 50e3
-MILLER = Capacitor(w=30.0, l=30.0)
+MILLER = Device("pmos", w=20.0, l=20.0, fingers=4)
+MILLER_BIAS_OHM = 200e3
 DEGENERATION = resistors.drawn(DEGENERATION_OHM)
+MILLER_BIAS = resistors.drawn(MILLER_BIAS_OHM)
 
 # the loop input: one mirror finger into this rppd holds VMID at typ and 27 C
 VMID_RESISTOR = resistors.drawn(VMID / (FINGER_UA * 1e-6))

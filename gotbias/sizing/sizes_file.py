@@ -45,7 +45,9 @@ def text(design: Design) -> str:
         lines += device(section, getattr(design, name))
     degeneration = distribution.DEGENERATION
     lines += ["[loop.degeneration]", f"w = {number(degeneration.w)}", f"l = {number(degeneration.l)}", ""]
-    lines += ["[loop.miller]", f"w = {number(distribution.MILLER.w)}", f"l = {number(distribution.MILLER.l)}", ""]
+    lines += device("loop.miller", distribution.MILLER)
+    bias = distribution.MILLER_BIAS
+    lines += ["[loop.miller_bias]", f"w = {number(bias.w)}", f"l = {number(bias.l)}", ""]
     return "\n".join(lines)
 
 

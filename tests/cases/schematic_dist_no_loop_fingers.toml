@@ -110,3 +110,7 @@ l = 393.83
 w = 40.0
 l = 10.0
 fingers = 8
+
+[loop.miller_bias]
+w = 0.5
+l = 393.57

@@ -106,3 +106,7 @@ l = 472.34
 [loop.degeneration]
 w = 0.5
 l = 393.83
+
+[loop.miller_bias]
+w = 0.5
+l = 393.57
