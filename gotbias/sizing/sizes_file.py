@@ -28,6 +28,10 @@ def number(value: float) -> str:
     return repr(float(round(value, 6)))
 
 
+def rppd(section: str, item: Resistor) -> list:
+    return [f"[{section}]", f"w = {number(item.w)}", f"l = {number(item.l)}", ""]
+
+
 def text(design: Design) -> str:
     def device(section, item, extra=()):
         return [f"[{section}]", f"w = {number(item.w)}", f"l = {number(item.l)}", *extra,
@@ -43,11 +47,9 @@ def text(design: Design) -> str:
     lines += [f"vbc_fingers = {design.vbc_fingers}", ""]
     for section, name, _ in SECTIONS:
         lines += device(section, getattr(design, name))
-    degeneration = distribution.DEGENERATION
-    lines += ["[loop.degeneration]", f"w = {number(degeneration.w)}", f"l = {number(degeneration.l)}", ""]
+    lines += rppd("loop.degeneration", distribution.DEGENERATION)
     lines += device("loop.miller", distribution.MILLER)
-    bias = distribution.MILLER_BIAS
-    lines += ["[loop.miller_bias]", f"w = {number(bias.w)}", f"l = {number(bias.l)}", ""]
+    lines += rppd("loop.miller_bias", distribution.MILLER_BIAS)
     return "\n".join(lines)
 
 
@@ -57,7 +59,7 @@ def reference_text(reference: Reference, code: int, vmid: Resistor) -> str:
         lines += [f"[reference.{name}]", f"w = {number(item.w)}", f"l = {number(item.l)}"]
         lines += [f"fingers = {item.fingers}"] if kind == "mos" else []
         lines += [""]
-    lines += ["[vmid]", f"w = {number(vmid.w)}", f"l = {number(vmid.l)}", ""]
+    lines += rppd("vmid", vmid)
     return "\n".join(lines)
 
 
