@@ -151,7 +151,7 @@ One reviewer who had no part in the reference, its trim and the distribution too
      - With each corner's trim code held, the unit current at ss_rbcs and -40 C never settled. After the 1 us ramp to 1.08 V, or after a 200 nA pulse of 100 ns into VBN from the operating point, it cycled between -11.35 % and +7.61 % of its value with a period of 0.36 us, and at sf_rbcs and -40 C between -6.4 % and +4.4 %, at 1.08 and at 1.32 V. The master drain swung from 0.384 to 0.676 V. The Miller device, an nmos of eight 5/10 um fingers with its gate on the master drain and its channel on VBN, never inverted, because its gate sits only 0.13 to 0.25 V above VBN, and gave about 50 fF there. A loop-break ac run put the crossover at 3.1 MHz with a phase margin of -15.5 degrees. The study ran its start-up transients at the nominal code, 20 % off the trimmed current at ss_rbcs, and read 105.1 % at 10 us on a peak of the ringing.
      - serious
      - The Miller capacitor is two pmos capacitors of 20/20 um in series, gates on the master drain and on VBN, channels and well held at VDD by a 200 kohm rppd, so that each inverts (case 18). The source resistors of the pair are 50 kohm in place of 200 kohm, the tail and its diode 5/3.01 um (gm/ID 16) in place of 5/6.37 um, and the loads 5/1.6 um (gm/ID 16) in place of 5/3.49 um, so the tail and the pair stay in saturation (case 16). The study's start-up transients hold each corner's trimmed code and report the swing of the unit current from 10 to 12 us.
-     - With design/fbdac.sizes.toml of SHA-256 db0a35f5a3c3, loop-gain ac runs by double injection at the gate of A1, with the reference at each corner's trimmed code and eight units on VBN, at the 15 corners, -40, 27 and 85 C, 1.08 and 1.32 V and vout 0.45, 0.6 and 0.75 V give a least phase margin of 55.9 degrees at 584 kHz (ss_rbcs, 85 C, 1.08 V) and a least gain margin of 16.3 dB. A kicked transient (200 nA for 100 ns into VBN, eight units) at the same corners, temperatures and supplies peaks at -0.24 and +0.86 % and stays within 0.001 % of its first value over the last 10 us of 30 us. These runs were made outside the make targets and are not kept, and no loop-gain bench is committed (gotbias:miss:drain_loop_stability_bench). The study's start-up runs with the trimmed codes reach 90 % at all 45 points, and the unit current still moves by up to 1.57 % from 10 to 12 us at ff_rwcs and 85 C (doc/reference_study.rst), which the runs, ending at 12 us, do not tell from a ringing loop.
+     - With design/fbdac.sizes.toml of SHA-256 db0a35f5a3c3, loop-gain ac runs by double injection at the gate of A1, with the reference at each corner's trimmed code and eight units on VBN, at the 15 corners, -40, 27 and 85 C, 1.08 and 1.32 V and vout 0.45, 0.6 and 0.75 V give a least phase margin of 55.9 degrees at 584 kHz (ss_rbcs, 85 C, 1.08 V) and a least gain margin of 16.3 dB. A second run at that point, with the loop closed at dc by a 1 GH inductor and A1's gate driven through 1 F, gave 56.3 degrees at 586 kHz. A kicked transient (200 nA for 100 ns into VBN, eight units) at the same corners, temperatures and supplies peaks at -0.24 and +0.86 % and stays within 0.001 % of its first value over the last 10 us of 30 us. These runs were made outside the make targets and are not kept, and no loop-gain bench is committed (gotbias:miss:drain_loop_stability_bench). The study's start-up runs with the trimmed codes reach 90 % at all 45 points, and the unit current still moves by up to 1.57 % from 10 to 12 us at ff_rwcs and 85 C (doc/reference_study.rst), which the runs, ending at 12 us, do not tell from a ringing loop.
    * - 16. Loop tail out of saturation
      - The loop input vmid is one mirror finger into an rppd, so it follows the rppd sheet and read 0.529 to 0.668 V with the trim held. Each 200 kohm source resistor dropped about 0.25 V. At ss_rbcs, -40 C and 1.08 V the tail's drain-source voltage less its saturation voltage was -74 mV, with its drain at 58 mV and 1.68 uA in place of 2.5 uA, and -94 mV at ss_rbcs, 85 C, 1.08 V. The engine left the source resistors out of its loop and took vmid as 0.6 V, so it reported a least tail margin of +96 mV.
      - moderate
