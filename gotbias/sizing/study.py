@@ -500,9 +500,10 @@ def open_points(engine: dict, bench: dict, rows_total: list) -> list:
     lines = ["Open points", "-----------", ""]
     worst = max(rows_total, key=lambda row: float(row[-1]))
     without = float(np.sqrt(sum(float(worst[index]) ** 2 for index in (1, 2, 5))))
-    lines += [f"- The total sigma after trim reaches {worst[-1]} % at {worst[0]} C. It is under the 0.5 % of the "
-              "sigma rows, but above the 0.34 % that the plan sets for them. Without the reference the unit's own "
-              f"part, the distribution and the quantisation come to {without:.3f} % there."]
+    lines += [f"- The total sigma after trim reaches {worst[-1]} % at {worst[0]} C. At tt it is under the 0.5 % of the "
+              "sigma rows, but above the 0.34 % that the plan sets for them. At ff and -40 C a 40-run Monte Carlo "
+              "of the schematics has failed the sigma rows. Without the reference the unit's own part, the "
+              f"distribution and the quantisation come to {without:.3f} % there."]
     hot = engine["headroom"]["ff 85 C 1.32 V"]
     short = sorted(name.upper() for name, margin in hot.items() if margin < 0)
     if short:
