@@ -1,9 +1,9 @@
-import re
 from pathlib import Path
 
 import pytest
 
 from gotbias import schematic
+from netlists import NetlistError, models
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -12,47 +12,9 @@ ALLOWED = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd"}
 CELLS = ("fbdac_unit", "fbdac_bank", "fbdac_ref", "fbdac_dist")
 
 
-class DeviceSetError(RuntimeError):
-    pass
-
-
-def devices(path):
-    """Model of every device instance in a netlist, by cell and instance; calls of its own cells are left out."""
-    path = Path(path)
-    if not path.is_file():
-        raise DeviceSetError(f"{path} is missing")
-    text = re.sub(r"\n\+", " ", path.read_text())
-    cells, calls, cell = {}, [], None
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        word = fields[0].lower()
-        if word == ".subckt" and cell is None and len(fields) >= 2:
-            cell = fields[1]
-            cells[cell] = {}
-        elif word == ".ends" and cell is not None:
-            cell = None
-        elif word.startswith("x") and cell is not None:
-            names = [field for field in fields[1:] if "=" not in field]
-            if len(names) < 2:
-                raise DeviceSetError(f"{path}:{number}: no nets and model in {line.strip()!r}")
-            calls.append((cell, fields[0], names[-1]))
-        else:
-            raise DeviceSetError(f"{path}:{number}: not a device of a subcircuit: {line.strip()!r}")
-    if cell is not None:
-        raise DeviceSetError(f"{path}: subcircuit {cell} has no .ends")
-    if not cells:
-        raise DeviceSetError(f"{path} holds no subcircuit")
-    for owner, name, model in calls:
-        if model not in cells:
-            cells[owner][name] = model
-    return cells
-
-
 def outside(path):
     """Every device of the netlist whose model is not in the allowed set, as cell.instance model."""
-    return [f"{cell}.{name} {model}" for cell, found in devices(path).items() for name, model in found.items()
+    return [f"{cell}.{name} {model}" for cell, found in models(path).items() for name, model in found.items()
             if model not in ALLOWED]
 
 
@@ -64,12 +26,12 @@ def built(tmp_path_factory):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_cell_uses_only_the_allowed_devices(built, cell):
-    assert devices(built[cell]), cell
+    assert models(built[cell]), cell
     assert outside(built[cell]) == []
 
 
 def test_bank_counts_the_devices_of_its_units(built):
-    found = devices(built["fbdac_bank"])
+    found = models(built["fbdac_bank"])
     assert set(found["fbdac_unit"].values()) == {"sg13_lv_nmos"}
     assert found["fbdac_bank"] == {}
 
@@ -79,13 +41,13 @@ def test_capacitor_in_a_netlist_fails():
 
 
 def test_ideal_element_in_a_netlist_fails():
-    with pytest.raises(DeviceSetError, match="not a device of a subcircuit"):
-        devices(CASES / "devices_unit_ideal_resistor.spice")
+    with pytest.raises(NetlistError, match="not a device of a subcircuit"):
+        models(CASES / "devices_unit_ideal_resistor.spice")
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(DeviceSetError, match="is missing"):
-        devices(tmp_path / "fbdac_dist.spice")
+    with pytest.raises(NetlistError, match="is missing"):
+        models(tmp_path / "fbdac_dist.spice")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -99,5 +61,5 @@ def test_missing_netlist_fails(tmp_path):
 def test_garbled_netlist_fails(tmp_path, text, message):
     path = tmp_path / "garbled.spice"
     path.write_text(text)
-    with pytest.raises(DeviceSetError, match=message):
-        devices(path)
+    with pytest.raises(NetlistError, match=message):
+        models(path)

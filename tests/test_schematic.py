@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from gotbias import schematic
+from netlists import subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -333,20 +334,6 @@ def test_unknown_cell_has_no_sizes(tmp_path):
 
 
 # netlist
-
-def subcircuits(text):
-    blocks, name = {}, None
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        if line.startswith(".subckt"):
-            fields = line.split()
-            name = fields[1]
-            blocks[name] = {"ports": fields[2:], "lines": []}
-        elif line.startswith(".ends"):
-            name = None
-        elif name and line.strip() and not line.startswith("*"):
-            blocks[name]["lines"].append(line.split())
-    return blocks
-
 
 @pytest.fixture(scope="module")
 def bank_netlist(tmp_path_factory):

@@ -32,11 +32,11 @@ def rppd(section: str, item: Resistor) -> list:
     return [f"[{section}]", f"w = {number(item.w)}", f"l = {number(item.l)}", ""]
 
 
-def text(design: Design) -> str:
-    def device(section, item, extra=()):
-        return [f"[{section}]", f"w = {number(item.w)}", f"l = {number(item.l)}", *extra,
-                f"fingers = {item.fingers}", ""]
+def device(section: str, item: Device, extra=()) -> list:
+    return [f"[{section}]", f"w = {number(item.w)}", f"l = {number(item.l)}", *extra, f"fingers = {item.fingers}", ""]
 
+
+def text(design: Design) -> str:
     lines = [HEADER]
     lines += device("unit.ms", replace(design.ms, fingers=design.ms.fingers // design.segments),
                     [f"segments = {design.segments}"])
@@ -56,9 +56,7 @@ def text(design: Design) -> str:
 def reference_text(reference: Reference, code: int, vmid: Resistor) -> str:
     lines = ["[reference]", f"nominal_code = {code}", ""]
     for name, kind, item in reference_module.sections(reference):
-        lines += [f"[reference.{name}]", f"w = {number(item.w)}", f"l = {number(item.l)}"]
-        lines += [f"fingers = {item.fingers}"] if kind == "mos" else []
-        lines += [""]
+        lines += device(f"reference.{name}", item) if kind == "mos" else rppd(f"reference.{name}", item)
     lines += rppd("vmid", vmid)
     return "\n".join(lines)
 
@@ -80,7 +78,7 @@ def read_reference(path: Path = SIZES) -> tuple:
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < reference_module.CODES:
         raise sizes.SizesError(f"{path}: [reference] nominal_code = {code!r} is not a code of 0 to "
                                f"{reference_module.CODES - 1}")
-    kinds = {name: device.kind for name, device in reference_module.topology().items()}
+    kinds = {name: part.kind for name, part in reference_module.topology().items()}
     found, segments = {}, {"r1": [], "r2": []}
     for name, kind, _ in reference_module.sections(reference_module.placeholder()):
         dotted = f"reference.{name}"
